@@ -1,0 +1,38 @@
+# arnica-sar: build and run targets. signoff (the project's sign-off command) judges the figures;
+# only its last line SIGNOFF PASS is signed off.
+#
+#   make adc-tt      the main job: the whole converter on transistors at the typical corner
+#   make test        the project's tests (measurements, logic, co-simulation)
+#   make signoff     signoff run on every configuration in signoff/, with the fixed seed
+#   make seed-scan   choose the run seed anew (after any change of the netlist's devices)
+#   make trim-tt comp-tt offset-tt   one comparator bench at the typical corner
+
+CONFIG := signoff/arnica.toml
+SEED := $(shell cat signoff/seed)
+PYTHON ?= python3
+
+.PHONY: cosim adc-tt test signoff seed-scan trim-tt comp-tt offset-tt clean
+
+build/cosim/arnica_cosim.so: rtl/arnica_ctrl.sv rtl/arnica_cosim.sv tools/build_cosim.sh
+	tools/build_cosim.sh
+
+cosim: build/cosim/arnica_cosim.so
+
+adc-tt: cosim
+	signoff sim $(CONFIG) adc --corner tt --samples 2 --seed $(SEED)
+
+trim-tt comp-tt offset-tt:
+	signoff sim $(CONFIG) $(@:-tt=) --corner tt
+
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	@set -e; for config in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '/corners\.toml$$'); do \
+	  echo "== signoff run $$config --seed $(SEED)"; signoff run $$config --seed $(SEED); done
+
+seed-scan:
+	$(PYTHON) tools/seed_scan.py > build/seed.txt && cp build/seed.txt signoff/seed
+
+clean:
+	rm -rf build

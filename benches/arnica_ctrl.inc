@@ -1,0 +1,157 @@
+* arnica_ctrl_ams: the converter's logic, rtl/arnica_ctrl.sv, in ngspice through d_cosim and
+* Verilator (build/cosim/arnica_cosim.so, made by tools/build_cosim.sh), with a kit standard cell
+* at every pin, powered from VDDL/VSS: each input drives a kit inverter before its adc_bridge, and
+* each dac_bridge output drives a kit inverter, so every edge that the analog blocks see (and the
+* load on DEC) is a real kit-cell edge. The XSPICE parts run with 1 ps delays and 50 ps ramps.
+* Inverters, not buffers: half the transistors to simulate, same output stage as sg13g2_buf_1;
+* the inversion is undone on the d_cosim side (~ on its nodes).
+*
+* Ports, in this order:
+*   inputs  CLK RST_N DEC TRIM_OVR TI5 TI4 TI3 TI2 TI1 TI0
+*   supply  VDDL VSS
+*   outputs SMP CALS SHRT BPA_P8..BPA_P0 BPB_P8..BPB_P0 BPA_N8..BPA_N0 BPB_N8..BPB_N0
+*           T5..T0 DOUT9..DOUT0 DVALID READY TO5..TO0
+*   (TI = trim_in, T = trim to comp_core T5..T0, TO = trim_out; logic 1 = VDDL.)
+* Parameter vddl: the voltage on VDDL (default 1.2 V); decks pass vddl={vdd}. The bridges are
+*   ideal: the adc_bridge threshold is vddl/2 on the rail-to-rail output of each input inverter
+*   (the logic threshold that the circuit sees is the kit cell's own), and the dac_bridge high
+*   level is vddl, so each output inverter gets a full-swing input at any supply corner.
+* The .so path is written as $ROOT/build/cosim/arnica_cosim.so; $ROOT is replaced by the
+*   project root before the run.
+* Start: the Verilated logic sees no edge before time 0, so keep RST_N low over at least one
+*   falling CLK edge; until that edge every output sits at 0 (the d_cosim start value).
+* Timing: all flops take the falling CLK edge; outputs follow it by about 0.1 ns at tt
+*   (input inverter, bridges, output inverter). READY rises at the 55th falling edge after
+*   RST_N rises (2 synchroniser edges, 3 VCM cycles, 1 hold cycle, 48 trim decisions, + 1).
+
+.subckt arnica_ctrl_ams
++ CLK RST_N DEC TRIM_OVR TI5 TI4 TI3 TI2 TI1 TI0 VDDL VSS SMP CALS SHRT BPA_P8 BPA_P7 BPA_P6
++ BPA_P5 BPA_P4 BPA_P3 BPA_P2 BPA_P1 BPA_P0 BPB_P8 BPB_P7 BPB_P6 BPB_P5 BPB_P4 BPB_P3 BPB_P2
++ BPB_P1 BPB_P0 BPA_N8 BPA_N7 BPA_N6 BPA_N5 BPA_N4 BPA_N3 BPA_N2 BPA_N1 BPA_N0 BPB_N8 BPB_N7
++ BPB_N6 BPB_N5 BPB_N4 BPB_N3 BPB_N2 BPB_N1 BPB_N0 T5 T4 T3 T2 T1 T0 DOUT9 DOUT8 DOUT7 DOUT6
++ DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID READY TO5 TO4 TO3 TO2 TO1 TO0
++ params: vddl=1.2
+
+* --- inputs: kit inverter (about 3 fF of gate load on the driving net), then the bridge ---
+xii_clk clk_n CLK VDDL VSS sg13g2_inv_1
+xii_rst_n rst_n_n RST_N VDDL VSS sg13g2_inv_1
+xii_dec dec_n DEC VDDL VSS sg13g2_inv_1
+xii_trim_ovr trim_ovr_n TRIM_OVR VDDL VSS sg13g2_inv_1
+xii_ti5 ti5_n TI5 VDDL VSS sg13g2_inv_1
+xii_ti4 ti4_n TI4 VDDL VSS sg13g2_inv_1
+xii_ti3 ti3_n TI3 VDDL VSS sg13g2_inv_1
+xii_ti2 ti2_n TI2 VDDL VSS sg13g2_inv_1
+xii_ti1 ti1_n TI1 VDDL VSS sg13g2_inv_1
+xii_ti0 ti0_n TI0 VDDL VSS sg13g2_inv_1
+abr_in
++ [ clk_n rst_n_n dec_n trim_ovr_n ti5_n ti4_n ti3_n ti2_n ti1_n ti0_n ]
++ [ dn_clk dn_rst_n dn_dec dn_trim_ovr dn_ti5 dn_ti4 dn_ti3 dn_ti2 dn_ti1 dn_ti0 ]
++ arnica_adc
+.model arnica_adc adc_bridge in_low={vddl/2} in_high={vddl/2}
++ rise_delay=1p fall_delay=1p
+
+* --- the logic: one input vector, one output vector (bit order in rtl/arnica_cosim.sv) ---
+* ~ inverts a node at the d_cosim port: inputs come inverted from the input inverters, and the
+* outputs go out inverted to the output inverters.
+* delay: d_cosim's output scheduling delay (default 1 ns), set to 10 ps, well under a kit
+* flop's clock-to-output; the real edges come from the kit inverters below.
+acosim
++ [ ~dn_clk ~dn_rst_n ~dn_dec ~dn_trim_ovr ~dn_ti5 ~dn_ti4 ~dn_ti3 ~dn_ti2 ~dn_ti1 ~dn_ti0 ]
++ [ ~qn_smp ~qn_cals ~qn_shrt ~qn_bpa_p8 ~qn_bpa_p7 ~qn_bpa_p6 ~qn_bpa_p5 ~qn_bpa_p4 ~qn_bpa_p3
++ ~qn_bpa_p2 ~qn_bpa_p1 ~qn_bpa_p0 ~qn_bpb_p8 ~qn_bpb_p7 ~qn_bpb_p6 ~qn_bpb_p5 ~qn_bpb_p4
++ ~qn_bpb_p3 ~qn_bpb_p2 ~qn_bpb_p1 ~qn_bpb_p0 ~qn_bpa_n8 ~qn_bpa_n7 ~qn_bpa_n6 ~qn_bpa_n5
++ ~qn_bpa_n4 ~qn_bpa_n3 ~qn_bpa_n2 ~qn_bpa_n1 ~qn_bpa_n0 ~qn_bpb_n8 ~qn_bpb_n7 ~qn_bpb_n6
++ ~qn_bpb_n5 ~qn_bpb_n4 ~qn_bpb_n3 ~qn_bpb_n2 ~qn_bpb_n1 ~qn_bpb_n0 ~qn_t5 ~qn_t4 ~qn_t3 ~qn_t2
++ ~qn_t1 ~qn_t0 ~qn_dout9 ~qn_dout8 ~qn_dout7 ~qn_dout6 ~qn_dout5 ~qn_dout4 ~qn_dout3 ~qn_dout2
++ ~qn_dout1 ~qn_dout0 ~qn_dvalid ~qn_ready ~qn_to5 ~qn_to4 ~qn_to3 ~qn_to2 ~qn_to1 ~qn_to0 ]
++ arnica_dcosim
+.model arnica_dcosim d_cosim simulation="$ROOT/build/cosim/arnica_cosim.so" delay=10p
+
+* --- outputs: bridge, then a kit inverter on VDDL ---
+abr_out
++ [ qn_smp qn_cals qn_shrt qn_bpa_p8 qn_bpa_p7 qn_bpa_p6 qn_bpa_p5 qn_bpa_p4 qn_bpa_p3
++ qn_bpa_p2 qn_bpa_p1 qn_bpa_p0 qn_bpb_p8 qn_bpb_p7 qn_bpb_p6 qn_bpb_p5 qn_bpb_p4 qn_bpb_p3
++ qn_bpb_p2 qn_bpb_p1 qn_bpb_p0 qn_bpa_n8 qn_bpa_n7 qn_bpa_n6 qn_bpa_n5 qn_bpa_n4 qn_bpa_n3
++ qn_bpa_n2 qn_bpa_n1 qn_bpa_n0 qn_bpb_n8 qn_bpb_n7 qn_bpb_n6 qn_bpb_n5 qn_bpb_n4 qn_bpb_n3
++ qn_bpb_n2 qn_bpb_n1 qn_bpb_n0 qn_t5 qn_t4 qn_t3 qn_t2 qn_t1 qn_t0 qn_dout9 qn_dout8 qn_dout7
++ qn_dout6 qn_dout5 qn_dout4 qn_dout3 qn_dout2 qn_dout1 qn_dout0 qn_dvalid qn_ready qn_to5
++ qn_to4 qn_to3 qn_to2 qn_to1 qn_to0 ]
++ [ smp_n cals_n shrt_n bpa_p8_n bpa_p7_n bpa_p6_n bpa_p5_n bpa_p4_n bpa_p3_n bpa_p2_n bpa_p1_n
++ bpa_p0_n bpb_p8_n bpb_p7_n bpb_p6_n bpb_p5_n bpb_p4_n bpb_p3_n bpb_p2_n bpb_p1_n bpb_p0_n
++ bpa_n8_n bpa_n7_n bpa_n6_n bpa_n5_n bpa_n4_n bpa_n3_n bpa_n2_n bpa_n1_n bpa_n0_n bpb_n8_n
++ bpb_n7_n bpb_n6_n bpb_n5_n bpb_n4_n bpb_n3_n bpb_n2_n bpb_n1_n bpb_n0_n t5_n t4_n t3_n t2_n
++ t1_n t0_n dout9_n dout8_n dout7_n dout6_n dout5_n dout4_n dout3_n dout2_n dout1_n dout0_n
++ dvalid_n ready_n to5_n to4_n to3_n to2_n to1_n to0_n ]
++ arnica_dac
+.model arnica_dac dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2}
++ t_rise=50p t_fall=50p
+
+* SMP and CALS each drive the enables of two sample switches plus their routing (estimate
+* 15-30 fF): inv_2. SHRT drives one short switch (estimate under 15 fF): inv_1.
+xio_smp SMP smp_n VDDL VSS sg13g2_inv_2
+xio_cals CALS cals_n VDDL VSS sg13g2_inv_2
+xio_shrt SHRT shrt_n VDDL VSS sg13g2_inv_1
+* Bottom-plate driver inputs (bp_drv, a few fF each): inv_1.
+xio_bpa_p8 BPA_P8 bpa_p8_n VDDL VSS sg13g2_inv_1
+xio_bpa_p7 BPA_P7 bpa_p7_n VDDL VSS sg13g2_inv_1
+xio_bpa_p6 BPA_P6 bpa_p6_n VDDL VSS sg13g2_inv_1
+xio_bpa_p5 BPA_P5 bpa_p5_n VDDL VSS sg13g2_inv_1
+xio_bpa_p4 BPA_P4 bpa_p4_n VDDL VSS sg13g2_inv_1
+xio_bpa_p3 BPA_P3 bpa_p3_n VDDL VSS sg13g2_inv_1
+xio_bpa_p2 BPA_P2 bpa_p2_n VDDL VSS sg13g2_inv_1
+xio_bpa_p1 BPA_P1 bpa_p1_n VDDL VSS sg13g2_inv_1
+xio_bpa_p0 BPA_P0 bpa_p0_n VDDL VSS sg13g2_inv_1
+xio_bpb_p8 BPB_P8 bpb_p8_n VDDL VSS sg13g2_inv_1
+xio_bpb_p7 BPB_P7 bpb_p7_n VDDL VSS sg13g2_inv_1
+xio_bpb_p6 BPB_P6 bpb_p6_n VDDL VSS sg13g2_inv_1
+xio_bpb_p5 BPB_P5 bpb_p5_n VDDL VSS sg13g2_inv_1
+xio_bpb_p4 BPB_P4 bpb_p4_n VDDL VSS sg13g2_inv_1
+xio_bpb_p3 BPB_P3 bpb_p3_n VDDL VSS sg13g2_inv_1
+xio_bpb_p2 BPB_P2 bpb_p2_n VDDL VSS sg13g2_inv_1
+xio_bpb_p1 BPB_P1 bpb_p1_n VDDL VSS sg13g2_inv_1
+xio_bpb_p0 BPB_P0 bpb_p0_n VDDL VSS sg13g2_inv_1
+xio_bpa_n8 BPA_N8 bpa_n8_n VDDL VSS sg13g2_inv_1
+xio_bpa_n7 BPA_N7 bpa_n7_n VDDL VSS sg13g2_inv_1
+xio_bpa_n6 BPA_N6 bpa_n6_n VDDL VSS sg13g2_inv_1
+xio_bpa_n5 BPA_N5 bpa_n5_n VDDL VSS sg13g2_inv_1
+xio_bpa_n4 BPA_N4 bpa_n4_n VDDL VSS sg13g2_inv_1
+xio_bpa_n3 BPA_N3 bpa_n3_n VDDL VSS sg13g2_inv_1
+xio_bpa_n2 BPA_N2 bpa_n2_n VDDL VSS sg13g2_inv_1
+xio_bpa_n1 BPA_N1 bpa_n1_n VDDL VSS sg13g2_inv_1
+xio_bpa_n0 BPA_N0 bpa_n0_n VDDL VSS sg13g2_inv_1
+xio_bpb_n8 BPB_N8 bpb_n8_n VDDL VSS sg13g2_inv_1
+xio_bpb_n7 BPB_N7 bpb_n7_n VDDL VSS sg13g2_inv_1
+xio_bpb_n6 BPB_N6 bpb_n6_n VDDL VSS sg13g2_inv_1
+xio_bpb_n5 BPB_N5 bpb_n5_n VDDL VSS sg13g2_inv_1
+xio_bpb_n4 BPB_N4 bpb_n4_n VDDL VSS sg13g2_inv_1
+xio_bpb_n3 BPB_N3 bpb_n3_n VDDL VSS sg13g2_inv_1
+xio_bpb_n2 BPB_N2 bpb_n2_n VDDL VSS sg13g2_inv_1
+xio_bpb_n1 BPB_N1 bpb_n1_n VDDL VSS sg13g2_inv_1
+xio_bpb_n0 BPB_N0 bpb_n0_n VDDL VSS sg13g2_inv_1
+* comp_core trim inputs (a few fF each): inv_1.
+xio_t5 T5 t5_n VDDL VSS sg13g2_inv_1
+xio_t4 T4 t4_n VDDL VSS sg13g2_inv_1
+xio_t3 T3 t3_n VDDL VSS sg13g2_inv_1
+xio_t2 T2 t2_n VDDL VSS sg13g2_inv_1
+xio_t1 T1 t1_n VDDL VSS sg13g2_inv_1
+xio_t0 T0 t0_n VDDL VSS sg13g2_inv_1
+* Digital pins (the bench's load): inv_1.
+xio_dout9 DOUT9 dout9_n VDDL VSS sg13g2_inv_1
+xio_dout8 DOUT8 dout8_n VDDL VSS sg13g2_inv_1
+xio_dout7 DOUT7 dout7_n VDDL VSS sg13g2_inv_1
+xio_dout6 DOUT6 dout6_n VDDL VSS sg13g2_inv_1
+xio_dout5 DOUT5 dout5_n VDDL VSS sg13g2_inv_1
+xio_dout4 DOUT4 dout4_n VDDL VSS sg13g2_inv_1
+xio_dout3 DOUT3 dout3_n VDDL VSS sg13g2_inv_1
+xio_dout2 DOUT2 dout2_n VDDL VSS sg13g2_inv_1
+xio_dout1 DOUT1 dout1_n VDDL VSS sg13g2_inv_1
+xio_dout0 DOUT0 dout0_n VDDL VSS sg13g2_inv_1
+xio_dvalid DVALID dvalid_n VDDL VSS sg13g2_inv_1
+xio_ready READY ready_n VDDL VSS sg13g2_inv_1
+xio_to5 TO5 to5_n VDDL VSS sg13g2_inv_1
+xio_to4 TO4 to4_n VDDL VSS sg13g2_inv_1
+xio_to3 TO3 to3_n VDDL VSS sg13g2_inv_1
+xio_to2 TO2 to2_n VDDL VSS sg13g2_inv_1
+xio_to1 TO1 to1_n VDDL VSS sg13g2_inv_1
+xio_to0 TO0 to0_n VDDL VSS sg13g2_inv_1
+.ends arnica_ctrl_ams

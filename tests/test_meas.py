@@ -1,0 +1,230 @@
+"""Known-answer tests of the measurements in tools/meas.py, tools/adc_post.py and tools/comp_bench.py."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import comp_bench  # noqa: E402
+import meas  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+# --- trim ---
+
+def test_trim_offsets_sign_and_order():
+    codes = list(range(63, -1, -1))
+    vth = [0.030 - 0.060 * code / 63 for code in codes]  # threshold falls as the code rises
+    off = meas.trim_offsets(codes, vth)
+    assert off[0] == pytest.approx(-30.0)
+    assert off[63] == pytest.approx(30.0)
+    assert np.all(np.diff(off) > 0)
+
+
+@pytest.mark.parametrize("codes", [list(range(63)), list(range(63)) + [62], [float("nan")] + list(range(1, 64))])
+def test_trim_offsets_rejects_missing_or_garbled_codes(codes):
+    with pytest.raises(ValueError):
+        meas.trim_offsets(codes, [0.0] * len(codes))
+
+
+def test_trim_offsets_rejects_nan_threshold():
+    vth = [0.0] * 64
+    vth[5] = float("nan")
+    with pytest.raises(ValueError):
+        meas.trim_offsets(list(range(64)), vth)
+
+
+def test_trim_figures_linear_law():
+    off = np.linspace(-30.0, 30.0, 64)
+    fig = meas.trim_figures(off)
+    assert fig["reach_neg_mv"] == pytest.approx(30.0)
+    assert fig["reach_pos_mv"] == pytest.approx(30.0)
+    assert fig["step_max_mv"] == pytest.approx(60.0 / 63)
+    assert fig["monotonic"] == 1
+    assert fig["zero_code"] in (31, 32)
+
+
+@pytest.mark.parametrize("low,high", [(-20.0, 40.0), (-40.0, 20.0)])
+def test_trim_figures_unequal_sides_both_orders(low, high):
+    fig = meas.trim_figures(np.linspace(low, high, 64))
+    assert fig["reach_neg_mv"] == pytest.approx(-low)
+    assert fig["reach_pos_mv"] == pytest.approx(high)
+
+
+def test_trim_figures_largest_step_and_non_monotonic():
+    off = np.linspace(-30.0, 30.0, 64)
+    off[40] += 2.0  # a step of about 2.95 mV up, then one down
+    fig = meas.trim_figures(off)
+    assert fig["step_max_mv"] == pytest.approx(2.0 + 60.0 / 63)
+    assert fig["monotonic"] == 0
+    assert fig["step_min_mv"] < 0
+
+
+def test_trim_figures_one_sided_reach_is_zero_not_negative():
+    fig = meas.trim_figures(np.linspace(5.0, 40.0, 64))
+    assert fig["reach_neg_mv"] == 0.0
+
+
+def test_trim_figures_rejects_short_table():
+    with pytest.raises(ValueError):
+        meas.trim_figures(np.zeros(63))
+
+
+def test_trim_gain_known_slope():
+    skew = np.linspace(-150.0, 150.0, 64)
+    fig = meas.trim_gain(skew, 0.1 * skew + 2.0, 2.5)
+    assert fig["s_mv_per_ps"] == pytest.approx(0.1)
+    assert fig["s_t0_mv"] == pytest.approx(250.0)
+
+
+def test_trim_gain_rejects_flat_skew_and_bad_t0():
+    with pytest.raises(ValueError):
+        meas.trim_gain(np.zeros(64), np.zeros(64), 2.0)
+    with pytest.raises(ValueError):
+        meas.trim_gain(np.arange(64.0), np.arange(64.0), -1.0)
+
+
+# --- comparator ---
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_decision_times_worst_in_both_orders(order):
+    clk = [10.0, 40.0][::order]
+    dec = [13.0, 47.5][::order]  # 3.0 and 7.5 ns
+    result = meas.decision_times(clk, dec, [(1, 1), (0, 0)])
+    assert result["worst_ns"] == pytest.approx(7.5)
+    assert sorted(result["times_ns"]) == pytest.approx([3.0, 7.5])
+
+
+def test_decision_times_fails_when_decisions_do_not_differ():
+    with pytest.raises(ValueError):
+        meas.decision_times([10.0, 40.0], [13.0, 43.0], [(1, 1), (0, 1)])
+
+
+def test_decision_times_fails_on_swapped_edges():
+    with pytest.raises(ValueError):
+        meas.decision_times([13.0], [10.0], [(1, 1)])
+
+
+def test_tail_lead_takes_earliest_release_and_worst_case():
+    lead = meas.tail_lead([1.0, 1.0], [3.0, 2.0], [2.5, 4.0])
+    assert lead == pytest.approx(1.0)
+    assert meas.tail_lead([1.0, 1.0], [2.0, 3.0], [4.0, 2.5]) == pytest.approx(1.0)
+
+
+def test_tracker_bracket_check():
+    deltas = comp_bench.first_deltas()
+    values = {"k_a": 0.0, "k_z": 0.020}
+    assert comp_bench.tracked(values, "k", deltas) == pytest.approx(0.020)
+    values = {"k_a": 0.0, "k_z": sum(deltas)}  # every step one way: the threshold is beyond reach
+    with pytest.raises(SystemExit):
+        comp_bench.tracked(values, "k", deltas)
+
+
+def test_schedule_pwl_times_increase():
+    schedule = comp_bench.Schedule()
+    schedule.add(comp_bench.first_deltas(), 0, 0.75, reset=True)
+    schedule.add(comp_bench.next_deltas(), 1, 0.75)
+    for text in (schedule.pwl(lambda c: c[0], windowed=True), schedule.pwl(lambda c: 1.2 * (c[1] & 1)), schedule.reset_pwl()):
+        times = [float(word[:-1]) for word in text.split()[0::2]]
+        assert all(b > a for a, b in zip(times, times[1:]))
+    # the code source steps to 1 inside the low half before the first cycle of code 1
+    text = schedule.pwl(lambda c: c[1])
+    pairs = list(zip(text.split()[0::2], text.split()[1::2]))
+    first_one = next(float(t[:-1]) for t, v in pairs if float(v) == 1.0)
+    start = comp_bench.FIRST_NS + len(comp_bench.first_deltas()) * comp_bench.T_NS
+    assert start - comp_bench.T_NS < first_one < start
+
+
+# --- converter ---
+
+def levels_for(code, vdd=1.2):
+    return [vdd if code >> bit & 1 else 0.0 for bit in range(10)]
+
+
+@pytest.mark.parametrize("code", [0, 1, 511, 512, 972, 1023])
+def test_code_from_levels_round_trip(code):
+    assert meas.code_from_levels(levels_for(code), 1.2) == code
+
+
+def test_code_from_levels_bit_order():
+    # bit 0 alone is code 1, not 512: a reversed bus would give 512
+    assert meas.code_from_levels([1.2] + [0.0] * 9, 1.2) == 1
+
+
+def test_code_from_levels_rejects_mid_rail_and_missing():
+    with pytest.raises(ValueError):
+        meas.code_from_levels([0.6] + [0.0] * 9, 1.2)
+    with pytest.raises(ValueError):
+        meas.code_from_levels([0.0] * 9, 1.2)
+
+
+def test_ideal_code():
+    assert meas.ideal_code(0.0) == 511.5
+    assert meas.ideal_code(0.9) == pytest.approx(511.5 + 460.8)
+    assert meas.ideal_code(-0.9) == pytest.approx(511.5 - 460.8)
+
+
+def test_adc_figures_known_answer():
+    fig = meas.adc_figures(520, [512, 975, 48], [0.0, 0.9, -0.9], 720.0, 720.0 + 54.3 * 31.25, 31.25)
+    assert fig["os_pre_mv"] == pytest.approx(8.5 * 1.953125)
+    assert fig["seed_big"] == 1
+    assert fig["os_cal_lsb"] == pytest.approx(0.5)
+    assert fig["code_err_lsb"] == pytest.approx(max(abs(975 - 972.3), abs(48 - 50.7)))
+    assert fig["cal_cycles"] == 55
+
+
+@pytest.mark.parametrize("pre,big", [(519, 0), (504, 0), (520, 1), (503, 1)])
+def test_adc_seed_big_threshold_both_signs(pre, big):
+    fig = meas.adc_figures(pre, [512, 972, 51], [0.0, 0.9, -0.9], 0.0, 100.0, 31.25)
+    assert fig["seed_big"] == big
+
+
+def test_adc_figures_rejects_bad_inputs():
+    with pytest.raises(ValueError):
+        meas.adc_figures(512, [512, 972], [0.9, 0.0], 0.0, 100.0, 31.25)
+    with pytest.raises(ValueError):
+        meas.adc_figures(512, [512], [0.0], 100.0, 50.0, 31.25)
+    with pytest.raises(ValueError):
+        meas.adc_figures(1024, [512], [0.0], 0.0, 50.0, 31.25)
+
+
+def run_post(tmp_path, text):
+    (tmp_path / "run.log").write_text(text)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "adc_post.py")], env=env, capture_output=True, text=True)
+
+
+def test_adc_post_case(tmp_path):
+    done = run_post(tmp_path, (CASES / "adc_run.log").read_text())
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert int(figures["code_pre"]) == 521
+    assert int(figures["code_0v"]) == 512
+    assert int(figures["code_p09"]) == 970
+    assert int(figures["code_n09"]) == 53
+    assert float(figures["cal_cycles"]) == 55
+    assert float(figures["code_err_lsb"]) == pytest.approx(2.3, abs=1e-6)
+    # 1.2 V x 40 uA + 1.0 V x 10 uA + 5 uA x 0.4 V
+    assert float(figures["power_uw"]) == pytest.approx(48.0 + 10.0 + 2.0)
+    assert float(figures["logic_power_uw"]) == pytest.approx(12.0)
+
+
+def test_adc_post_fails_on_garbled_or_missing_lines(tmp_path):
+    text = (CASES / "adc_run.log").read_text()
+    assert run_post(tmp_path, text.replace("b3_2 ", "bx_2 ")).returncode != 0
+    assert run_post(tmp_path, text.replace("i_vdd  = -4.0e-05", "i_vdd  = garbage")).returncode != 0
+    # a conversion that ended a cycle late: the sequence has moved, so the figures would be misread
+    assert run_post(tmp_path, text.replace("tdv_3 = 3.4551e-06", "tdv_3 = 3.4864e-06")).returncode != 0
+
+
+def test_adc_post_fails_without_log(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "adc_post.py")], env=env, capture_output=True, text=True)
+    assert done.returncode != 0

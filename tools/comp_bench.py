@@ -1,0 +1,295 @@
+"""The comp and trim benches of arnica-sar: threshold tracking on comp_core in ngspice.
+
+Run by signoff as a command bench (it sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
+SIGNOFF_VDD), or by hand with the same variables. One ngspice transient a bench, single-threaded.
+
+The comparator runs clocked without pause, as in the converter, so its threshold is the one of
+periodic operation. A bench instrument (ideal, outside the IP) tracks the threshold: after each
+decision it moves the differential input by -delta if DEC = 1 and by +delta if DEC = 0, with delta
+halving every cycle (a successive approximation on the comparator's own decisions).
+
+  trim  codes 0..63 in turn at a comparator common mode of 0.75 V, in 8 runs of 8 codes side by
+        side: 2 + 11 cycles for the first code of a run (delta from 32 mV), then 3 + 6 cycles a
+        code (3 to settle after the code change, then delta from 2 mV, starting at the last
+        threshold). Prints reach_neg_mv, reach_pos_mv, step_max_mv, monotonic, zero_code,
+        t0_ns, s_mv_per_ps and s_t0_mv; writes the offset-versus-code table trim_table.csv.
+  comp  codes 0 and 63 at comparator common modes 0.70 and 0.80 V: 2 + 11 tracking cycles, then
+        three cycles at threshold - 5 mV, + 1 mV and - 1 mV. Prints each decision time (CLK rise to
+        DEC at the core's pins), the worst as tdec_ns, and the tail's lead tail_lead_ns; fails
+        unless the +1 mV and -1 mV decisions are 1 and 0.
+
+  offset  the neutral code at 0.75 V: the comparator's offset, for the seed scan (tools/seed_scan.py).
+
+A failed run or measure, a threshold that the tracker did not bracket, or an unparsed line is an
+error (exit 1).
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import meas  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "benches" / "comp_fixture.inc"
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+T_NS = 31.25  # clock period
+FIRST_NS = 2.0  # delay of the first CLK edge at the source
+WINDOW_NS = (17.5, 18.5)  # tracker update, inside the low half after each rising edge
+TMAX_NS = 0.05  # largest time step: at 0.1 ns the threshold moved by 0.6 mV against 20 ps; at 50 ps by 0.03 mV
+CHUNKS = 8  # the trim bench runs the 64 codes as 8 ngspice runs of 8 codes side by side
+
+
+def first_deltas(start=0.032, steps=11):
+    return [0.0, 0.0] + [start / 2 ** n for n in range(steps)]
+
+
+def next_deltas(start=0.002, steps=6, settle=3):
+    """After a code change the starving legs' bias needs about 3 cycles to settle (design notes)."""
+    return [0.0] * settle + [start / 2 ** n for n in range(steps)]
+
+
+class Schedule:
+    """Per-cycle settings: tracker delta, code, common mode, input step."""
+
+    def __init__(self):
+        self.cycles = []
+        self.resets = []
+
+    def add(self, deltas, code, vcm, step=0.0, reset=False):
+        """Cycles of one segment; reset zeroes the tracker in the window before its first cycle."""
+        first = len(self.cycles)
+        self.cycles += [(delta, code, vcm, step) for delta in deltas]
+        if reset:
+            self.resets.append(first)
+        return first, len(self.cycles) - 1
+
+    def pwl(self, pick, scale=1.0, windowed=False):
+        """PWL text of one quantity; values change inside each cycle's update window."""
+        points, last = [], None
+        for n, cycle in enumerate(self.cycles):
+            value = pick(cycle) * scale
+            start = FIRST_NS + n * T_NS + (WINDOW_NS[0] if windowed else -T_NS + WINDOW_NS[1] + 0.5)
+            if windowed:
+                points += [(start - 0.01, 0.0), (start, value), (start + 1.0, value), (start + 1.01, 0.0)]
+            elif value != last:
+                points += [(max(start, 0.0) - 0.2 if points else 0.0, last if points else value), (max(start, 0.0), value)]
+            last = value
+        if not windowed:
+            points.append((self.stop_ns(), last))
+        clean = []
+        for time, value in points:
+            if clean and time <= clean[-1][0]:
+                time = clean[-1][0] + 0.001
+            clean.append((time, value))
+        return " ".join(f"{time:.4f}n {value:.9g}" for time, value in clean)
+
+    def reset_pwl(self):
+        """1 in the update window of the cycle before each reset segment (0 V at the start anyway)."""
+        points = [(0.0, 0.0)]
+        for first in self.resets:
+            if first:
+                start = FIRST_NS + (first - 1) * T_NS + WINDOW_NS[0]
+                points += [(start - 0.01, 0.0), (start, 1.0), (start + 1.0, 1.0), (start + 1.01, 0.0)]
+        points.append((self.stop_ns(), 0.0))
+        return " ".join(f"{time:.4f}n {value:g}" for time, value in points)
+
+    def stop_ns(self):
+        return FIRST_NS + len(self.cycles) * T_NS
+
+    def rise_time(self, n):
+        return FIRST_NS + n * T_NS
+
+
+def sources(schedule, vdd):
+    bit = lambda b: (lambda cycle: vdd * (cycle[1] >> b & 1))
+    lines = [f"vt{b} t{b} 0 pwl({schedule.pwl(bit(b))})" for b in range(6)]
+    lines += [
+        f"vcm cm 0 pwl({schedule.pwl(lambda cycle: cycle[2])})",
+        f"vstp stp 0 pwl({schedule.pwl(lambda cycle: cycle[3])})",
+        f"venv env 0 pwl({schedule.pwl(lambda cycle: cycle[0], windowed=True)})",
+        f"vrst rst 0 pwl({schedule.reset_pwl()})",
+        "* threshold tracker: 1 nF integrates -delta (DEC = 1) or +delta (DEC = 0) in each 1 ns window;",
+        "* in a reset window it discharges to 0 V with a 0.1 ns time constant",
+        f"btrk 0 trk i = -v(env) * (v(dec) > {vdd / 2} ? 1 : -1) - 10 * v(rst) * v(trk)",
+        "ctrk trk 0 1n",
+        "rtrk trk 0 1e15",
+        "bp inpa 0 v = v(cm) + (v(trk) + v(stp)) / 2",
+        "bn inna 0 v = v(cm) - (v(trk) + v(stp)) / 2",
+    ]
+    return lines
+
+
+def deck(schedule, measures, vdd, title):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    return "\n".join([
+        f"* arnica-sar {title} bench: comp_core in periodic operation (written by tools/comp_bench.py)",
+        f".include {header}", f".include {netlist}", f".include {STDCELLS}", f".include {FIXTURE}",
+        *sources(schedule, vdd),
+        ".option reltol=1e-3",
+        f".tran {TMAX_NS}n {schedule.stop_ns():.3f}n",
+        *measures, ".control", "set num_threads=1", "run", ".endc", ".end", ""])
+
+
+def run(name, text):
+    return finish(name, start(name, text))
+
+
+def start(name, text):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    path = folder / f"{name}_run.sp"
+    path.write_text(text)
+    log = (folder / f"{name}_run.log").open("w")
+    return subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True)
+
+
+def finish(name, process):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    code = process.wait()
+    log = (folder / f"{name}_run.log").read_text()
+    bad = [line.strip() for line in log.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted|failed!", line)]
+    if code != 0 or bad:
+        raise SystemExit(f"{name}: ngspice failed ({code}): {bad[:3]}; see {folder}/{name}_run.log")
+    values = {}
+    for key, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", log):
+        try:
+            values[key.lower()] = float(value)
+        except ValueError:
+            raise SystemExit(f"{name}: unparsed measure {key} = {value}")
+    return values
+
+
+def tracked(values, name, deltas):
+    """The tracker's final value; an error where every step went one way (not bracketed)."""
+    start, end = values[f"{name}_a"], values[f"{name}_z"]
+    if abs(end - start) > 0.999 * sum(deltas):
+        raise SystemExit(f"{name}: the threshold lies outside the tracker's reach ({start:.4g} -> {end:.4g} V)")
+    return end
+
+
+def window_end(n):
+    return FIRST_NS + n * T_NS + WINDOW_NS[1] + 0.5
+
+
+def trim_chunk(codes, vdd):
+    """One run over some codes in turn; the first of them is tracked from 0 V with a wide delta."""
+    schedule, segments = Schedule(), []
+    for code in codes:
+        deltas = first_deltas() if code == codes[0] else next_deltas()
+        segments.append((code, deltas, schedule.add(deltas, code, 0.75)))
+    half, lines = vdd / 2, []
+    for code, deltas, (first, last) in segments:
+        lines += [f".meas tran k{code}_a find v(trk) at={window_end(first - 1) if first else 0.1:.4f}n",
+                  f".meas tran k{code}_z find v(trk) at={window_end(last):.4f}n",
+                  f".meas tran ck{code} when v(clk)={half} rise={last + 1}",
+                  f".meas tran xk{code} when v(xdut.pchx)={half} rise={last + 1}",
+                  f".meas tran yk{code} when v(xdut.pchy)={half} rise={last + 1}"]
+    return segments, deck(schedule, lines, vdd, "trim")
+
+
+def trim_bench(vdd):
+    size = 64 // CHUNKS
+    chunks = [trim_chunk(list(range(first, first + size)), vdd) for first in range(0, 64, size)]
+    running = [(f"trim{index}", start(f"trim{index}", text)) for index, (_, text) in enumerate(chunks)]
+    values, segments = {}, []
+    for (name, process), (parts, _) in zip(running, chunks):
+        values |= finish(name, process)
+        segments += parts
+    vth = [tracked(values, f"k{code}", deltas) for code, deltas, _ in segments]
+    offsets = meas.trim_offsets(list(range(64)), vth)
+    figures = meas.trim_figures(offsets)
+    clk = np.array([values[f"ck{code}"] for code in range(64)])
+    rel_b = (np.array([values[f"xk{code}"] for code in range(64)]) - clk) * 1e9
+    rel_a = (np.array([values[f"yk{code}"] for code in range(64)]) - clk) * 1e9
+    skew_ps = (rel_a - rel_b) * 1000.0
+    gain = meas.trim_gain(skew_ps, offsets, rel_b[0])
+    with (Path(os.environ["SIGNOFF_DIR"]) / "trim_table.csv").open("w") as out:
+        out.write("code,offset_mv,release_a_ns,release_b_ns,skew_ps\n")
+        for code in range(64):
+            out.write(f"{code},{offsets[code]:.4f},{rel_a[code]:.4f},{rel_b[code]:.4f},{skew_ps[code]:.2f}\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"t0_ns = {rel_b[0]:.6g}")
+    print(f"release_a_ns = {rel_a.mean():.6g}")
+    for name, value in gain.items():
+        print(f"{name} = {value:.6g}")
+    print(f"offset_neutral_mv = {offsets[27]:.6g}")
+
+
+def comp_bench(vdd):
+    schedule, cases = Schedule(), []
+    for vcm in (0.70, 0.80):
+        for code in (0, 63):
+            deltas = first_deltas()
+            track = schedule.add(deltas, code, vcm, reset=True)
+            steps = schedule.add([0.0, 0.0, 0.0], code, vcm)
+            # the steps: -5 mV, +1 mV, -1 mV about the tracked threshold
+            for offset, step in enumerate((-0.005, 0.001, -0.001)):
+                n = steps[0] + offset
+                schedule.cycles[n] = (0.0, code, vcm, step)
+            cases.append((f"c{code}_cm{round(vcm * 100)}", deltas, track, steps))
+    half, lines = vdd / 2, []
+    for tag, deltas, (first, last), (sa, sc) in cases:
+        sb = sa + 1
+        lines += [f".meas tran {tag}_a find v(trk) at={window_end(first - 1) if first else 0.1:.4f}n",
+                  f".meas tran {tag}_z find v(trk) at={window_end(last):.4f}n"]
+        for n, label in ((sa, "1"), (sb, "2"), (sc, "3")):
+            lines.append(f".meas tran {tag}_d{label} find v(dec) at={schedule.rise_time(n) + 14.5:.4f}n")
+        for n, label in ((sb, "2"), (sc, "3")):
+            lines += [f".meas tran {tag}_c{label} when v(clk)={half} rise={n + 1}",
+                      f".meas tran {tag}_t{label} when v(xdut.tail)={half} rise={n + 1}",
+                      f".meas tran {tag}_x{label} when v(xdut.pchx)={half} rise={n + 1}",
+                      f".meas tran {tag}_y{label} when v(xdut.pchy)={half} rise={n + 1}"]
+        lines += [f".meas tran {tag}_er when v(dec)={half} rise=1 td={schedule.rise_time(sb):.4f}n",
+                  f".meas tran {tag}_ef when v(dec)={half} fall=1 td={schedule.rise_time(sc):.4f}n"]
+    values = run("comp", deck(schedule, lines, vdd, "comp"))
+    clk, edge, levels, tail, rel_x, rel_y, names = [], [], [], [], [], [], []
+    for tag, deltas, _, _ in cases:
+        vth = tracked(values, tag, deltas)
+        print(f"threshold_{tag}_mv = {vth * 1000:.5g}")
+        seen = [int(values[f"{tag}_d{n}"] > half) for n in (1, 2, 3)]
+        if seen[0] != 0:
+            raise SystemExit(f"comp: {tag}: 5 mV below the threshold gave DEC = 1")
+        clk += [values[f"{tag}_c2"] * 1e9, values[f"{tag}_c3"] * 1e9]
+        edge += [values[f"{tag}_er"] * 1e9, values[f"{tag}_ef"] * 1e9]
+        levels += [(1, seen[1]), (0, seen[2])]
+        tail += [values[f"{tag}_t2"] * 1e9, values[f"{tag}_t3"] * 1e9]
+        rel_x += [values[f"{tag}_x2"] * 1e9, values[f"{tag}_x3"] * 1e9]
+        rel_y += [values[f"{tag}_y2"] * 1e9, values[f"{tag}_y3"] * 1e9]
+        names += [f"{tag}_pos", f"{tag}_neg"]
+    result = meas.decision_times(clk, edge, levels)
+    for name, value in zip(names, result["times_ns"]):
+        print(f"tdec_{name}_ns = {value:.5g}")
+    print(f"tdec_ns = {result['worst_ns']:.6g}")
+    print(f"tail_lead_ns = {meas.tail_lead(tail, rel_x, rel_y):.6g}")
+
+
+def offset_bench(vdd):
+    """The comparator's offset at the neutral code (27) and CM 0.75 V: the short bench of the seed scan."""
+    schedule = Schedule()
+    deltas = first_deltas()
+    first, last = schedule.add(deltas, 27, 0.75)
+    lines = [f".meas tran n_a find v(trk) at=0.1n", f".meas tran n_z find v(trk) at={window_end(last):.4f}n"]
+    values = run("offset", deck(schedule, lines, vdd, "offset"))
+    print(f"offset_mv = {-1000.0 * tracked(values, 'n', deltas):.5g}")
+
+
+def main(argv):
+    benches = {"trim": trim_bench, "comp": comp_bench, "offset": offset_bench}
+    if len(argv) != 2 or argv[1] not in benches:
+        raise SystemExit("usage: comp_bench.py trim|comp|offset")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not os.environ.get(name):
+            raise SystemExit(f"comp_bench.py: {name} is not set")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    benches[argv[1]](vdd)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,47 @@
+# Design notes
+
+Each design failure met while building arnica-sar: what failed, its cause, its fix. Figures name
+the run that showed them; all are schematic runs (no layout is drawn yet) at tt unless a corner is
+named. The trim's s and t0 at each corner, as the CI run printed them, are in the table at the end.
+
+## Comparator core (comp_core)
+
+1. **The bias of the starving legs sagged by 26 mV at every clock edge.** Seen in a plain transient
+   of comp_core (VBS 0.316 V at rest, 0.233 V 1 ns after CLK rise; release 7 ns instead of about
+   2.5). Cause: while CLK is low the legs' common source K floats up to about 0.4 V (the legs leak
+   from the precharged node), and at CLK rise K falls to 0 V and pulls VBS down through the legs'
+   gate-source capacitance; the 5 uA diode restores it only slowly. Fix: a 2 pF MOS decoupling
+   capacitor on each path's VBS (trim_idac), and one diode a path so that the two paths do not
+   disturb each other.
+2. **The latch sat at its midpoint for a whole cycle with 80 mV at the input.** Seen in a
+   six-cycle transient (OUTP = OUTN = 0.60 V with X = Y = 0 V). Cause: a 1 um latch-tail PMOS
+   starved the cross-coupled pair, whose loop gain then stayed below 1 once X and Y had both
+   fallen. Fix: latch tail 4 um, latch PMOS 2 um, latch NMOS 1 um.
+3. **The threshold from a single decision after the operating point was 15 mV off the threshold
+   in clocked operation.** Seen by comparing a bisection of single decisions (code 0, +39 mV) with
+   six clocked cycles at a fixed input (+54 mV). Cause: the first cycle after the operating point
+   starts from a state that clocked operation never returns to (common source, K nodes, bias
+   nodes). Fix, in the benches: the comparator runs clocked without pause and a bench instrument
+   tracks its threshold by successive approximation on its own decisions (tools/comp_bench.py).
+4. **Decisions depended on the simulator's time step.** Seen in tracking runs of codes 24, 27
+   and 30: the threshold moved by up to 7 mV between a 0.5 ns and a 20 ps largest step, and by
+   0.6 mV between 0.1 ns and 20 ps; at 50 ps it stayed within 0.03 mV of 20 ps. Cause: the trim
+   turns picoseconds of release skew into millivolts, so the release and the latch's race need a
+   fine step. Fix: 50 ps largest step in the comparator benches (TMAX_NS in tools/comp_bench.py).
+5. **The trim gain was 3.5 times the plan's.** Seen in the first trim run: offsets +55 to -50 mV
+   over the 64 codes, s = 0.36 mV/ps. Cause: with 30 uA of tail current and only the devices'
+   capacitance on X and Y, the integration took about 0.4 ns. Fix: tail current 20 uA and a 7 fF
+   MIM capacitor on each of X and Y (comp_dt), which brought s to about 0.16 mV/ps.
+6. **The 32-unit leg gave about 4 units too little current** (a 4 mV step back between codes 31
+   and 32, nominal). Seen in a clocked run at code 31, then code 32. Cause: each binary leg's gate
+   was fed through a minimum switch; the fall of K at CLK rise pulled the gate down through its own
+   gate-source capacitance, and the large legs recovered more slowly. Fix: the pass device scales
+   with the leg (0.15 um a unit), so all gates have the same RC and the legs stay in ratio.
+7. **After a code change the threshold needed about three cycles to settle.** Seen in the trim
+   run: codes 24, 40 and 56 read the offset of the code before; a clocked run at code 24 settled
+   1.1 mV away from it within four cycles. Cause: switching leg gates draws charge from VBS, and a
+   0.2 mV dip of VBS already moves the offset by about 2 mV (s x t0 is about 460 mV). Fix, in the
+   trim bench: three cycles to settle after each code change before tracking. The calibration's
+   majority of eight decisions a bit absorbs the first, unsettled ones.
+8. **The reach missed +24 mV** (-24.9/+23.3 mV, after fix 5). Fix: the starved node's MIM from
+   80 to 116 fF, which made t0 2.9 ns and the reach -32.3/+33.8 mV at tt.
