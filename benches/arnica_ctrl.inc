@@ -1,8 +1,8 @@
 * arnica_ctrl_ams: the converter's logic, rtl/arnica_ctrl.sv, in ngspice through d_cosim and
 * Verilator (build/cosim/arnica_cosim.so, made by tools/build_cosim.sh), with a kit standard cell
-* at every pin, powered from VDDL/VSS: each input drives a kit inverter before its adc_bridge, and
-* each dac_bridge output drives a kit inverter, so every edge that the analog blocks see (and the
-* load on DEC) is a real kit-cell edge. The XSPICE parts run with 1 ps delays and 50 ps ramps.
+* at every pin that meets an analog block, powered from VDDL/VSS: each input drives a kit inverter
+* before its adc_bridge, and each dac_bridge output that drives an analog block drives a kit
+* inverter, so every edge that the analog blocks see (and the load on DEC) is a real kit-cell edge. The XSPICE parts run with 1 ps delays and 50 ps ramps.
 * Inverters, not buffers: half the transistors to simulate, same output stage as sg13g2_buf_1;
 * the inversion is undone on the d_cosim side (~ on its nodes).
 *
@@ -52,7 +52,9 @@ abr_in
 
 * --- the logic: one input vector, one output vector (bit order in rtl/arnica_cosim.sv) ---
 * ~ inverts a node at the d_cosim port: inputs come inverted from the input inverters, and the
-* outputs go out inverted to the output inverters.
+* outputs that drive analog blocks go out inverted to their output inverters. The digital pins
+* (DOUT, DVALID, READY, TRIM_OUT) load no analog block: they leave through the bridge alone, with
+* its 50 ps ramps, which saves 36 transistors in every converter run.
 * delay: d_cosim's output scheduling delay (default 1 ns), set to 10 ps, well under a kit
 * flop's clock-to-output; the real edges come from the kit inverters below.
 acosim
@@ -62,8 +64,8 @@ acosim
 + ~qn_bpb_p3 ~qn_bpb_p2 ~qn_bpb_p1 ~qn_bpb_p0 ~qn_bpa_n8 ~qn_bpa_n7 ~qn_bpa_n6 ~qn_bpa_n5
 + ~qn_bpa_n4 ~qn_bpa_n3 ~qn_bpa_n2 ~qn_bpa_n1 ~qn_bpa_n0 ~qn_bpb_n8 ~qn_bpb_n7 ~qn_bpb_n6
 + ~qn_bpb_n5 ~qn_bpb_n4 ~qn_bpb_n3 ~qn_bpb_n2 ~qn_bpb_n1 ~qn_bpb_n0 ~qn_t5 ~qn_t4 ~qn_t3 ~qn_t2
-+ ~qn_t1 ~qn_t0 ~qn_dout9 ~qn_dout8 ~qn_dout7 ~qn_dout6 ~qn_dout5 ~qn_dout4 ~qn_dout3 ~qn_dout2
-+ ~qn_dout1 ~qn_dout0 ~qn_dvalid ~qn_ready ~qn_to5 ~qn_to4 ~qn_to3 ~qn_to2 ~qn_to1 ~qn_to0 ]
++ ~qn_t1 ~qn_t0 qn_dout9 qn_dout8 qn_dout7 qn_dout6 qn_dout5 qn_dout4 qn_dout3 qn_dout2
++ qn_dout1 qn_dout0 qn_dvalid qn_ready qn_to5 qn_to4 qn_to3 qn_to2 qn_to1 qn_to0 ]
 + arnica_dcosim
 .model arnica_dcosim d_cosim simulation="$ROOT/build/cosim/arnica_cosim.so" delay=10p
 
@@ -80,8 +82,8 @@ abr_out
 + bpa_p0_n bpb_p8_n bpb_p7_n bpb_p6_n bpb_p5_n bpb_p4_n bpb_p3_n bpb_p2_n bpb_p1_n bpb_p0_n
 + bpa_n8_n bpa_n7_n bpa_n6_n bpa_n5_n bpa_n4_n bpa_n3_n bpa_n2_n bpa_n1_n bpa_n0_n bpb_n8_n
 + bpb_n7_n bpb_n6_n bpb_n5_n bpb_n4_n bpb_n3_n bpb_n2_n bpb_n1_n bpb_n0_n t5_n t4_n t3_n t2_n
-+ t1_n t0_n dout9_n dout8_n dout7_n dout6_n dout5_n dout4_n dout3_n dout2_n dout1_n dout0_n
-+ dvalid_n ready_n to5_n to4_n to3_n to2_n to1_n to0_n ]
++ t1_n t0_n DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0
++ DVALID READY TO5 TO4 TO3 TO2 TO1 TO0 ]
 + arnica_dac
 .model arnica_dac dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2}
 + t_rise=50p t_fall=50p
@@ -135,23 +137,4 @@ xio_t3 T3 t3_n VDDL VSS sg13g2_inv_1
 xio_t2 T2 t2_n VDDL VSS sg13g2_inv_1
 xio_t1 T1 t1_n VDDL VSS sg13g2_inv_1
 xio_t0 T0 t0_n VDDL VSS sg13g2_inv_1
-* Digital pins (the bench's load): inv_1.
-xio_dout9 DOUT9 dout9_n VDDL VSS sg13g2_inv_1
-xio_dout8 DOUT8 dout8_n VDDL VSS sg13g2_inv_1
-xio_dout7 DOUT7 dout7_n VDDL VSS sg13g2_inv_1
-xio_dout6 DOUT6 dout6_n VDDL VSS sg13g2_inv_1
-xio_dout5 DOUT5 dout5_n VDDL VSS sg13g2_inv_1
-xio_dout4 DOUT4 dout4_n VDDL VSS sg13g2_inv_1
-xio_dout3 DOUT3 dout3_n VDDL VSS sg13g2_inv_1
-xio_dout2 DOUT2 dout2_n VDDL VSS sg13g2_inv_1
-xio_dout1 DOUT1 dout1_n VDDL VSS sg13g2_inv_1
-xio_dout0 DOUT0 dout0_n VDDL VSS sg13g2_inv_1
-xio_dvalid DVALID dvalid_n VDDL VSS sg13g2_inv_1
-xio_ready READY ready_n VDDL VSS sg13g2_inv_1
-xio_to5 TO5 to5_n VDDL VSS sg13g2_inv_1
-xio_to4 TO4 to4_n VDDL VSS sg13g2_inv_1
-xio_to3 TO3 to3_n VDDL VSS sg13g2_inv_1
-xio_to2 TO2 to2_n VDDL VSS sg13g2_inv_1
-xio_to1 TO1 to1_n VDDL VSS sg13g2_inv_1
-xio_to0 TO0 to0_n VDDL VSS sg13g2_inv_1
 .ends arnica_ctrl_ams

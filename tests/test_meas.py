@@ -1,4 +1,4 @@
-"""Known-answer tests of the measurements in tools/meas.py, tools/adc_post.py and tools/comp_bench.py."""
+"""Known-answer tests of the measurements in tools/meas.py, tools/adc_bench.py and tools/comp_bench.py."""
 
 import math
 import os
@@ -11,6 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
+import adc_bench  # noqa: E402
 import comp_bench  # noqa: E402
 import meas  # noqa: E402
 
@@ -195,36 +196,65 @@ def test_adc_figures_rejects_bad_inputs():
         meas.adc_figures(1024, [512], [0.0], 0.0, 50.0, 31.25)
 
 
-def run_post(tmp_path, text):
-    (tmp_path / "run.log").write_text(text)
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
-    return subprocess.run([sys.executable, str(ROOT / "tools" / "adc_post.py")], env=env, capture_output=True, text=True)
+def case_values(name, text=None):
+    return adc_bench.read_values(text if text is not None else (CASES / name).read_text())
 
 
-def test_adc_post_case(tmp_path):
-    done = run_post(tmp_path, (CASES / "adc_run.log").read_text())
-    assert done.returncode == 0, done.stderr
-    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
-    assert int(figures["code_pre"]) == 521
-    assert int(figures["code_0v"]) == 512
-    assert int(figures["code_p09"]) == 970
-    assert int(figures["code_n09"]) == 53
-    assert float(figures["cal_cycles"]) == 55
-    assert float(figures["code_err_lsb"]) == pytest.approx(2.3, abs=1e-6)
+def case_figures(pre=None, main=None):
+    return adc_bench.figures(case_values("adc_pre.log", pre), case_values("adc.log", main), 1.2)
+
+
+def test_adc_bench_case():
+    figures = case_figures()
+    assert figures["code_pre"] == 521
+    assert (figures["code_0v"], figures["code_p09"], figures["code_n09"]) == (512, 970, 53)
+    assert figures["cal_cycles"] == 55
+    assert figures["code_err_lsb"] == pytest.approx(2.3, abs=1e-6)
     # 1.2 V x 40 uA + 1.0 V x 10 uA + 5 uA x 0.4 V
-    assert float(figures["power_uw"]) == pytest.approx(48.0 + 10.0 + 2.0)
-    assert float(figures["logic_power_uw"]) == pytest.approx(12.0)
+    assert figures["power_uw"] == pytest.approx(48.0 + 10.0 + 2.0)
+    assert figures["logic_power_uw"] == pytest.approx(12.0)
 
 
-def test_adc_post_fails_on_garbled_or_missing_lines(tmp_path):
-    text = (CASES / "adc_run.log").read_text()
-    assert run_post(tmp_path, text.replace("b3_2 ", "bx_2 ")).returncode != 0
-    assert run_post(tmp_path, text.replace("i_vdd  = -4.0e-05", "i_vdd  = garbage")).returncode != 0
+def test_adc_bench_fails_on_garbled_or_missing_lines():
+    main = (CASES / "adc.log").read_text()
+    pre = (CASES / "adc_pre.log").read_text()
+    with pytest.raises(SystemExit):
+        case_figures(main=main.replace("b3_1 ", "bx_1 "))
+    with pytest.raises(SystemExit):
+        case_figures(main=main.replace("i_vdd  = -4.0e-05", "i_vdd  = garbage"))
+    with pytest.raises(SystemExit):
+        case_figures(main=main.replace("tready = 1.736875e-06", ""))
+    with pytest.raises(SystemExit):
+        case_figures(pre=pre.replace("b9_1 ", "b9_x "))
     # a conversion that ended a cycle late: the sequence has moved, so the figures would be misread
-    assert run_post(tmp_path, text.replace("tdv_3 = 3.4551e-06", "tdv_3 = 3.4864e-06")).returncode != 0
+    with pytest.raises(SystemExit):
+        case_figures(main=main.replace("tdv_2 = 2.7676e-06", "tdv_2 = 2.7989e-06"))
+    with pytest.raises(SystemExit):
+        case_figures(pre=pre.replace("tdv_1 = 6.4263e-07", "tdv_1 = 6.7388e-07"))
 
 
-def test_adc_post_fails_without_log(tmp_path):
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
-    done = subprocess.run([sys.executable, str(ROOT / "tools" / "adc_post.py")], env=env, capture_output=True, text=True)
+def test_adc_bench_runs_must_not_be_swapped():
+    # the pre-calibration log has one conversion where the calibrated run has three
+    with pytest.raises(SystemExit):
+        adc_bench.figures(case_values("adc.log"), case_values("adc_pre.log"), 1.2)
+
+
+def test_adc_bench_fails_without_environment(tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "adc_bench.py")], env=env, capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_adc_bench_fails_when_ngspice_fails(tmp_path):
+    # a stand-in ngspice that prints an error and exits 1: the bench must exit non-zero
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\necho 'Error: no such model'\nexit 1\n")
+    (fake / "ngspice").chmod(0o755)
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    env = dict(os.environ, PATH=f"{fake}:{os.environ['PATH']}", SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2",
+               SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "adc_bench.py")], env=env, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "ngspice failed" in done.stderr

@@ -1,0 +1,33 @@
+* adc_pre: arnica-sar before calibration: TRIM_OVR at the neutral code, one conversion of 0 V
+* (hand-written bench; tools/adc_bench.py runs it beside benches/adc.sp, same sample, and reads
+* the offset before calibration from its code).
+* Sequence (CLK 32 MHz through a kit buffer; the logic takes every falling edge, the first at
+* 17.6 ns): RST_N low to 40 ns with TRIM_OVR = 1, TRIM_IN = 27; release at 40 ns: READY at once,
+* one conversion of 0 V differential, DVALID falls at the 20th falling edge (642.6 ns).
+.include $ROOT/benches/adc_fixture.inc
+vrst rst_n 0 pwl(0 0 40n 0 40.1n {vdd})
+vovr trim_ovr 0 {vdd}
+vinp vinps 0 0.5
+vinn vinns 0 0.5
+* 0.15 ns largest step: the comparator's release skew needs a fine step (design notes), and
+* both converter decks use the same one, so the calibration meets the same simulated comparator
+.option reltol=1e-3
+.tran 0.15n 660n
+.meas tran b0_1 find v(dout0) when v(dvalid)={vdd/2} fall=1
+.meas tran b1_1 find v(dout1) when v(dvalid)={vdd/2} fall=1
+.meas tran b2_1 find v(dout2) when v(dvalid)={vdd/2} fall=1
+.meas tran b3_1 find v(dout3) when v(dvalid)={vdd/2} fall=1
+.meas tran b4_1 find v(dout4) when v(dvalid)={vdd/2} fall=1
+.meas tran b5_1 find v(dout5) when v(dvalid)={vdd/2} fall=1
+.meas tran b6_1 find v(dout6) when v(dvalid)={vdd/2} fall=1
+.meas tran b7_1 find v(dout7) when v(dvalid)={vdd/2} fall=1
+.meas tran b8_1 find v(dout8) when v(dvalid)={vdd/2} fall=1
+.meas tran b9_1 find v(dout9) when v(dvalid)={vdd/2} fall=1
+.meas tran tdv_1 when v(dvalid)={vdd/2} fall=1
+.meas tran ready_pre find v(ready) at=600n
+
+.control
+set num_threads=1
+run
+.endc
+.end

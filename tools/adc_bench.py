@@ -1,0 +1,126 @@
+"""The adc bench of arnica-sar: the whole converter on transistors, logic in d_cosim.
+
+Run by signoff as a command bench (once a corner and sample), in the project's root, with
+SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. It writes two decks into
+SIGNOFF_DIR and runs them side by side, one ngspice thread each:
+
+  adc_pre  benches/adc_pre.sp: TRIM_OVR at the neutral code, one conversion of 0 V (the offset
+           before calibration)
+  adc      benches/adc.sp: calibration, then conversions of 0 V, +0.9 V and -0.9 V
+
+Both put benches/adc_fixture.inc first, so comp_core is the first instance of each and both draw
+the same mismatch sample for the run's seed. From their measures it prints the codes, os_pre_mv,
+seed_big, os_cal_lsb, code_err_lsb, cal_cycles, power_uw (VDD, VREF and IBIAS over the last two
+conversions) and logic_power_uw (the logic's kit cells, on their own supply). A failed run, a
+missing or garbled measure, or a conversion away from where the sequence puts it is an error
+(exit 1).
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import meas  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+INCLUDES = ["cells/arnica_sar.spice", "benches/arnica_ctrl.inc"]
+PERIOD_NS = 31.25
+RELEASE_NS = 40.0  # reset release in benches/adc.sp
+INPUTS_V = [0.0, 0.9, -0.9]  # the calibrated conversions, in order
+# Falling CLK edges come at 17.625 ns + n T. DVALID falls at edge 20 in adc_pre (release at
+# 40 ns, then 16 cycles a conversion after the synchroniser), and in adc at edges 72, 88 and 104
+# (READY at edge 55, see rtl/arnica_ctrl.sv).
+EXPECTED_PRE_NS = [17.625 + PERIOD_NS * 20]
+EXPECTED_NS = [17.625 + PERIOD_NS * n for n in (72, 88, 104)]
+VREF_V = 1.0
+IBIAS_A = 5e-6
+
+
+def compose(deck):
+    """The run deck: the header and cells from signoff, the kit cells, the converter, the bench."""
+    text = (ROOT / deck).read_text()
+    lines = text.split("\n")
+    title, body = lines[0], "\n".join(lines[1:])
+    parts = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {os.path.expandvars(STDCELLS)}"]
+    parts += [(ROOT / name).read_text() for name in INCLUDES]
+    fixture = (ROOT / "benches" / "adc_fixture.inc").read_text()
+    if ".include $ROOT/benches/adc_fixture.inc" not in body:
+        raise SystemExit(f"adc_bench: {deck} does not include benches/adc_fixture.inc")
+    body = body.replace(".include $ROOT/benches/adc_fixture.inc", fixture)
+    return "\n".join(parts + [body]).replace("$ROOT", str(ROOT))
+
+
+def start(name, deck):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    path = folder / f"{name}.sp"
+    path.write_text(compose(deck))
+    log = (folder / f"{name}.log").open("w")
+    return subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True)
+
+
+def finish(name, process):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    code = process.wait()
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    bad = [line.strip() for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted|failed!", line)]
+    if code != 0 or bad:
+        raise SystemExit(f"adc_bench: {name}: ngspice failed ({code}): {bad[:3]}; see {folder}/{name}.log")
+    return read_values(text)
+
+
+def read_values(text):
+    values = {}
+    for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", text):
+        try:
+            values[name.lower()] = float(value)
+        except ValueError:
+            raise SystemExit(f"adc_bench: {name} = {value} is not a number")
+    return values
+
+
+def codes_of(values, expected, name, vdd):
+    """The code of each conversion, read where DVALID falls, after checking where that is."""
+    need = [f"b{k}_{n}" for n in range(1, len(expected) + 1) for k in range(10)]
+    need += [f"tdv_{n}" for n in range(1, len(expected) + 1)]
+    if missing := [key for key in need if key not in values]:
+        raise SystemExit(f"adc_bench: {name} lacks {missing[:5]}")
+    for n, at in enumerate(expected, 1):
+        if abs(values[f"tdv_{n}"] * 1e9 - at) > 3.0:
+            raise SystemExit(f"adc_bench: {name}: conversion {n} ended at {values[f'tdv_{n}'] * 1e9:.1f} ns, expected {at:.1f} ns")
+    return [meas.code_from_levels([values[f"b{k}_{n}"] for k in range(10)], vdd)
+            for n in range(1, len(expected) + 1)]
+
+
+def figures(pre, main, vdd):
+    """Every adc figure from the measures of the two runs."""
+    code_pre = codes_of(pre, EXPECTED_PRE_NS, "adc_pre", vdd)[0]
+    codes = codes_of(main, EXPECTED_NS, "adc", vdd)
+    for key in ("tready", "i_vdd", "i_vref", "v_ibias", "i_vddl"):
+        if key not in main:
+            raise SystemExit(f"adc_bench: adc lacks {key}")
+    result = {"code_pre": code_pre, "code_0v": codes[0], "code_p09": codes[1], "code_n09": codes[2]}
+    result |= meas.adc_figures(code_pre, codes, INPUTS_V, RELEASE_NS, main["tready"] * 1e9, PERIOD_NS)
+    # the bench's sources deliver -i(v): VDD and VREF currents flow out of their + terminals
+    result["power_uw"] = (-main["i_vdd"] * vdd - main["i_vref"] * VREF_V + IBIAS_A * main["v_ibias"]) * 1e6
+    result["logic_power_uw"] = -main["i_vddl"] * vdd * 1e6
+    return result
+
+
+def main():
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not os.environ.get(name):
+            raise SystemExit(f"adc_bench: {name} is not set")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    running = [("adc_pre", start("adc_pre", "benches/adc_pre.sp")), ("adc", start("adc", "benches/adc.sp"))]
+    values = {name: finish(name, process) for name, process in running}
+    for name, value in figures(values["adc_pre"], values["adc"], vdd).items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

@@ -45,3 +45,33 @@ named. The trim's s and t0 at each corner, as the CI run printed them, are in th
    majority of eight decisions a bit absorbs the first, unsettled ones.
 8. **The reach missed +24 mV** (-24.9/+23.3 mV, after fix 5). Fix: the starved node's MIM from
    80 to 116 fF, which made t0 2.9 ns and the reach -32.3/+33.8 mV at tt.
+
+## Logic in ngspice (d_cosim through Verilator)
+
+9. **Outputs from bit 31 up came out wrong in d_cosim.** Seen in the first co-simulation smoke run
+   (tests/cases/ctrl_smoke.sp): the trim and DOUT bits, which sit above bit 31 of the 63-bit output
+   vector, read other bits. Cause: ngspice's Verilator shim builds its bit masks as (1 << i), an
+   int, which is undefined from bit 31 up. Fix: tools/build_cosim.sh compiles a copy of the shim
+   with 64-bit masks (1ULL << i), checks that exactly the six masks were changed and that the
+   patched copy is what got compiled.
+10. **vlnggen named the library after the wrong file and ignored the .sv wrapper.** Cause: it
+   names its output after the first argument ending in .v. Fix: the wrapper goes in through a .v
+   link named arnica_cosim.v, and the build checks the .so, the one input vector and the one
+   output vector that it must hold.
+11. **vlnggen exits 0 after most errors.** A failed build then surfaced only as a missing model at
+   run time. Fix: the build checks every product (library, port headers, shim dependency, the
+   exported Cosim_setup) and fails with the reason.
+
+## Whole converter (benches/adc.sp)
+
+12. **The DC operating point did not converge** (gmin and source stepping both failed). Cause, not
+   proven by a run: the top plates and the bootstrap capacitors have no DC path while their
+   switches are off. Fix: none needed in the circuit; ngspice falls back to the transient
+   operating point, which converged, and a run where that fails too is void (signoff fails it).
+13. **One converter run took about 23 minutes** (150 ns slices timed at reltol 1e-4: 0.23 s a
+   simulated ns), against about 8 minutes that the CI budget gives an adc run. Cause: almost all
+   the time is the loading of the PSP transistor models (27 of 30 s in a 150 ns slice), so it goes
+   with the number of transistors and of Newton iterations. Fix: reltol 1e-3 in the converter deck
+   (as in the comparator benches; 30 % fewer iterations), and the digital pins DOUT, DVALID, READY
+   and TRIM_OUT leave the logic through their bridges without kit cells, which load no analog
+   block (104 fewer transistors with the bench's load cells and buffers).
