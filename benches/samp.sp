@@ -154,8 +154,8 @@ if p5 gt pairmax
   let pairmax = p5
 end
 let mn4vds = vecmax(win * (v(xc.xp.xsw.g) - v(xc.xp.xsw.r)))
-echo "samp.pair_max_v = $&pairmax"
-echo "samp.mn4_vds_max_v = $&mn4vds"
+echo "pair_max_v = $&pairmax"
+echo "mn4_vds_max_v = $&mn4vds"
 * every other figure is read off a uniform grid of that step (linear interpolation), by index
 linearize v(tpa) v(tna) v(tpb) v(tnb) v(tpc) v(tnc) v(vrb) v(vrc) v(vdsw) i(Vsw) v(xb.vrs) v(xb.vrv) v(xc.inp) v(xc.xp.xsw.g) v(xc.xp.xsw.ct) v(xc.xp.xsw.cb) v(xc.xp.xsw.x) v(xc.xp.xsw.r) v(ttp) v(ttn)
 let dt = 0.101010101e-9
@@ -283,25 +283,25 @@ let b3 = 2 * mean(vw * cos(3 * w * tw))
 let trkse = 10 * log10((a2^2 + b2^2 + a3^2 + b3^2) / (a1^2 + b1^2))
 let step8m = 1000 * step8
 let step0m = 1000 * step0
-echo "samp.settle_lsb = $&settle"
-echo "samp.pedestal_lsb = $&pedestal"
-echo "samp.inj_gain_pct = $&inj"
-echo "samp.droop_lsb = $&droop"
-echo "samp.par_pct = $&parp"
-echo "samp.sw_par_pct = $&swpar"
-echo "samp.gain_err_pct = $&gain"
-echo "samp.step_b8_mv = $&step8m"
-echo "samp.step_b0_mv = $&step0m"
-echo "samp.step_err_pct = $&stepe"
-echo "samp.vref_droop_lsb = $&vdroop"
-echo "samp.vcm_err_mv = $&vcmerr"
-echo "samp.cal_diff_mv = $&caldiff"
-echo "samp.cal_cm_v = $&calcm"
-echo "samp.vgs_on_v = $&vgson"
-echo "samp.pwr_boot_uw = $&pboot"
-echo "samp.pwr_vcm_uw = $&pvcm"
-echo "samp.track_dbc = $&trk"
-echo "samp.track_fund_v = $&fundv"
-echo "samp.track_se_dbc = $&trkse"
+echo "settle_lsb = $&settle"
+echo "pedestal_lsb = $&pedestal"
+echo "inj_gain_pct = $&inj"
+echo "droop_lsb = $&droop"
+echo "par_pct = $&parp"
+echo "sw_par_pct = $&swpar"
+echo "gain_err_pct = $&gain"
+echo "step_b8_mv = $&step8m"
+echo "step_b0_mv = $&step0m"
+echo "step_err_pct = $&stepe"
+echo "vref_droop_lsb = $&vdroop"
+echo "vcm_err_mv = $&vcmerr"
+echo "cal_diff_mv = $&caldiff"
+echo "cal_cm_v = $&calcm"
+echo "vgs_on_v = $&vgson"
+echo "pwr_boot_uw = $&pboot"
+echo "pwr_vcm_uw = $&pvcm"
+echo "track_dbc = $&trk"
+echo "track_fund_v = $&fundv"
+echo "track_se_dbc = $&trkse"
 .endc
 .end

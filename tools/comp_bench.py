@@ -13,8 +13,8 @@ halving every cycle (a successive approximation on the comparator's own decision
         code (3 to settle after the code change, then delta from 2 mV, starting at the last
         threshold). Prints reach_neg_mv, reach_pos_mv, step_max_mv, monotonic, zero_code,
         t0_ns, s_mv_per_ps and s_t0_mv; writes the offset-versus-code table trim_table.csv.
-  comp  codes 0 and 63 at comparator common modes 0.70 and 0.80 V: 2 + 11 tracking cycles, then
-        three cycles at threshold - 5 mV, + 1 mV and - 1 mV. Prints each decision time (CLK rise to
+  comp  codes 0 and 63 at comparator common modes 0.70 and 0.80 V: 6 + 11 + 6 tracking cycles
+        (settling, delta from 32 mV, then a fine pass from 2 mV), then three cycles at threshold - 5 mV, + 1 mV and - 1 mV. Prints each decision time (CLK rise to
         DEC at the core's pins), the worst as tdec_ns, and the tail's lead tail_lead_ns; fails
         unless the +1 mV and -1 mV decisions are 1 and 0.
 
@@ -47,6 +47,13 @@ CHUNKS = 8  # the trim bench runs the 64 codes as 8 ngspice runs of 8 codes side
 
 def first_deltas(start=0.032, steps=11):
     return [0.0, 0.0] + [start / 2 ** n for n in range(steps)]
+
+
+def comp_deltas():
+    """A comp case: 6 cycles to settle after the code and common-mode change (at ss_hot 2 were too
+    few: the threshold was still moving when the steps came, design notes), the wide search, then
+    a fine pass from 2 mV that follows what is left of the settling."""
+    return [0.0] * 4 + first_deltas() + [0.002 / 2 ** n for n in range(6)]
 
 
 def next_deltas(start=0.002, steps=6, settle=3):
@@ -226,7 +233,7 @@ def comp_bench(vdd):
     schedule, cases = Schedule(), []
     for vcm in (0.70, 0.80):
         for code in (0, 63):
-            deltas = first_deltas()
+            deltas = comp_deltas()
             track = schedule.add(deltas, code, vcm, reset=True)
             steps = schedule.add([0.0, 0.0, 0.0], code, vcm)
             # the steps: -5 mV, +1 mV, -1 mV about the tracked threshold

@@ -75,3 +75,13 @@ named. The trim's s and t0 at each corner, as the CI run printed them, are in th
    (as in the comparator benches; 30 % fewer iterations), and the digital pins DOUT, DVALID, READY
    and TRIM_OUT leave the logic through their bridges without kit cells, which load no analog
    block (104 fewer transistors with the bench's load cells and buffers).
+
+## Comparator benches across corners
+
+14. **At ss_hot the comp bench found DEC = 1 at the threshold - 1 mV** (code 63, comparator CM
+   0.80 V; threshold tracked at -48.4 mV). Cause: the threshold was still moving when the steps
+   came: the case began with a change from code 0 to 63 and from CM 0.70 to 0.80 V, the bench
+   allowed two cycles to settle, and the tracker's last deltas (under 0.1 mV) could not follow
+   the drift. Fix, in the bench: six cycles to settle, then the wide search, then a fine pass from
+   2 mV; the threshold then read -50.0 mV and the decisions at +-1 mV differed at every case
+   (`signoff sim signoff/arnica.toml comp --corner ss_hot`).
