@@ -27,7 +27,7 @@ arnica-sar sampling network: sample_sw, cdac, bp_drv, short_sw, vcm_gen, ref_dec
 *   samp.par_pct        top-plate parasitic Cp (switches plus the 30 fF comparator stand-in) in %
 *                       of C_T, from the b8 step settled at e30 + 30 ns: VREF/4 / step - 1,
 *                       since step = VREF (C_T/4) / (C_T + Cp) (converter c, P side: 1.25 V)
-*   samp.sw_par_pct     the same less the stand-in (30.0 fF / 2183 fF = 1.374 %): the switches' share
+*   samp.sw_par_pct     the same less the stand-in (30.0 fF / 3056 fF = 0.982 %): the switches' share
 *   samp.gain_err_pct   sw_par_pct + inj_gain_pct: the switches' share of the gain error
 *   samp.step_err_pct   deviation of a plate step 15 ns after its driver's input edge (less the
 *                       hold drift of the 15 ns before the edge, extrapolated) from the
@@ -50,7 +50,7 @@ arnica-sar sampling network: sample_sw, cdac, bp_drv, short_sw, vcm_gen, ref_dec
 *   samp.pwr_boot_uw    VDD power of the two VIN sampling switches of one converter at 2 MS/s
 *   samp.pwr_vcm_uw     VREF power of vcm_gen
 * The held top plates have no DC path (switches off), which stalls the operating point: a 1 Tohm
-* shunt on every node gives them one (1 pA at 1 V: 0.2 uV over a 500 ns hold on 2.2 pF).
+* shunt on every node gives them one (1 pA at 1 V: 0.2 uV over a 500 ns hold on 3.1 pF).
 .option rshunt=1e12
 .param tclk = 31.25n
 .param ts = {29*tclk}
@@ -211,7 +211,7 @@ let dr8 = (t8a - t8z) / 15
 let step8 = t8b - t8a - 15.2 * dr8
 let step8f = t8c - t8a - 30.2 * dr8
 let parp = 100 * (vr8 / 4 / step8f - 1)
-let swpar = parp - 1.374
+let swpar = parp - 0.982
 let gain = swpar + inj
 * b0 step at e31 = 968.75 ns, converter b, P side (0.75 V)
 let vr0 = at(v(vrb), 968.55e-9)

@@ -4,14 +4,15 @@
 * 0..VREF and the reference's charge is what the array draws. The last PMOS has its source on
 * VREF (1.0 V) and its gate driven 0..VDD (1.08-1.32 V): off with VSG <= -0.08 V, on with
 * VSG = 1.0 V; its n-well sits on VREF too. Sizes scale with the half's capacitance so that every
-* plate settles with a time constant near 0.6 ns at ss_cold (worst: VSG 1.0 V, VGS 1.08 V): a b8
-* step of 128 LSB at the top plate is within 0.01 LSB after 10 ns, inside the 15.6 ns half clock.
+* plate settled with a time constant near 0.6 ns at ss_cold (worst: VSG 1.0 V, VGS 1.08 V) on the
+* first array (C_T = 2.18 pF); the array is now 1.4 x that, so near 0.85 ns: a b8 step of 128 LSB
+* at the top plate is within 0.01 LSB after 12 ns, inside the 15.6 ns half clock.
 * The smaller halves take minimum devices (0.15 um NMOS, 0.3 um PMOS), already faster than needed.
-* Load per half: C_k (C_T - C_k) / C_T with C_T = 2.18 pF.
+* Load per half: C_k (C_T - C_k) / C_T with C_T = 3.06 pF.
 .subckt bp_drv VREF VSS VDD DA8 DB8 DA7 DB7 DA6 DB6 DA5 DB5 DA4 DB4 DA3 DB3 DA2 DB2 DA1 DB1 DA0 DB0
 + PA8 PB8 PA7 PB7 PA6 PB6 PA5 PB5 PA4 PB4 PA3 PB3 PA2 PB2 PA1 PB1 PA0 PB0
-* b8 half, 546 fF (about 0.41 pF seen through the rest of the array): PMOS 1.4 kohm from
-* VREF, NMOS 0.9 kohm at ss_cold, tau 0.6 / 0.35 ns; 25 tau in the 15.6 ns half clock
+* b8 half, 764 fF (about 0.57 pF seen through the rest of the array): PMOS 1.4 kohm from
+* VREF, NMOS 0.9 kohm at ss_cold, tau 0.8 / 0.5 ns; 19 tau in the 15.6 ns half clock
 * first stage: drives the 3 um of last-stage gate (about 6 fF) in tens of ps
 XFA8P NA8 DA8 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XFA8N NA8 DA8 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -21,7 +22,7 @@ XFB8P NB8 DB8 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XFB8N NB8 DB8 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XLB8P PB8 NB8 VREF VREF sg13_lv_pmos w=2u l=0.13u
 XLB8N PB8 NB8 VSS VSS sg13_lv_nmos w=1u l=0.13u
-* b7 half, 273 fF (0.24 pF seen): half the b8 driver, same tau
+* b7 half, 382 fF (0.33 pF seen): half the b8 driver, about the same tau
 XFA7P NA7 DA7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XFA7N NA7 DA7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XLA7P PA7 NA7 VREF VREF sg13_lv_pmos w=1u l=0.13u
@@ -30,7 +31,7 @@ XFB7P NB7 DB7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XFB7N NB7 DB7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XLB7P PB7 NB7 VREF VREF sg13_lv_pmos w=1u l=0.13u
 XLB7N PB7 NB7 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* b6 half, 136 fF (0.13 pF seen): PMOS 5.7 kohm, tau 0.7 ns
+* b6 half, 191 fF (0.18 pF seen): PMOS 5.7 kohm, tau 1.0 ns
 XFA6P NA6 DA6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XFA6N NA6 DA6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XLA6P PA6 NA6 VREF VREF sg13_lv_pmos w=0.5u l=0.13u
@@ -39,7 +40,7 @@ XFB6P NB6 DB6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XFB6N NB6 DB6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XLB6P PB6 NB6 VREF VREF sg13_lv_pmos w=0.5u l=0.13u
 XLB6N PB6 NB6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* b5 half, 68 fF: minimum devices, PMOS 9.5 kohm, tau 0.65 ns
+* b5 half, 96 fF: minimum devices, PMOS 9.5 kohm, tau 0.9 ns
 XFA5P NA5 DA5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XFA5N NA5 DA5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XLA5P PA5 NA5 VREF VREF sg13_lv_pmos w=0.3u l=0.13u
@@ -48,7 +49,7 @@ XFB5P NB5 DB5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XFB5N NB5 DB5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XLB5P PB5 NB5 VREF VREF sg13_lv_pmos w=0.3u l=0.13u
 XLB5N PB5 NB5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* b4 half, 34 fF: minimum devices, tau 0.3 ns
+* b4 half, 48 fF: minimum devices, tau 0.45 ns
 XFA4P NA4 DA4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XFA4N NA4 DA4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XLA4P PA4 NA4 VREF VREF sg13_lv_pmos w=0.3u l=0.13u

@@ -75,7 +75,7 @@ XMN1 CB RB2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMN4 G VDD R VSS sg13_lv_nmos w=1u l=0.13u
 * --- the switch
 * Main NMOS: 8 um x 0.13 um, about 110-160 ohm at ss_cold (VGS ~ VDD, IN 0-1 V): with the 500 ohm
-* source it settles 2.2 pF (tau 1.5 ns) to far below 0.1 LSB in the 156 ns track, and its Ron
+* source it settles 3.1 pF (tau 2 ns) to far below 0.1 LSB in the 156 ns track, and its Ron
 * moves by ~50 ohm over the input range: tracking distortion -74 dBc single-ended, far lower in
 * the differential pair. Short L: channel charge about 10 fC, nearly constant since VGS is, so
 * the pedestal (-4 mV) is mostly common-mode and its signal-dependent part is -0.1 % of gain.

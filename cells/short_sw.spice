@@ -13,8 +13,9 @@ XIN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * NMOS 1 um: carries the short where the plates sit low (0.9 kohm at 0 V), off near 0.75 V at
 * ss_cold; off, it leaks a few pA between plates at 0.25 and 1.25 V at 125 C
 XMN A EN B VSS sg13_lv_nmos w=1u l=0.13u
-* PMOS: two 1 um devices in series, 18 kohm at 0.75 V, ss_cold: with C_T/2 = 1.1 pF a 20 ns time
-* constant, so a decision's kickback residue has mostly gone by the next decision. Off, from a
+* PMOS: two 1 um devices in series, 18 kohm at 0.75 V, ss_cold: with C_T/2 = 1.5 pF a 28 ns time
+* constant, so a decision's kickback residue falls to about a third (ss_cold) by the next
+* decision; the adc bench shows whether that costs calibration accuracy (os_cal_lsb). Off, from a
 * plate at 1.25 V to one at 0.25 V, they leak 7 nA at ss_hot (one 0.5 um device: 11 nA, 19 kohm).
 XMPA A ENB M VDD sg13_lv_pmos w=1u l=0.13u
 XMPB M ENB B VDD sg13_lv_pmos w=1u l=0.13u

@@ -85,3 +85,25 @@ named. The trim's s and t0 at each corner, as the CI run printed them, are in th
    the drift. Fix, in the bench: six cycles to settle, then the wide search, then a fine pass from
    2 mV; the threshold then read -50.0 mV and the decisions at +-1 mV differed at every case
    (`signoff sim signoff/arnica.toml comp --corner ss_hot`).
+
+## Trim across corners (open: trim_step)
+
+15. **The largest trim step misses 1.5 mV at ss_hot (1.83 mV) and ss_cold (1.65 mV)**, while
+   the reach holds at every corner (`signoff sim signoff/arnica.toml trim --corner
+   tt,ss_hot,ff_cold,ss_cold`, schematic; the table at the end). Two causes, found by analysis
+   and one probe run; no fix has been tried yet, so this counts no attempt:
+   - ss_hot: every step is large (1.7-1.8 mV), because the trim gain s x t0 is 676 mV there
+     against 370 mV at ff_cold, a spread of 1.83 where the rows allow about 1.6 (24 mV of reach
+     at the weakest corner and 1.5 mV steps at the strongest, with the step near 0.04 of the
+     reach). s = I0 / (gm T_int) follows I0/gm, which grows with temperature (0.142 mV/ps at
+     ff_cold, 0.211 at ss_hot), while the starving current, a plain mirror of IBIAS, does not
+     follow it. The plan's remedy, a starving current with the temperature law of I0/gm, is not
+     built yet.
+   - ss_cold: the step at the major carries is too large (31 to 32: 1.65 mV, 15 to 16: 1.45 mV,
+     against 1.07 mV from 0 to 1). A probe of comp_core at ss_cold, codes 31 and 32 (a 190 ns
+     transient, not kept in the project), showed the legs' bias VBS at 0.38-0.39 V, so the
+     legs run in weak inversion there, and VBS moving by 15 mV within each cycle after the CLK
+     kick (0.3775 V at 7.5 ns after CLK rise, 0.395 V before the next), with the 32-unit leg's
+     gate 7 mV behind VBS: in weak inversion a few mV of gate lag moves a leg's current by tens
+     of percent, and only that leg's lag was probed. Remedy to try: legs in moderate or
+     strong inversion at ss_cold (narrower or longer unit) and a stiffer VBS.
