@@ -17,9 +17,9 @@ vovr trim_ovr 0 0
 * differential input about 0.5 V, 1 ns edges
 vinp vinps 0 pwl(0 0.5 2012.5n 0.5 2013.5n 0.95 2512.5n 0.95 2513.5n 0.05)
 vinn vinns 0 pwl(0 0.5 2012.5n 0.5 2013.5n 0.05 2512.5n 0.05 2513.5n 0.95)
-* 0.15 ns largest step, as in benches/adc_pre.sp
+* 0.1 ns largest step, as in benches/adc_pre.sp
 .option reltol=1e-3
-.tran 0.15n 3282.5n
+.tran 0.1n 3282.5n
 * conversions end with DVALID high for one cycle; DOUT holds, so it is read where DVALID falls
 .meas tran b0_1 find v(dout0) when v(dvalid)={vdd/2} fall=1
 .meas tran b1_1 find v(dout1) when v(dvalid)={vdd/2} fall=1

@@ -9,10 +9,10 @@ vrst rst_n 0 pwl(0 0 40n 0 40.1n {vdd})
 vovr trim_ovr 0 {vdd}
 vinp vinps 0 0.5
 vinn vinns 0 0.5
-* 0.15 ns largest step: the comparator's release skew needs a fine step (design notes), and
+* 0.1 ns largest step: the comparator's release skew needs a fine step (design notes), and
 * both converter decks use the same one, so the calibration meets the same simulated comparator
 .option reltol=1e-3
-.tran 0.15n 660n
+.tran 0.1n 660n
 .meas tran b0_1 find v(dout0) when v(dvalid)={vdd/2} fall=1
 .meas tran b1_1 find v(dout1) when v(dvalid)={vdd/2} fall=1
 .meas tran b2_1 find v(dout2) when v(dvalid)={vdd/2} fall=1

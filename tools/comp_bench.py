@@ -153,7 +153,11 @@ def start(name, text):
     path = folder / f"{name}_run.sp"
     path.write_text(text)
     log = (folder / f"{name}_run.log").open("w")
-    return subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True)
+    # niceness 10: in a whole signoff run these many short runs share the cores with the
+    # converter's long calibration run, which sets the run's length; lowered priority changes
+    # no result, only the order in which the cores serve the runs
+    return subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True,
+                            preexec_fn=lambda: os.nice(10))
 
 
 def finish(name, process):

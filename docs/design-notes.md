@@ -74,11 +74,36 @@ named. The trim's s and t0 at each corner, as the CI run printed them, are in th
    with the number of transistors and of Newton iterations. Fix: reltol 1e-3 in the converter deck
    (as in the comparator benches; 30 % fewer iterations), and the digital pins DOUT, DVALID, READY
    and TRIM_OUT leave the logic through their bridges without kit cells, which load no analog
-   block (104 fewer transistors with the bench's load cells and buffers).
+   block (104 fewer transistors with the bench's load cells and buffers). That still left about
+   15 minutes, so the bench became two decks run side by side (tools/adc_bench.py): adc_pre, the
+   conversion before calibration, and adc, calibration and three conversions, which no longer
+   waits for the first; both take a 0.15 ns largest step (0.1 ns before; the calibration runs
+   on the same simulated comparator that converts). At tt the two took 1.9-2.0 and 9.8-10.6
+   minutes, two samples side by side. Still over 8 minutes: the CI budget is watched in the
+   whole run (README).
+
+## Converter accuracy
+
+14. **The converter's code error at +-0.9 V was 8.7 LSB at tt**, over the 8 LSB row (function_typ;
+   sample 10001 coded +0.9 V as 981 against 972.3; `signoff sim signoff/arnica.toml adc --corner
+   tt --samples 2 --seed 1`). Cause: a gain error of +1.8 %, both signs alike: about 39 fF of
+   switch, comparator and wiring parasitic on each top plate shrinks every DAC step by
+   C_T / (C_T + Cp), with C_T = 2.18 pF. The samp bench agreed (top-plate parasitic 1.87 % of C_T
+   with a 30 fF comparator stand-in). Fix: the CDAC unit from 4.26 to 5.97 fF (C_T = 3.06 pF);
+   the same run then gave 5.7 and 6.7 LSB, and 97 uW.
+15. **After the larger CDAC, the calibrated offset of sample 10001 was -1.5 LSB at tt** (code 510
+   at 0 V; cal_offset_typ allows 1 LSB; sample 10002 gave +0.5 LSB). The calibration chose code
+   24. Conversions of 0 V with TRIM_OVR at codes 24, 25 and 26 (the adc_pre deck of that sample,
+   run by hand) gave 510, 512 and 512: code 25 would have met the row, and the converter's
+   offset moved by 1 to 3 LSB between codes 24 and 25, where the trim bench's nominal step is
+   1.2 mV (0.6 LSB). Cause not found yet; candidates are a difference between the calibration's
+   conditions (plates shorted, VCM sampled) and a conversion's, and decision memory through the
+   kickback left on the plates, which the short switch (a 28 ns time constant on the larger
+   array) removes more slowly than before. Open: cal_offset_typ stands in signoff/pending.
 
 ## Comparator benches across corners
 
-14. **At ss_hot the comp bench found DEC = 1 at the threshold - 1 mV** (code 63, comparator CM
+16. **At ss_hot the comp bench found DEC = 1 at the threshold - 1 mV** (code 63, comparator CM
    0.80 V; threshold tracked at -48.4 mV). Cause: the threshold was still moving when the steps
    came: the case began with a change from code 0 to 63 and from CM 0.70 to 0.80 V, the bench
    allowed two cycles to settle, and the tracker's last deltas (under 0.1 mV) could not follow
@@ -88,7 +113,7 @@ named. The trim's s and t0 at each corner, as the CI run printed them, are in th
 
 ## Trim across corners (open: trim_step)
 
-15. **The largest trim step misses 1.5 mV at ss_hot (1.83 mV) and ss_cold (1.65 mV)**, while
+17. **The largest trim step misses 1.5 mV at ss_hot (1.83 mV) and ss_cold (1.65 mV)**, while
    the reach holds at every corner (`signoff sim signoff/arnica.toml trim --corner
    tt,ss_hot,ff_cold,ss_cold`, schematic; the table at the end). Two causes, found by analysis
    and one probe run; no fix has been tried yet, so this counts no attempt:
@@ -107,3 +132,19 @@ named. The trim's s and t0 at each corner, as the CI run printed them, are in th
      gate 7 mV behind VBS: in weak inversion a few mV of gate lag moves a leg's current by tens
      of percent, and only that leg's lag was probed. Remedy to try: legs in moderate or
      strong inversion at ss_cold (narrower or longer unit) and a stiffer VBS.
+
+## Trim gain at each corner
+
+From the trim bench of `signoff run signoff/arnica.toml --seed 1` (the run that .ci/run makes;
+schematic, nominal devices: the trim bench draws no mismatch). t0 is path B's release at code 0
+(CLK rise to PCHX at VDD/2), s the offset per ps of release skew (fit over the 64 codes), reach
+and step as the trim rows read them.
+
+| Corner | t0 (ns) | s (mV/ps) | s x t0 (mV) | reach - / + (mV) | largest step (mV) | monotonic | zero code |
+|---|---|---|---|---|---|---|---|
+| tt (1.20 V, 27 C) | 2.869 | 0.1599 | 459 | 32.3 / 33.9 | 1.33 | yes | 27 |
+| ss_hot (1.08 V, 125 C) | 3.207 | 0.2109 | 676 | 46.7 / 49.1 | 1.83 | yes | 27 |
+| ff_cold (1.32 V, -40 C) | 2.615 | 0.1417 | 370 | 25.7 / 27.0 | 1.07 | yes | 27 |
+| ss_cold (1.08 V, -40 C) | 3.456 | 0.1328 | 459 | 29.7 / 31.3 | 1.65 | yes | 27 |
+
+Spread of s x t0: 676 / 370 = 1.83 (plan: at most 1.45).
