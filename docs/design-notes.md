@@ -77,10 +77,9 @@ named. The trim's s and t0 at each corner, as the CI run printed them, are in th
    block (104 fewer transistors with the bench's load cells and buffers). That still left about
    15 minutes, so the bench became two decks run side by side (tools/adc_bench.py): adc_pre, the
    conversion before calibration, and adc, calibration and three conversions, which no longer
-   waits for the first; both take a 0.15 ns largest step (0.1 ns before; the calibration runs
-   on the same simulated comparator that converts). At tt the two took 1.9-2.0 and 9.8-10.6
-   minutes, two samples side by side. Still over 8 minutes: the CI budget is watched in the
-   whole run (README).
+   waits for the first. At a 0.15 ns largest step the two took 1.9-2.0 and 9.8-10.6 minutes at
+   tt, two samples side by side, but that step was too coarse (note 15); at 0.1 ns see the
+   README for the whole run's length.
 
 ## Converter accuracy
 
@@ -92,14 +91,17 @@ named. The trim's s and t0 at each corner, as the CI run printed them, are in th
    with a 30 fF comparator stand-in). Fix: the CDAC unit from 4.26 to 5.97 fF (C_T = 3.06 pF);
    the same run then gave 5.7 and 6.7 LSB, and 97 uW.
 15. **After the larger CDAC, the calibrated offset of sample 10001 was -1.5 LSB at tt** (code 510
-   at 0 V; cal_offset_typ allows 1 LSB; sample 10002 gave +0.5 LSB). The calibration chose code
-   24. Conversions of 0 V with TRIM_OVR at codes 24, 25 and 26 (the adc_pre deck of that sample,
-   run by hand) gave 510, 512 and 512: code 25 would have met the row, and the converter's
-   offset moved by 1 to 3 LSB between codes 24 and 25, where the trim bench's nominal step is
-   1.2 mV (0.6 LSB). Cause not found yet; candidates are a difference between the calibration's
-   conditions (plates shorted, VCM sampled) and a conversion's, and decision memory through the
-   kickback left on the plates, which the short switch (a 28 ns time constant on the larger
-   array) removes more slowly than before. Open: cal_offset_typ stands in signoff/pending.
+   at 0 V; cal_offset_typ allows 1 LSB; sample 10002 gave +0.5 LSB), with the converter decks at
+   a 0.15 ns largest step. The calibration chose code 24. Conversions of 0 V with TRIM_OVR at
+   codes 24 and 25 (the adc_pre deck of that sample, run by hand) gave 510 and 512 at 0.15 ns, a
+   jump of 1 to 3 LSB where the trim bench's step is 1.2 mV (0.6 LSB), and a threshold probe of
+   comp_core (threshold +-0.25 mV after +-20 mV decisions, codes 24 and 27) showed no decision
+   memory. At 0.1 ns and at 0.05 ns the same conversions gave 511 and 512. Cause: at 0.15 ns
+   the simulator's time step moves the release skew by a few ps from decision to decision, which
+   acts like noise of about 1 LSB on the conversion's last decisions. Fix: both converter decks
+   back at 0.1 ns (as note 4 found for the comparator benches), and the run's length is met by
+   starting the converter bench first (signoff/arnica.toml) and running the comparator benches'
+   many short runs at a lower priority (tools/comp_bench.py).
 
 ## Comparator benches across corners
 
