@@ -17,13 +17,12 @@ missing or garbled measure, or a conversion away from where the sequence puts it
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import meas  # noqa: E402
+import ngrun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -56,31 +55,15 @@ def compose(deck):
 
 
 def start(name, deck):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    path = folder / f"{name}.sp"
-    path.write_text(compose(deck))
-    log = (folder / f"{name}.log").open("w")
-    return subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True)
+    return ngrun.start(os.environ["SIGNOFF_DIR"], name, compose(deck))
 
 
 def finish(name, process):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    code = process.wait()
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    bad = [line.strip() for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted|failed!", line)]
-    if code != 0 or bad:
-        raise SystemExit(f"adc_bench: {name}: ngspice failed ({code}): {bad[:3]}; see {folder}/{name}.log")
-    return read_values(text)
+    return ngrun.finish(os.environ["SIGNOFF_DIR"], name, process, f"adc_bench: {name}")
 
 
 def read_values(text):
-    values = {}
-    for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", text):
-        try:
-            values[name.lower()] = float(value)
-        except ValueError:
-            raise SystemExit(f"adc_bench: {name} = {value} is not a number")
-    return values
+    return ngrun.read_values(text, "adc_bench")
 
 
 def codes_of(values, expected, name, vdd):

@@ -25,8 +25,6 @@ error (exit 1).
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -34,6 +32,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import meas  # noqa: E402
+import ngrun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "comp_fixture.inc"
@@ -149,31 +148,14 @@ def run(name, text):
 
 
 def start(name, text):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    path = folder / f"{name}_run.sp"
-    path.write_text(text)
-    log = (folder / f"{name}_run.log").open("w")
     # niceness 10: in a whole signoff run these many short runs share the cores with the
     # converter's long calibration run, which sets the run's length; lowered priority changes
     # no result, only the order in which the cores serve the runs
-    return subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True,
-                            preexec_fn=lambda: os.nice(10))
+    return ngrun.start(os.environ["SIGNOFF_DIR"], f"{name}_run", text, niceness=10)
 
 
 def finish(name, process):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    code = process.wait()
-    log = (folder / f"{name}_run.log").read_text()
-    bad = [line.strip() for line in log.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted|failed!", line)]
-    if code != 0 or bad:
-        raise SystemExit(f"{name}: ngspice failed ({code}): {bad[:3]}; see {folder}/{name}_run.log")
-    values = {}
-    for key, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", log):
-        try:
-            values[key.lower()] = float(value)
-        except ValueError:
-            raise SystemExit(f"{name}: unparsed measure {key} = {value}")
-    return values
+    return ngrun.finish(os.environ["SIGNOFF_DIR"], f"{name}_run", process, name)
 
 
 def tracked(values, name, deltas):
