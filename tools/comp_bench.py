@@ -147,11 +147,8 @@ def run(name, text):
     return finish(name, start(name, text))
 
 
-def start(name, text):
-    # niceness 10: in a whole signoff run these many short runs share the cores with the
-    # converter's long calibration run, which sets the run's length; lowered priority changes
-    # no result, only the order in which the cores serve the runs
-    return ngrun.start(os.environ["SIGNOFF_DIR"], f"{name}_run", text, niceness=10)
+def start(name, text, niceness=0):
+    return ngrun.start(os.environ["SIGNOFF_DIR"], f"{name}_run", text, niceness=niceness)
 
 
 def finish(name, process):
@@ -189,7 +186,11 @@ def trim_chunk(codes, vdd):
 def trim_bench(vdd):
     size = 64 // CHUNKS
     chunks = [trim_chunk(list(range(first, first + size)), vdd) for first in range(0, 64, size)]
-    running = [(f"trim{index}", start(f"trim{index}", text)) for index, (_, text) in enumerate(chunks)]
+    # niceness 10: in a whole signoff run the trim's 32 runs (8 a corner) share the cores with
+    # the converter's long calibration run, which sets the run's length, and with the comp runs,
+    # whose job slots the converter waits for; lowered priority changes no result, only the
+    # order in which the cores serve the runs
+    running = [(f"trim{index}", start(f"trim{index}", text, niceness=10)) for index, (_, text) in enumerate(chunks)]
     values, segments = {}, []
     for (name, process), (parts, _) in zip(running, chunks):
         values |= finish(name, process)

@@ -99,9 +99,8 @@ named. The trim's s and t0 at each corner, as the CI run printed them, are in th
    memory. At 0.1 ns and at 0.05 ns the same conversions gave 511 and 512. Cause: at 0.15 ns
    the simulator's time step moves the release skew by a few ps from decision to decision, which
    acts like noise of about 1 LSB on the conversion's last decisions. Fix: both converter decks
-   back at 0.1 ns (as note 4 found for the comparator benches), and the run's length is met by
-   starting the converter bench first (signoff/arnica.toml) and running the comparator benches'
-   many short runs at a lower priority (tools/comp_bench.py).
+   back at 0.1 ns (as note 4 found for the comparator benches); note 18 keeps the whole run
+   within its time.
 
 ## Comparator benches across corners
 
@@ -134,6 +133,15 @@ named. The trim's s and t0 at each corner, as the CI run printed them, are in th
      gate 7 mV behind VBS: in weak inversion a few mV of gate lag moves a leg's current by tens
      of percent, and only that leg's lag was probed. Remedy to try: legs in moderate or
      strong inversion at ss_cold (narrower or longer unit) and a stiffer VBS.
+
+## Length of the whole run
+
+18. **The whole signoff run took about 26 minutes, of which the converter's runs waited 12.**
+   Seen in the clean-clone run of .ci/run. Cause: signoff gave the trim and comp benches' eight
+   jobs (four corners each) the job slots first, and the comp runs, sharing the cores with the
+   trim's 32 runs, held them for about 12 minutes; the converter's 14-minute calibration run
+   started only then. Fix: only the trim's runs go at a lower priority (niceness 10,
+   tools/comp_bench.py); the comp runs finish in a few minutes and free their slots.
 
 ## Trim gain at each corner
 
