@@ -141,7 +141,9 @@ named. The trim's s and t0 at each corner, as the CI run printed them, are in th
    jobs (four corners each) the job slots first, and the comp runs, sharing the cores with the
    trim's 32 runs, held them for about 12 minutes; the converter's 14-minute calibration run
    started only then. Fix: only the trim's runs go at a lower priority (niceness 10,
-   tools/comp_bench.py); the comp runs finish in a few minutes and free their slots.
+   tools/comp_bench.py); the comp runs finish in a few minutes and free their slots. The next
+   clean-clone run of .ci/run started the converter's runs after 4 minutes and took 19.6 minutes
+   in all, with the same figures.
 
 ## Trim gain at each corner
 
