@@ -24,7 +24,6 @@ vinn vinns 0 0.5
 .meas tran b8_1 find v(dout8) when v(dvalid)={vdd/2} fall=1
 .meas tran b9_1 find v(dout9) when v(dvalid)={vdd/2} fall=1
 .meas tran tdv_1 when v(dvalid)={vdd/2} fall=1
-.meas tran ready_pre find v(ready) at=600n
 
 .control
 set num_threads=1

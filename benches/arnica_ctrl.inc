@@ -2,7 +2,8 @@
 * Verilator (build/cosim/arnica_cosim.so, made by tools/build_cosim.sh), with a kit standard cell
 * at every pin that meets an analog block, powered from VDDL/VSS: each input drives a kit inverter
 * before its adc_bridge, and each dac_bridge output that drives an analog block drives a kit
-* inverter, so every edge that the analog blocks see (and the load on DEC) is a real kit-cell edge. The XSPICE parts run with 1 ps delays and 50 ps ramps.
+* inverter, so every edge that the analog blocks see (and the load on DEC) is a real kit-cell
+* edge. The XSPICE parts run with 1 ps delays and 50 ps ramps.
 * Inverters, not buffers: half the transistors to simulate, same output stage as sg13g2_buf_1;
 * the inversion is undone on the d_cosim side (~ on its nodes).
 *

@@ -215,22 +215,23 @@ def test_adc_bench_case():
     assert figures["logic_power_uw"] == pytest.approx(12.0)
 
 
-def test_adc_bench_fails_on_garbled_or_missing_lines():
-    main = (CASES / "adc.log").read_text()
-    pre = (CASES / "adc_pre.log").read_text()
-    with pytest.raises(SystemExit):
-        case_figures(main=main.replace("b3_1 ", "bx_1 "))
-    with pytest.raises(SystemExit):
-        case_figures(main=main.replace("i_vdd  = -4.0e-05", "i_vdd  = garbage"))
-    with pytest.raises(SystemExit):
-        case_figures(main=main.replace("tready = 1.736875e-06", ""))
-    with pytest.raises(SystemExit):
-        case_figures(pre=pre.replace("b9_1 ", "b9_x "))
+GARBLED = [
+    ("main", "b3_1 ", "bx_1 "),  # a DOUT bit missing
+    ("main", "i_vdd  = -4.0e-05", "i_vdd  = garbage"),  # a number garbled
+    ("main", "tready = 1.736875e-06", ""),  # READY never rose
+    ("pre", "b9_1 ", "b9_x "),  # a bit of the conversion before calibration missing
     # a conversion that ended a cycle late: the sequence has moved, so the figures would be misread
+    ("main", "tdv_2 = 2.7676e-06", "tdv_2 = 2.7989e-06"),
+    ("pre", "tdv_1 = 6.4263e-07", "tdv_1 = 6.7388e-07"),
+]
+
+
+@pytest.mark.parametrize("which,old,new", GARBLED)
+def test_adc_bench_fails_on_garbled_or_missing_lines(which, old, new):
+    text = (CASES / ("adc.log" if which == "main" else "adc_pre.log")).read_text()
+    assert old in text
     with pytest.raises(SystemExit):
-        case_figures(main=main.replace("tdv_2 = 2.7676e-06", "tdv_2 = 2.7989e-06"))
-    with pytest.raises(SystemExit):
-        case_figures(pre=pre.replace("tdv_1 = 6.4263e-07", "tdv_1 = 6.7388e-07"))
+        case_figures(**{which: text.replace(old, new)})
 
 
 def test_adc_bench_runs_must_not_be_swapped():

@@ -14,8 +14,9 @@ halving every cycle (a successive approximation on the comparator's own decision
         threshold). Prints reach_neg_mv, reach_pos_mv, step_max_mv, monotonic, zero_code,
         t0_ns, s_mv_per_ps and s_t0_mv; writes the offset-versus-code table trim_table.csv.
   comp  codes 0 and 63 at comparator common modes 0.70 and 0.80 V: 6 + 11 + 6 tracking cycles
-        (settling, delta from 32 mV, then a fine pass from 2 mV), then three cycles at threshold - 5 mV, + 1 mV and - 1 mV. Prints each decision time (CLK rise to
-        DEC at the core's pins), the worst as tdec_ns, and the tail's lead tail_lead_ns; fails
+        (settling, delta from 32 mV, then a fine pass from 2 mV), then three cycles at
+        threshold - 5 mV, + 1 mV and - 1 mV. Prints each decision time (CLK rise to DEC at the
+        core's pins), the worst as tdec_ns, and the tail's lead tail_lead_ns; fails
         unless the +1 mV and -1 mV decisions are 1 and 0.
 
   offset  the neutral code at 0.75 V: the comparator's offset, for the seed scan (tools/seed_scan.py).

@@ -13,7 +13,8 @@ arnica_ctrl_ams smoke test: the logic alone in d_cosim, a clock and a scripted D
 *     -> TO = 011010 = 26, READY at F_56 (55 falling edges after RST_N rises)
 *   conversions from F_56: D9..D0 at F_63..F_72, F_79..F_88, F_95..F_104:
 *     1011001110 (718), 0100110001 (305), 1011001110 (718), out at F_72, F_88, F_104.
-* The analog side is absent: outputs drive only their kit buffers.
+* The analog side is absent: outputs drive only their kit inverters (DOUT, DVALID, READY and
+* TRIM_OUT leave through their bridges alone).
 
 .param vd=1.2
 .lib cornerMOSlv.lib mos_tt
