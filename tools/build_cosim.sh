@@ -47,8 +47,9 @@ sed 's/(1 << /(1ULL << /g' "$ng_scripts/src/verilator_shim.cpp" > "$out/shim/ver
 [ "$(grep -c '(1ULL << ' "$out/shim/verilator_shim.cpp")" = 6 ] || die "shim patch failed"
 
 # vlnggen finds the shim through ngspice's sourcepath; ngspice reads .spiceinit from the
-# working directory first, so this one points it at the patched copy alone.
-echo "set sourcepath = ( $out/shim )" > "$out/.spiceinit"
+# working directory first, so this one points it at the patched copy alone. setcs, not set: set
+# lower-cases its value, which breaks a path with capitals (a clone in a mktemp folder, say).
+echo "setcs sourcepath = ( $out/shim )" > "$out/.spiceinit"
 
 cd "$out"
 # vlnggen names its output after the first *.v argument: the wrapper goes in under that name.

@@ -145,6 +145,13 @@ named. The trim's s and t0 at each corner, as the CI run printed them, are in th
    clean-clone run of .ci/run started the converter's runs after 4 minutes and took 19.6 minutes
    in all, with the same figures.
 
+## Building the logic in a fresh clone
+
+19. **The build failed in a clone whose path had capitals** ("vlnggen did not use the patched
+   shim"; a clone in a mktemp folder). Cause: ngspice's `set` lower-cases its value, so the
+   sourcepath in build/cosim/.spiceinit named a folder that does not exist and vlnggen fell back
+   to the installed shim; the build's own check caught it. Fix: `setcs`, which keeps the case.
+
 ## Trim gain at each corner
 
 From the trim bench of `signoff run signoff/arnica.toml --seed 1` (the run that .ci/run makes;
