@@ -89,7 +89,7 @@ signoff/corners.toml; only its last line **SIGNOFF PASS** is signed off. SIGNOFF
 everything that failed stands in signoff/pending, the list of what is not met or not built yet,
 each with its figure or reason. Today the run ends **SIGNOFF OPEN**: it is not signed off, and
 what fails is the trim step at ss_hot and ss_cold and the rows of the parts not built yet. The
-whole run took 20 minutes on 8 cores in a clean clone (.ci/run, tests included). The run's fixed mismatch seed is in signoff/seed (chosen by
+whole run took 20 to 22 minutes on 8 cores in clean clones (.ci/run, tests included). The run's fixed mismatch seed is in signoff/seed (chosen by
 `make seed-scan`, recorded in docs/seed-scan.md).
 
 ## Use
