@@ -13,7 +13,7 @@
 + BPB_N8 BPB_N7 BPB_N6 BPB_N5 BPB_N4 BPB_N3 BPB_N2 BPB_N1 BPB_N0
 + T5 T4 T3 T2 T1 T0 DEC
 * comparator core (drawn as one layout)
-XCORE VDD VSS IBIAS CLK TOPP TOPN T0 T1 T2 T3 T4 T5 DEC comp_core
+XCORE VDD VSS IBIAS CLK TOPP TOPN T0 T1 T2 T3 T4 T5 SHRT DEC comp_core
 * sampling: VIN onto the top plates, VCM for the calibration, and the calibration short
 XSVP VINP TOPP SMP VDD VSS sample_sw
 XSVN VINN TOPN SMP VDD VSS sample_sw

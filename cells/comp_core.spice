@@ -3,7 +3,7 @@
 * Path B (trimmed, T5..T0) releases X, the INP side: a higher code gives path B more current, an
 * earlier release of X, and so makes DEC = 1 more likely. Path A is the same cells with the code
 * tied to the neutral code 27 (0b011011), the harmonic centre of path B's end currents.
-.subckt comp_core VDD VSS IBIAS CLK INP INN T0 T1 T2 T3 T4 T5 DEC
+.subckt comp_core VDD VSS IBIAS CLK INP INN T0 T1 T2 T3 T4 T5 CAL DEC
 * bias: IBIAS (5 uA) sinks into a 2-unit diode (1 um / 1 um units): VBN for the tail source
 XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=2
 * 5 uA copy into a PMOS diode, mirrored 1:1 into the diode of each trim_idac
