@@ -4,21 +4,45 @@
 * earlier release of X, and so makes DEC = 1 more likely. Path A is the same cells with the code
 * tied to the neutral code 27 (0b011011), the harmonic centre of path B's end currents.
 .subckt comp_core VDD VSS IBIAS CLK INP INN T0 T1 T2 T3 T4 T5 CAL DEC
-* bias: IBIAS (5 uA) sinks into a 2-unit diode (1 um / 1 um units): VBN for the tail source
+* bias
 XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=2
-* 5 uA copy into a PMOS diode, mirrored 1:1 into the diode of each trim_idac
-XMB1 VBP IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=2
-XMPD VBP VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=4
-XMPA VBSA VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=4
-XMPB VBSB VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=4
+XMB1 VBQ IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=2
+XMPQ VBQ VBQ VDD VDD sg13_lv_pmos w=4u l=1u ng=4
+XMPG VGA VBQ VDD VDD sg13_lv_pmos w=4u l=1u ng=4
+
+* starving current: 5 uA in MGA against MGB, 8 times wider, over RG; both in weak inversion, so
+* the current goes as n kT/q ln 8 / RG and follows I0/gm of the input pair over temperature
+XMGA VGA VGA VSS VSS sg13_lv_nmos w=8u l=1u ng=8
+XMGB VBP VGA GS VSS sg13_lv_nmos w=64u l=1u ng=64
+XRG GS VSS VSS rppd w=0.5u l=20u
+XMPD VBP VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=8
+XMPA VCA VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=8
+XMPB VCB VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=8
+
 * tail clock
 XTC VDD VSS CLK TAILB TAIL tail_clk
-* path A: fixed at the neutral code, releases Y (INN side)
-XIA VDD VSS SA KA VBSA VDD VDD VSS VDD VDD VSS trim_idac
-XPA VDD VSS CLK SA KA PCHY prech_drv
-* path B: trimmed, releases X (INP side)
-XIB VDD VSS SB KB VBSB T0 T1 T2 T3 T4 T5 trim_idac
-XPB VDD VSS CLK SB KB PCHX prech_drv
+
+* precharge release, shared by both paths so that its jitter is common to them: a slow pull-down
+* (0.15 um / 4 um into 12 fF) delays the rise of PRE by about 2.5 ns, and three inverters give
+* it a sharp edge, because while PRE rises slowly the path with more current starts to fall first
+XPD1P PREB CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XPD1N PREB CLK VSS VSS sg13_lv_nmos w=0.15u l=4u
+XPDC VSS PREB VSS VSS sg13_lv_nmos w=1u l=1u
+XPD2P PR2 PREB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XPD2N PR2 PREB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPD3P PR3 PR2 VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XPD3N PR3 PR2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XPD4P PRE PR3 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XPD4N PRE PR3 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
+
+* path A, fixed at the neutral code 27; releases Y
+XIA VDD VSS SA KA VCA VDD VDD VSS VDD VDD VSS CAL trim_idac
+XPA VDD VSS CLK PRE SA KA PCHY prech_drv
+
+* path B, trimmed; releases X
+XIB VDD VSS SB KB VCB T0 T1 T2 T3 T4 T5 VSS trim_idac
+XPB VDD VSS CLK PRE SB KB PCHX prech_drv
+
 * comparator
 XDT VDD VSS INP INN PCHX PCHY TAIL TAILB IBIAS DEC comp_dt
 .ends comp_core

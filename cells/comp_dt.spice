@@ -22,8 +22,8 @@ XMPX X PCHX VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
 XMPY Y PCHY VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
 * integration capacitors (kit MIM, 7 fF each): with the devices' own 15 fF they set T_int near
 * 1 ns, so that the trim gain s = (I/gm)/T_int is about 0.1 mV/ps (architecture, trim budget)
-XCX X VSS cap_cmim w=2.2u l=2.2u
-XCY Y VSS cap_cmim w=2.2u l=2.2u
+XCX X VSS cap_cmim w=3.3u l=3.3u
+XCY Y VSS cap_cmim w=3.3u l=3.3u
 * --- second stage: latch ---
 * latch tail PMOS: wide, so that LT stays near VDD and the cross-coupled pair keeps a loop gain
 * well above 1 when X and Y fall together (a starved latch tail has a stable midpoint)

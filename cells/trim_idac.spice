@@ -1,52 +1,84 @@
-* trim_idac: starving legs of one precharge path (arnica-sar comparator core). Hand-written.
-* A base leg of 210 units and 6 binary legs of 1..32 units, all of one unit device
-* (W = 0.3 um, L = 2 um, one finger a unit), mirrored from the diode VBS (21 units) that comp_core
-* feeds with 5 uA: unit current 0.24 uA, base 50 uA, span +30 % at code 63 (about +-13 % about the
-* harmonic centre). Each binary leg is switched at its gate (VBS or VSS), so the drain load on the
-* starved node D does not change with the code. Drains on D, sources on K (the clocked NMOS of
-* prech_drv, at ground). Path A is the same cell with its code tied to the neutral code.
-.subckt trim_idac VDD VSS D K VBS T0 T1 T2 T3 T4 T5
-* diode: 21 units, L = 2 um for matching and output resistance
-XMD VBS VBS VSS VSS sg13_lv_nmos w=6.3u l=2u ng=21
-* decoupling of VBS (MOS capacitor, about 2 pF): at CLK rise the common source K of the legs falls
-* from about 0.4 V to VSS and kicks VBS down through the legs' gate-source capacitance
-XMDC VSS VBS VSS VSS sg13_lv_nmos w=40u l=5u ng=8
-* base leg: 210 units
-XMB D VBS K VSS sg13_lv_nmos w=63u l=2u ng=210
-* binary legs: 2^k units each
-XL0 D G0 K VSS sg13_lv_nmos w=0.3u l=2u ng=1
-XL1 D G1 K VSS sg13_lv_nmos w=0.6u l=2u ng=2
-XL2 D G2 K VSS sg13_lv_nmos w=1.2u l=2u ng=4
-XL3 D G3 K VSS sg13_lv_nmos w=2.4u l=2u ng=8
-XL4 D G4 K VSS sg13_lv_nmos w=4.8u l=2u ng=16
-XL5 D G5 K VSS sg13_lv_nmos w=9.6u l=2u ng=32
-* gate switches: Tk high passes VBS to Gk through an NMOS (VGS about 0.9 V); Tk low grounds Gk.
-* The pass device scales with the leg (0.15 um a unit), so every leg's gate has the same RC
-* (about 60 ps): the fall of K at CLK rise pulls each gate down through its own gate-source
-* capacitance, and equal RC keeps the legs in ratio while they recover (an unscaled minimum
-* switch gave the 32-unit leg about 4 units too little current).
+.subckt trim_idac VDD VSS D K VC T0 T1 T2 T3 T4 T5 H
+* one unit is 0.15 um / 5 um: moderate to strong inversion at every corner (gm/I 8-11 /V at
+* 0.3 uA), where 4 mV of threshold mismatch moves a unit by about 4 %
+XMD VBS VBS VSS VSS sg13_lv_nmos w=3.15u l=5u ng=21
+
+* cascode bias VC = VBS + VGS of a cascode unit at a quarter of its density, so that every leg's
+* drain node sits below VBS, below the trip of S at every corner; L = 1 um for its lower threshold,
+* which leaves the PMOS mirror above it 0.2 V at ss_cold
+XMC VC VC VBS VSS sg13_lv_nmos w=25.2u l=1u ng=42
+
+* decoupling: at CLK rise K falls to VSS and the legs draw their inversion charge from VBS
+XMDC VSS VBS VSS VSS sg13_lv_nmos w=40u l=40u ng=8
+XMCC VSS VC VSS VSS sg13_lv_nmos w=10u l=10u ng=2
+
+* base leg, 210 units, under its own cascode
+XMB NB VBS K VSS sg13_lv_nmos w=31.5u l=5u ng=210
+XSB D VC NB VSS sg13_lv_nmos w=31.5u l=1u ng=210
+
+* binary legs and the half unit (two units in series, for the calibration's half step in path A).
+* A set bit puts VC on the leg's cascode, which then carries it from D; a clear bit grounds the
+* cascode's gate and hands the leg to VDD, so its drain node never pulls on D. Leg gates stay
+* on VBS, because switching the gates of long-L units drew up to 0.5 pC from VBS at each code
+* change. Each leg with its switches is 2^k fingers of one unit, and the junctions are given a
+* unit at a time, as the array of unit devices has them.
+XL0 N0 VBS K VSS sg13_lv_nmos w=0.15u l=5u ng=1 as=0.0285p ad=0.0285p ps=0.53u pd=0.53u
+XS0 D G0 N0 VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.0285p ad=0.0285p ps=0.53u pd=0.53u
+XGP0 G0 T0B VC VDD sg13_lv_pmos w=0.15u l=0.13u
+XGN0 G0 T0B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XR0 VDD T0B N0 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0285p ad=0.0285p ps=0.53u pd=0.53u
+XRP0 VDD T0 N0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0285p ad=0.0285p ps=0.53u pd=0.53u
+XL1 N1 VBS K VSS sg13_lv_nmos w=0.3u l=5u ng=2 as=0.057p ad=0.057p ps=1.06u pd=1.06u
+XS1 D G1 N1 VSS sg13_lv_nmos w=0.3u l=1u ng=2 as=0.057p ad=0.057p ps=1.06u pd=1.06u
+XGP1 G1 T1B VC VDD sg13_lv_pmos w=0.15u l=0.13u
+XGN1 G1 T1B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XR1 VDD T1B N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.057p ad=0.057p ps=1.06u pd=1.06u
+XRP1 VDD T1 N1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.057p ad=0.057p ps=1.06u pd=1.06u
+XL2 N2 VBS K VSS sg13_lv_nmos w=0.6u l=5u ng=4 as=0.114p ad=0.114p ps=2.12u pd=2.12u
+XS2 D G2 N2 VSS sg13_lv_nmos w=0.6u l=1u ng=4 as=0.114p ad=0.114p ps=2.12u pd=2.12u
+XGP2 G2 T2B VC VDD sg13_lv_pmos w=0.15u l=0.13u
+XGN2 G2 T2B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XR2 VDD T2B N2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.114p ad=0.114p ps=2.12u pd=2.12u
+XRP2 VDD T2 N2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.114p ad=0.114p ps=2.12u pd=2.12u
+XL3 N3 VBS K VSS sg13_lv_nmos w=1.2u l=5u ng=8 as=0.228p ad=0.228p ps=4.24u pd=4.24u
+XS3 D G3 N3 VSS sg13_lv_nmos w=1.2u l=1u ng=8 as=0.228p ad=0.228p ps=4.24u pd=4.24u
+XGP3 G3 T3B VC VDD sg13_lv_pmos w=0.15u l=0.13u
+XGN3 G3 T3B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XR3 VDD T3B N3 VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.228p ad=0.228p ps=4.24u pd=4.24u
+XRP3 VDD T3 N3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.228p ad=0.228p ps=4.24u pd=4.24u
+XL4 N4 VBS K VSS sg13_lv_nmos w=2.4u l=5u ng=16 as=0.456p ad=0.456p ps=8.48u pd=8.48u
+XS4 D G4 N4 VSS sg13_lv_nmos w=2.4u l=1u ng=16 as=0.456p ad=0.456p ps=8.48u pd=8.48u
+XGP4 G4 T4B VC VDD sg13_lv_pmos w=0.15u l=0.13u
+XGN4 G4 T4B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XR4 VDD T4B N4 VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.456p ad=0.456p ps=8.48u pd=8.48u
+XRP4 VDD T4 N4 VDD sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.456p ad=0.456p ps=8.48u pd=8.48u
+XL5 N5 VBS K VSS sg13_lv_nmos w=4.8u l=5u ng=32 as=0.912p ad=0.912p ps=16.96u pd=16.96u
+XS5 D G5 N5 VSS sg13_lv_nmos w=4.8u l=1u ng=32 as=0.912p ad=0.912p ps=16.96u pd=16.96u
+XGP5 G5 T5B VC VDD sg13_lv_pmos w=0.15u l=0.13u
+XGN5 G5 T5B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XR5 VDD T5B N5 VSS sg13_lv_nmos w=4.8u l=0.13u ng=32 as=0.912p ad=0.912p ps=16.96u pd=16.96u
+XRP5 VDD T5 N5 VDD sg13_lv_pmos w=4.8u l=0.13u ng=32 as=0.912p ad=0.912p ps=16.96u pd=16.96u
+XLH1 NH VBS MH VSS sg13_lv_nmos w=0.15u l=5u ng=1 as=0.0285p ad=0.0285p ps=0.53u pd=0.53u
+XLH2 MH VBS K VSS sg13_lv_nmos w=0.15u l=5u ng=1 as=0.0285p ad=0.0285p ps=0.53u pd=0.53u
+XSH D GH NH VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.0285p ad=0.0285p ps=0.53u pd=0.53u
+XGPH GH HB VC VDD sg13_lv_pmos w=0.15u l=0.13u
+XGNH GH HB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRH VDD HB NH VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0285p ad=0.0285p ps=0.53u pd=0.53u
+XRPH VDD H NH VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0285p ad=0.0285p ps=0.53u pd=0.53u
+
+* code inverters
 XI0P T0B T0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XI0N T0B T0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XG0N G0 T0 VBS VSS sg13_lv_nmos w=0.15u l=0.13u
-XG0D G0 T0B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XI1P T1B T1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XI1N T1B T1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XG1N G1 T1 VBS VSS sg13_lv_nmos w=0.3u l=0.13u
-XG1D G1 T1B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XI2P T2B T2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XI2N T2B T2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XG2N G2 T2 VBS VSS sg13_lv_nmos w=0.6u l=0.13u
-XG2D G2 T2B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XI3P T3B T3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XI3N T3B T3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XG3N G3 T3 VBS VSS sg13_lv_nmos w=1.2u l=0.13u
-XG3D G3 T3B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XI4P T4B T4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XI4N T4B T4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XG4N G4 T4 VBS VSS sg13_lv_nmos w=2.4u l=0.13u
-XG4D G4 T4B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XI5P T5B T5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XI5N T5B T5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XG5N G5 T5 VBS VSS sg13_lv_nmos w=4.8u l=0.13u
-XG5D G5 T5B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XIHP HB H VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XIHN HB H VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends trim_idac
