@@ -17,9 +17,10 @@ vovr trim_ovr 0 0
 * differential input about 0.5 V, 1 ns edges
 vinp vinps 0 pwl(0 0.5 2012.5n 0.5 2013.5n 0.95 2512.5n 0.95 2513.5n 0.05)
 vinn vinns 0 pwl(0 0.5 2012.5n 0.5 2013.5n 0.05 2512.5n 0.05 2513.5n 0.95)
-* 0.1 ns largest step, as in benches/adc_pre.sp
+* largest step 0.5 ns; tools/adc_bench.py runs the deck through tools/ngstep.py, which holds it
+* to 0.1 ns while CLK is high, as in benches/adc_pre.sp
 .option reltol=1e-3
-.tran 0.1n 3282.5n
+.tran 0.1n 3282.5n 0 0.5n
 * conversions end with DVALID high for one cycle; DOUT holds, so it is read where DVALID falls
 .meas tran b0_1 find v(dout0) when v(dvalid)={vdd/2} fall=1
 .meas tran b1_1 find v(dout1) when v(dvalid)={vdd/2} fall=1
@@ -68,6 +69,9 @@ vinn vinns 0 pwl(0 0.5 2012.5n 0.5 2013.5n 0.05 2512.5n 0.05 2513.5n 0.95)
 
 .control
 set num_threads=1
+* the logic's XSPICE parts would lower trtol to 1 for the whole circuit; 7, as in the comparator
+* benches, where the largest step was chosen
+set xtrtol=7
 run
 .endc
 .end

@@ -9,10 +9,12 @@ vrst rst_n 0 pwl(0 0 40n 0 40.1n {vdd})
 vovr trim_ovr 0 {vdd}
 vinp vinps 0 0.5
 vinn vinns 0 0.5
-* 0.1 ns largest step: the comparator's release skew needs a fine step (design notes), and
-* both converter decks use the same one, so the calibration meets the same simulated comparator
+* largest step 0.5 ns; tools/adc_bench.py runs the deck through tools/ngstep.py, which holds it
+* to 0.1 ns from 1 ns before each CLK rise to 0.5 ns after its fall: the comparator's release skew
+* needs a fine step (design notes), and both converter decks use the same schedule, so the
+* calibration meets the same simulated comparator
 .option reltol=1e-3
-.tran 0.1n 660n
+.tran 0.1n 660n 0 0.5n
 .meas tran b0_1 find v(dout0) when v(dvalid)={vdd/2} fall=1
 .meas tran b1_1 find v(dout1) when v(dvalid)={vdd/2} fall=1
 .meas tran b2_1 find v(dout2) when v(dvalid)={vdd/2} fall=1
@@ -27,6 +29,9 @@ vinn vinns 0 0.5
 
 .control
 set num_threads=1
+* the logic's XSPICE parts would lower trtol to 1 for the whole circuit; 7, as in the comparator
+* benches, where the largest step was chosen
+set xtrtol=7
 run
 .endc
 .end

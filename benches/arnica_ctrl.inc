@@ -1,9 +1,9 @@
 * arnica_ctrl_ams: the converter's logic, rtl/arnica_ctrl.sv, in ngspice through d_cosim and
 * Verilator (build/cosim/arnica_cosim.so, made by tools/build_cosim.sh), with a kit standard cell
-* at every pin that meets an analog block, powered from VDDL/VSS: each input drives a kit inverter
-* before its adc_bridge, and each dac_bridge output that drives an analog block drives a kit
-* inverter, so every edge that the analog blocks see (and the load on DEC) is a real kit-cell
-* edge. The XSPICE parts run with 1 ps delays and 50 ps ramps.
+* at every pin that meets an analog block, powered from VDDL/VSS: CLK and DEC each drive a kit
+* inverter before their adc_bridge, and each dac_bridge output that drives an analog block drives a
+* kit inverter, so every edge that the analog blocks see (and the load on CLK and DEC) is a real
+* kit-cell edge. The XSPICE parts run with 1 ps delays and 50 ps ramps.
 * Inverters, not buffers: half the transistors to simulate, same output stage as sg13g2_buf_1;
 * the inversion is undone on the d_cosim side (~ on its nodes).
 *
@@ -14,8 +14,9 @@
 *           T5..T0 DOUT9..DOUT0 DVALID READY TO5..TO0
 *   (TI = trim_in, T = trim to comp_core T5..T0, TO = trim_out; logic 1 = VDDL.)
 * Parameter vddl: the voltage on VDDL (default 1.2 V); decks pass vddl={vdd}. The bridges are
-*   ideal: the adc_bridge threshold is vddl/2 on the rail-to-rail output of each input inverter
-*   (the logic threshold that the circuit sees is the kit cell's own), and the dac_bridge high
+*   ideal: the adc_bridge threshold is vddl/2, on the rail-to-rail output of the CLK and DEC
+*   inverters (the logic threshold that the circuit sees is the kit cell's own) and on the bench's
+*   own sources at RST_N, TRIM_OVR and TRIM_IN, and the dac_bridge high
 *   level is vddl, so each output inverter gets a full-swing input at any supply corner.
 * The .so path is written as $ROOT/build/cosim/arnica_cosim.so; $ROOT is replaced by the
 *   project root before the run.
@@ -33,33 +34,27 @@
 + DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID READY TO5 TO4 TO3 TO2 TO1 TO0
 + params: vddl=1.2
 
-* --- inputs: kit inverter (about 3 fF of gate load on the driving net), then the bridge ---
+* --- inputs: CLK and DEC meet analog blocks, so each drives a kit inverter (about 3 fF of gate
+* load on the net), then the bridge. RST_N, TRIM_OVR and TRIM_IN meet only the logic: they enter
+* through the bridge alone, which saves 16 transistors in every converter run.
 xii_clk clk_n CLK VDDL VSS sg13g2_inv_1
-xii_rst_n rst_n_n RST_N VDDL VSS sg13g2_inv_1
 xii_dec dec_n DEC VDDL VSS sg13g2_inv_1
-xii_trim_ovr trim_ovr_n TRIM_OVR VDDL VSS sg13g2_inv_1
-xii_ti5 ti5_n TI5 VDDL VSS sg13g2_inv_1
-xii_ti4 ti4_n TI4 VDDL VSS sg13g2_inv_1
-xii_ti3 ti3_n TI3 VDDL VSS sg13g2_inv_1
-xii_ti2 ti2_n TI2 VDDL VSS sg13g2_inv_1
-xii_ti1 ti1_n TI1 VDDL VSS sg13g2_inv_1
-xii_ti0 ti0_n TI0 VDDL VSS sg13g2_inv_1
 abr_in
-+ [ clk_n rst_n_n dec_n trim_ovr_n ti5_n ti4_n ti3_n ti2_n ti1_n ti0_n ]
-+ [ dn_clk dn_rst_n dn_dec dn_trim_ovr dn_ti5 dn_ti4 dn_ti3 dn_ti2 dn_ti1 dn_ti0 ]
++ [ clk_n dec_n RST_N TRIM_OVR TI5 TI4 TI3 TI2 TI1 TI0 ]
++ [ dn_clk dn_dec d_rst_n d_trim_ovr d_ti5 d_ti4 d_ti3 d_ti2 d_ti1 d_ti0 ]
 + arnica_adc
 .model arnica_adc adc_bridge in_low={vddl/2} in_high={vddl/2}
 + rise_delay=1p fall_delay=1p
 
 * --- the logic: one input vector, one output vector (bit order in rtl/arnica_cosim.sv) ---
-* ~ inverts a node at the d_cosim port: inputs come inverted from the input inverters, and the
-* outputs that drive analog blocks go out inverted to their output inverters. The digital pins
+* ~ inverts a node at the d_cosim port: CLK and DEC come inverted from their input inverters, and
+* the outputs that drive analog blocks go out inverted to their output inverters. The digital pins
 * (DOUT, DVALID, READY, TRIM_OUT) load no analog block: they leave through the bridge alone, with
 * its 50 ps ramps, which saves 36 transistors in every converter run.
 * delay: d_cosim's output scheduling delay (default 1 ns), set to 10 ps, well under a kit
 * flop's clock-to-output; the real edges come from the kit inverters below.
 acosim
-+ [ ~dn_clk ~dn_rst_n ~dn_dec ~dn_trim_ovr ~dn_ti5 ~dn_ti4 ~dn_ti3 ~dn_ti2 ~dn_ti1 ~dn_ti0 ]
++ [ ~dn_clk d_rst_n ~dn_dec d_trim_ovr d_ti5 d_ti4 d_ti3 d_ti2 d_ti1 d_ti0 ]
 + [ ~qn_smp ~qn_cals ~qn_shrt ~qn_bpa_p8 ~qn_bpa_p7 ~qn_bpa_p6 ~qn_bpa_p5 ~qn_bpa_p4 ~qn_bpa_p3
 + ~qn_bpa_p2 ~qn_bpa_p1 ~qn_bpa_p0 ~qn_bpb_p8 ~qn_bpb_p7 ~qn_bpb_p6 ~qn_bpb_p5 ~qn_bpb_p4
 + ~qn_bpb_p3 ~qn_bpb_p2 ~qn_bpb_p1 ~qn_bpb_p0 ~qn_bpa_n8 ~qn_bpa_n7 ~qn_bpa_n6 ~qn_bpa_n5

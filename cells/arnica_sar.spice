@@ -14,11 +14,10 @@
 + T5 T4 T3 T2 T1 T0 DEC
 * comparator core (drawn as one layout)
 XCORE VDD VSS IBIAS CLK TOPP TOPN T0 T1 T2 T3 T4 T5 SHRT DEC comp_core
-* sampling: VIN onto the top plates, VCM for the calibration, and the calibration short
-XSVP VINP TOPP SMP VDD VSS sample_sw
-XSVN VINN TOPN SMP VDD VSS sample_sw
-XSCP VCM TOPP CALS VDD VSS sample_sw
-XSCN VCM TOPN CALS VDD VSS sample_sw
+* sampling: VIN onto the top plates, VCM for the calibration, and the calibration short; each
+* enable has one sample_pair, whose timing chain serves both sides
+XSV VINP VINN TOPP TOPN SMP VDD VSS sample_pair
+XSC VCM VCM TOPP TOPN CALS VDD VSS sample_pair
 XSH TOPP TOPN SHRT VDD VSS short_sw
 * capacitive DAC, one array a side, and the bottom-plate drivers on VREF
 XDACP TOPP PA8 PB8 PA7 PB7 PA6 PB6 PA5 PB5 PA4 PB4 PA3 PB3 PA2 PB2 PA1 PB1 PA0 PB0 VSS cdac

@@ -1,5 +1,6 @@
 * sample_sw: sampling gate to a top plate, NMOS gate bootstrapped, small PMOS (arnica-sar).
-* Hand-written. EN high = on. Used for VINP->TOPP, VINN->TOPN, VCM->TOPP and VCM->TOPN.
+* Hand-written. EN high = on. One gate with its own timing chain, as the sampling bench drives
+* it; the converter uses sample_pair, two of these gates on one chain.
 *
 * Off (EN low): CB is held at VSS and CT at VDD, so the bootstrap capacitor CBOOT holds VDD;
 * G is held at VSS through the cascode MN4.
@@ -11,9 +12,11 @@
 * 500 ohm source); G, CT and the well of MP1..MP3 reach IN + VDD (about 2.1 V) only against the
 * substrate, as reverse-biased junctions, and the main NMOS's gate oxide sees G - channel = VDD.
 * One exception, inherent in the cascode pull-down: at turn-off MN4 only starts to conduct once R
-* has fallen to VDD - Vth, so its drain-source reaches about IN + Vth (1.7 V at IN = 1.0 V) for a
-* few tens of ps, while it carries little current. A slower R (weaker driver) lowers it only to
-* 1.6 V and worsens the pedestal's linearity, so the fast pull-down is kept.
+* has fallen to VDD - Vth (with body effect), while G still sits at IN + VDD and, through MP2, still
+* carries CBOOT, so its drain-source reaches about IN + Vth (1.7 V at IN = 1.0 V) for a few tens of
+* ps, while it carries little current. No slope of R brings it within VDD: a 0.3 um driver gives
+* 1.61 V, a 0.15 um x 2 um one 1.43 V with twice the pedestal, so the fast pull-down is kept. Only
+* a pull-down whose upper gate rises above VDD, or one that parts G from CT first, would remove it.
 *
 * Local timing from EN (own transistors, all on VDD), four inverter delays of margin each way:
 *   ENd = EN through four inverters.

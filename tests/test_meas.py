@@ -1,4 +1,5 @@
-"""Known-answer tests of the measurements in tools/meas.py, tools/adc_bench.py and tools/comp_bench.py."""
+"""Known-answer tests of the measurements in tools/meas.py, tools/adc_bench.py and tools/comp_bench.py,
+and of the converter's step schedule in tools/ngstep.py."""
 
 import math
 import os
@@ -14,6 +15,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import adc_bench  # noqa: E402
 import comp_bench  # noqa: E402
 import meas  # noqa: E402
+import ngstep  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -247,15 +249,32 @@ def test_adc_bench_fails_without_environment(tmp_path):
 
 
 def test_adc_bench_fails_when_ngspice_fails(tmp_path):
-    # a stand-in ngspice that prints an error and exits 1: the bench must exit non-zero
-    fake = tmp_path / "bin"
-    fake.mkdir()
-    (fake / "ngspice").write_text("#!/bin/sh\necho 'Error: no such model'\nexit 1\n")
-    (fake / "ngspice").chmod(0o755)
+    # no models and no cells: ngspice stops on the first device, and the bench must exit non-zero
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
-    env = dict(os.environ, PATH=f"{fake}:{os.environ['PATH']}", SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2",
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2",
                SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "adc_bench.py")], env=env, capture_output=True, text=True)
     assert done.returncode != 0
     assert "ngspice failed" in done.stderr
+
+
+# --- step schedule ---
+
+def test_step_schedule_of_the_converter_decks():
+    s = ngstep.Schedule(0.1e-9, 0.5e-9, 31.25e-9, 1.0e-9, 18.125e-9)
+    assert s.limit(0.0) == pytest.approx(0.5e-9)
+    assert s.limit(1.0e-9) == pytest.approx(0.1e-9)
+    assert s.limit(18.0e-9 + 31.25e-9 * 100) == pytest.approx(0.1e-9)
+    assert s.limit(20.0e-9) == pytest.approx(0.5e-9)
+    # a step from the low half ends where the next window opens, and is never cut below the fine step
+    assert s.limit(32.0e-9) == pytest.approx(0.25e-9)
+    assert s.limit(32.2e-9) == pytest.approx(0.1e-9)
+
+
+def test_ngstep_fails_on_a_bad_schedule(tmp_path):
+    deck = tmp_path / "x.sp"
+    deck.write_text("* x\n.end\n")
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "ngstep.py"), str(deck), "0.5", "0.1", "31.25", "1", "18"],
+                          capture_output=True, text=True)
+    assert done.returncode != 0

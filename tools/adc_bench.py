@@ -8,6 +8,10 @@ SIGNOFF_DIR and runs them side by side, one ngspice thread each:
            before calibration)
   adc      benches/adc.sp: calibration, then conversions of 0 V, +0.9 V and -0.9 V
 
+Each runs through tools/ngstep.py, which holds the time step to FINE_NS from 1 ns before every
+rising CLK edge to 0.5 ns after the falling one, while the comparator releases, decides and is read,
+and lets it grow to the .tran line's COARSE_NS in the rest of the low half.
+
 Both put benches/adc_fixture.inc first, so comp_core is the first instance of each and both draw
 the same mismatch sample for the run's seed. From their measures it prints the codes, os_pre_mv,
 seed_big, os_cal_lsb, code_err_lsb, cal_cycles, power_uw (VDD, VREF and IBIAS over the last two
@@ -37,6 +41,12 @@ EXPECTED_PRE_NS = [17.625 + PERIOD_NS * 20]
 EXPECTED_NS = [17.625 + PERIOD_NS * n for n in (72, 88, 104)]
 VREF_V = 1.0
 IBIAS_A = 5e-6
+# time step: 0.1 ns from CLK rise - 1 ns to CLK fall + 0.5 ns (the source's edges start at 2 ns and
+# 17.625 ns), 0.5 ns at most in the rest of the cycle, as on the decks' .tran lines
+FINE_NS = 0.1
+COARSE_NS = 0.5
+FINE_FROM_NS = 1.0
+FINE_TO_NS = 18.125
 
 
 def compose(deck):
@@ -55,7 +65,9 @@ def compose(deck):
 
 
 def start(name, deck):
-    return ngrun.start(os.environ["SIGNOFF_DIR"], name, compose(deck))
+    schedule = [f"{value:g}" for value in (FINE_NS, COARSE_NS, PERIOD_NS, FINE_FROM_NS, FINE_TO_NS)]
+    return ngrun.start(os.environ["SIGNOFF_DIR"], name, compose(deck),
+                       runner=(sys.executable, str(ROOT / "tools" / "ngstep.py")), arguments=schedule)
 
 
 def finish(name, process):

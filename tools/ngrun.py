@@ -1,7 +1,7 @@
 """Running ngspice for the project's command benches, and reading the measures it prints.
 
-start() writes a deck into a run folder and starts `ngspice -b` on it, its output to a log;
-finish() waits, fails on a non-zero exit or an error line in the log, and returns the measures
+start() writes a deck into a run folder and starts `ngspice -b` (or another runner) on it, its
+output to a log; finish() waits, fails on a non-zero exit or an error line in the log, and returns the measures
 ("name = number" lines, names lower-cased). A garbled number is an error, never a skip.
 """
 
@@ -13,14 +13,14 @@ from pathlib import Path
 ERROR_LINE = re.compile(r"(?i)^\s*error|timestep too small|aborted|failed!")
 
 
-def start(folder, stem, text, niceness=0):
-    """Write FOLDER/STEM.sp and start ngspice on it (log FOLDER/STEM.log), at the given niceness."""
+def start(folder, stem, text, niceness=0, runner=("ngspice", "-b"), arguments=()):
+    """Write FOLDER/STEM.sp and start RUNNER on it (log FOLDER/STEM.log), at the given niceness."""
     folder = Path(folder)
     path = folder / f"{stem}.sp"
     path.write_text(text)
     log = (folder / f"{stem}.log").open("w")
     lower = (lambda: os.nice(niceness)) if niceness else None
-    return subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+    return subprocess.Popen([*runner, str(path), *arguments], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                             text=True, preexec_fn=lower)
 
 

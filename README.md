@@ -81,6 +81,14 @@ through a kit buffer, and load DEC with a kit cell. Mismatch follows the kit's m
 is the first instance of every deck, so the seed's draw of the comparator does not move when
 another block changes.
 
+The comparator's decisions move with the simulator's time step, so its benches run at a 50 ps
+largest step and the converter's decks at 0.1 ns while CLK is high (from 1 ns before each rising
+edge to 0.5 ns after the falling one). In the rest of the low half the converter's step may grow
+to 0.5 ns: tools/ngstep.py runs those decks in ngspice's shared library, whose synchronisation
+callback sets each step, since the command-line ngspice keeps one largest step for a whole run.
+The converter's decks also keep ngspice's usual trtol of 7, which the logic's XSPICE parts would
+otherwise lower to 1 for the whole circuit.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this workplace (`signoff help`). It judges
@@ -109,7 +117,7 @@ signoff`, `make seed-scan`, `make trim-tt`, `make comp-tt`, `make offset-tt`.
 | cells/ | one analog block a file, hand-written SPICE; arnica_sar.spice wires them, comp_core first |
 | rtl/arnica_ctrl.sv | the logic: reset, calibration, conversions; rtl/arnica_cosim.sv wraps it for d_cosim |
 | benches/ | adc.sp (whole converter), samp.sp (sampling network), arnica_ctrl.inc (the logic in ngspice through kit cells), comp_fixture.inc |
-| tools/ | comp_bench.py (trim, comp, offset benches), adc_post.py, meas.py (measurements), seed_scan.py, build_cosim.sh |
+| tools/ | comp_bench.py (trim, comp, offset benches), adc_bench.py (adc bench), ngrun.py and ngstep.py (running ngspice), meas.py (measurements), seed_scan.py, build_cosim.sh |
 | tests/ | measurement and logic tests; tests/cases/ holds inputs the project wrote |
 | signoff/ | the locked rows and corners, the configuration, the seed, the open list |
 | docs/ | design-notes.md (failures met, their causes and fixes; trim s and t0 a corner), design-review.md (the review findings and what shows each), seed-scan.md |
