@@ -5,11 +5,13 @@
 The deck runs as `ngspice -b DECK` would run it, its output on stdout, except that the time step
 is held to FINE_NS inside every window [OPEN_NS + k PERIOD_NS, CLOSE_NS + k PERIOD_NS] and to
 COARSE_NS outside them, and a step never crosses into a window. The .tran line's own largest step
-should be COARSE_NS. The schedule starts with the transient proper, when ngspice prints its initial
-solution: the pseudo-transient that may find the operating point before it keeps its own steps. The command line ngspice holds one largest step for a whole run: it reads it
-from the .tran line at every start or resume, and breakpoints would cut the order and the step
-after each one. The shared library asks a synchronisation callback for the next step instead.
-Exits non-zero when the library cannot be loaded or ngspice stops with an error.
+should be COARSE_NS. The schedule starts when ngspice prints its initial transient solution, so a
+pseudo-transient that finds the operating point first keeps its own steps.
+
+The command line ngspice holds one largest step for a whole run: it reads it from the .tran line at
+every start or resume, and breakpoints would cut the order and the step after each one. The shared
+library asks a synchronisation callback for each step instead. Exits non-zero when the library
+cannot be loaded, ngspice stops with an error, or no step followed the schedule.
 """
 
 import ctypes
@@ -89,12 +91,15 @@ def main():
         raise SystemExit("ngstep: ngSpice_Init_Sync failed")
 
     # the library reads .spiceinit from the working folder or HOME but not from SPICE_USERINIT_DIR,
-    # where signoff puts the kit's (OSDI models, paths): read that one when it has found none
+    # where signoff puts the kit's (OSDI models, paths): when it has found none, that one's lines
+    # go in as commands, as the command line ngspice takes them ('source' would read a netlist)
     own = [place for place in (os.getcwd(), os.path.expanduser("~")) if os.path.isfile(os.path.join(place, ".spiceinit"))]
     given = os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
     if not own and os.environ.get("SPICE_USERINIT_DIR") and os.path.isfile(given):
-        if spice.ngSpice_Command(f"source {given}".encode()) != 0:
-            raise SystemExit(f"ngstep: {given} failed")
+        for line in open(given).read().splitlines():
+            if line.strip() and not line.lstrip().startswith(("*", "#")):
+                if spice.ngSpice_Command(line.strip().encode()) != 0:
+                    raise SystemExit(f"ngstep: {given}: '{line.strip()}' failed")
     status = spice.ngSpice_Command(f"source {os.path.abspath(deck)}".encode())
     sys.stdout.flush()
     if status != 0 or state["exit"] not in (None, 0):
