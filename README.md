@@ -17,9 +17,9 @@ yet; every figure below is from the schematic.
 ## Block diagram
 
 ```
- VINP -[sample_sw, boot]---+-- top P --+-[short_sw]-+   +----------- comp_core ----------------+
- VINN -[sample_sw, boot]---|-- top N --|------------+-->| tail_clk : CLK -> 2 inverters -> tail |
- VCM (vcm_gen) -[sample_sw x2]-+        |               | comp_dt  : preamp X/Y, latch, SR      |--> DEC
+ VINP -[sample_pair, boot]-+-- top P --+-[short_sw]-+   +----------- comp_core ----------------+
+ VINN -[sample_pair, boot]-|-- top N --|------------+-->| tail_clk : CLK -> 2 inverters -> tail |
+ VCM (vcm_gen) -[sample_pair]--+        |               | comp_dt  : preamp X/Y, latch, SR      |--> DEC
                         [cdac P]    [cdac N]            | prech_drv A : starved, fixed leg      |
  VREF -[ref_decap]-- bp_drv (bottom-plate drivers)      | prech_drv B : starved, trim_idac legs |
  IBIAS ------------------------------------------------>| trim_idac : base + 6 binary legs      |
