@@ -10,7 +10,7 @@ vovr trim_ovr 0 {vdd}
 vinp vinps 0 0.5
 vinn vinns 0 0.5
 * largest step 0.5 ns; tools/adc_bench.py runs the deck through tools/ngstep.py, which holds it
-* to 0.1 ns from 1 ns before each CLK rise to 0.5 ns after its fall: the comparator's release skew
+* to 0.1 ns from 2 ns before each CLK rise to 0.5 ns after its fall: the comparator's release skew
 * needs a fine step (design notes), and both converter decks use the same schedule, so the
 * calibration meets the same simulated comparator
 .option reltol=1e-3

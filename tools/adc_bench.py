@@ -8,7 +8,7 @@ SIGNOFF_DIR and runs them side by side, one ngspice thread each:
            before calibration)
   adc      benches/adc.sp: calibration, then conversions of 0 V, +0.9 V and -0.9 V
 
-Each runs through tools/ngstep.py, which holds the time step to FINE_NS from 1 ns before every
+Each runs through tools/ngstep.py, which holds the time step to FINE_NS from 2 ns before every
 rising CLK edge to 0.5 ns after the falling one, while the comparator releases, decides and is read,
 and lets it grow to the .tran line's COARSE_NS in the rest of the low half.
 
@@ -41,11 +41,11 @@ EXPECTED_PRE_NS = [17.625 + PERIOD_NS * 20]
 EXPECTED_NS = [17.625 + PERIOD_NS * n for n in (72, 88, 104)]
 VREF_V = 1.0
 IBIAS_A = 5e-6
-# time step: 0.1 ns from CLK rise - 1 ns to CLK fall + 0.5 ns (the source's edges start at 2 ns and
+# time step: 0.1 ns from CLK rise - 2 ns to CLK fall + 0.5 ns (the source's edges start at 2 ns and
 # 17.625 ns), 0.5 ns at most in the rest of the cycle, as on the decks' .tran lines
 FINE_NS = 0.1
 COARSE_NS = 0.5
-FINE_FROM_NS = 1.0
+FINE_FROM_NS = 0.0
 FINE_TO_NS = 18.125
 
 

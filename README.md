@@ -82,7 +82,7 @@ is the first instance of every deck, so the seed's draw of the comparator does n
 another block changes.
 
 The comparator's decisions move with the simulator's time step, so its benches run at a 50 ps
-largest step and the converter's decks at 0.1 ns while CLK is high (from 1 ns before each rising
+largest step and the converter's decks at 0.1 ns while CLK is high (from 2 ns before each rising
 edge to 0.5 ns after the falling one). In the rest of the low half the converter's step may grow
 to 0.5 ns: tools/ngstep.py runs those decks in ngspice's shared library, whose synchronisation
 callback sets each step, since the command-line ngspice keeps one largest step for a whole run.
