@@ -38,9 +38,12 @@ arnica-sar sampling network: sample_sw, cdac, bp_drv, short_sw, vcm_gen, ref_dec
 *   samp.vref_droop_lsb VREF deviation at the decision instant 15.6 ns after the lift (both
 *                       sides' b8 a-halves switch through the bench's 10 ohm) and after the b0 step
 *   samp.vcm_err_mv     |V(top) - VREF/2| at the end of the 3-cycle VCM sample (the plates start
-*                       0.2 V below VCM, .ic)
+*                       0.25 V below VCM, .ic)
 *   samp.cal_diff_mv    |V(topP) - V(topN)| after the calibration lift, shorted (converter b)
 *   samp.cal_cm_v       comparator common mode after the calibration lift (converter b)
+*   samp.conv_cm_v      comparator common mode at the first decision of conversion 2, mid-scale
+*                       (converter b, e31 - 1 ns)
+*   samp.cm_diff_mv     cal_cm_v - conv_cm_v
 *   samp.track_dbc      harmonics 2..5 against the fundamental of the tracked differential
 *                       top plates, 0.99 MHz, -1 dBFS, switches held on (one exact period)
 *   samp.track_se_dbc   harmonics 2..3 of the P side alone, same run
@@ -108,8 +111,10 @@ XSH TOPP TOPN SHRT VDSW 0 short_sw
 Xa tpa tna vra vca vdsw vdcal vddrv vlog smp cals shrt da8 db0 fe xp=0.25 pp=1.0
 Xb tpb tnb vrb vcb vdsw vdcal vddrv vlog smp cals shrt da8 db0 fe xp=0.5 pp=0
 Xc tpc tnc vrc vcc vdsw vdcal vddrv vlog smp cals shrt da8 db0 fe xp=1.0 pp=0
-* the plates start 0.2 V below VCM (a power-up state; only the VCM figure depends on it)
-.ic v(tpa)=0.3 v(tna)=0.3 v(tpb)=0.3 v(tnb)=0.3 v(tpc)=0.3 v(tnc)=0.3
+* the plates start where a VREF ramp leaves them at power-up: the sample state's a-halves share
+* of VREF, 127.5 / 512 (0.245 V in the powerup bench). Only the VCM and calibration figures
+* depend on it.
+.ic v(tpa)=0.25 v(tna)=0.25 v(tpb)=0.25 v(tnb)=0.25 v(tpc)=0.25 v(tnc)=0.25
 
 * --- tracking pair: switches on from 5 ns, plates in the sample state, -1 dBFS sine
 Vtrk trki 0 pwl(0 0 5n 0 5.1n {vdd})
@@ -244,6 +249,8 @@ let l0 = at(v(tpb), 217.75e-9)
 let l1 = at(v(tnb), 217.75e-9)
 let caldiff = 1000 * abs(l0 - l1)
 let calcm = (l0 + l1) / 2
+let convcm = (at(v(tpb), 967.75e-9) + at(v(tnb), 967.75e-9)) / 2
+let cmdiff = 1000 * (calcm - convcm)
 * VGS of the main NMOS of converter c, P side, at the end of the track (IN = 1.0 V)
 let gin = v(xc.xp.xsw.g) - v(xc.inp)
 let vgson = at(gin, 905e-9)
@@ -297,6 +304,8 @@ echo "vref_droop_lsb = $&vdroop"
 echo "vcm_err_mv = $&vcmerr"
 echo "cal_diff_mv = $&caldiff"
 echo "cal_cm_v = $&calcm"
+echo "conv_cm_v = $&convcm"
+echo "cm_diff_mv = $&cmdiff"
 echo "vgs_on_v = $&vgson"
 echo "pwr_boot_uw = $&pboot"
 echo "pwr_vcm_uw = $&pvcm"

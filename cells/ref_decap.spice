@@ -9,6 +9,8 @@
 * the bench leaves out: with a bond wire of about 2 nH (estimate) in series with the 10 ohm and no
 * decoupling, the lift rings VREF down by 34 mV; 5 pF holds the dip to 10 mV, critically damped
 * (overshoot 0.04 mV), still within 1e-3 LSB at the decision instant.
+* vcm_gen loads VREF too: its decoupling to VREF, in series with that to VSS, adds about 53 pF at
+* high frequency, which the figures above leave out.
 * 4 plates of 29 um x 29 um, 1.27 pF each: 5.1 pF, 3,360 um2 of MIM (over the drivers).
 .subckt ref_decap VREF VSS
 * separate instances (no m=), one per plate
