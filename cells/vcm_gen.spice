@@ -6,8 +6,8 @@
 * their parasitics), too short for the divider to refill them, so the decoupling supplies their
 * charge. The share is about 3 % of the plates' distance from VCM: 5-8 mV over the corners from
 * plates at 0.25 V, where a power-up leaves them, so the calibration decides within 8 mV of the
-* conversions' mid-scale common mode (samp bench). Power: 2 x 150 kohm from
-* 1.0 V is 3.3 uA, 3.3 uW (3.0-3.7 uW over the res corners; budget 5 uW).
+* conversions' mid-scale common mode (samp bench). Power: 2 x 150 kohm from 1.0 V, 3.4 uW at tt
+* and 3.0-3.9 uW over the corners (samp bench; budget 5 uW).
 .subckt vcm_gen VREF VCM VSS
 * rppd 0.5 um wide, 10 segments of 28.5 um (9 bends): 260 ohm/sq x 577 sq = 150 kohm each.
 * Both halves identical, so VCM = VREF/2 at every res corner.
