@@ -1,6 +1,7 @@
 # arnica-sar: build and run targets. signoff (the project's sign-off command) judges the figures;
 # only its last line SIGNOFF PASS is signed off.
 #
+#   make setup       installs the pinned Python packages (requirements.txt) where one is missing
 #   make adc-tt      the main job: the whole converter on transistors at the typical corner
 #   make test        the project's tests (measurements, logic, co-simulation)
 #   make signoff     signoff run on every configuration in signoff/, with the fixed seed
@@ -11,27 +12,31 @@ CONFIG := signoff/arnica.toml
 SEED := $(shell cat signoff/seed)
 PYTHON ?= python3
 
-.PHONY: cosim adc-tt test signoff seed-scan trim-tt comp-tt offset-tt clean
+.PHONY: setup cosim adc-tt test signoff seed-scan trim-tt comp-tt offset-tt clean
+
+setup:
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir --root-user-action=ignore -r requirements.txt
 
 build/cosim/arnica_cosim.so: rtl/arnica_ctrl.sv rtl/arnica_cosim.sv tools/build_cosim.sh
 	tools/build_cosim.sh
 
 cosim: build/cosim/arnica_cosim.so
 
-adc-tt: cosim
+adc-tt: setup cosim
 	signoff sim $(CONFIG) adc --corner tt --samples 2 --seed $(SEED)
 
 trim-tt comp-tt offset-tt:
 	signoff sim $(CONFIG) $(@:-tt=) --corner tt
 
-test: cosim
+test: setup cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: setup cosim
 	@set -e; for config in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '/corners\.toml$$'); do \
 	  echo "== signoff run $$config --seed $(SEED)"; signoff run $$config --seed $(SEED); done
 
-seed-scan:
+seed-scan: setup
 	$(PYTHON) tools/seed_scan.py > build/seed.txt && cp build/seed.txt signoff/seed
 
 clean:

@@ -3,24 +3,25 @@
 * and turns the measures of both into the adc figures.
 * Sequence (CLK 32 MHz through a kit buffer; the logic takes every falling edge, the first at
 * 17.6 ns):
-*   0-40 ns     RST_N low, TRIM_OVR = 0
-*   40 ns       release: calibration (VCM sample, plates shorted, 48 decisions), READY at the 55th
-*               falling edge (1736 ns)
-*   then three conversions: 0 V, +0.9 V, -0.9 V differential; DVALID falls at edges 72, 88 and
-*   104 (2267.6, 2767.6, 3267.6 ns). The inputs change at 2012.5 and 2512.5 ns, inside the hold of
+*   0-665 ns    RST_N low, TRIM_OVR = 0: 20 clock cycles for the comparator's bias to reach its
+*               clocked state from the operating point
+*   665 ns      release: calibration (VCM sample, plates shorted, 48 decisions), READY at the 55th
+*               falling edge after it (2361 ns)
+*   then three conversions: 0 V, +0.9 V, -0.9 V differential; DVALID falls at edges 92, 108 and
+*   124 (2892.6, 3392.6, 3892.6 ns). The inputs change at 2637.5 and 3137.5 ns, inside the hold of
 *   the conversion before, never in a track window.
 * Power: VDD, VREF and IBIAS averaged over the last two conversions, DVALID fall to DVALID fall
 * (32 cycles, 1 us, at 2 MS/s).
 .include $ROOT/benches/adc_fixture.inc
-vrst rst_n 0 pwl(0 0 40n 0 40.1n {vdd})
+vrst rst_n 0 pwl(0 0 665n 0 665.1n {vdd})
 vovr trim_ovr 0 0
 * differential input about 0.5 V, 1 ns edges
-vinp vinps 0 pwl(0 0.5 2012.5n 0.5 2013.5n 0.95 2512.5n 0.95 2513.5n 0.05)
-vinn vinns 0 pwl(0 0.5 2012.5n 0.5 2013.5n 0.05 2512.5n 0.05 2513.5n 0.95)
+vinp vinps 0 pwl(0 0.5 2637.5n 0.5 2638.5n 0.95 3137.5n 0.95 3138.5n 0.05)
+vinn vinns 0 pwl(0 0.5 2637.5n 0.5 2638.5n 0.05 3137.5n 0.05 3138.5n 0.95)
 * largest step 0.5 ns; tools/adc_bench.py runs the deck through tools/ngstep.py, which holds it
 * to 0.1 ns while CLK is high, as in benches/adc_pre.sp
 .option reltol=1e-3
-.tran 0.1n 3282.5n 0 0.5n
+.tran 0.1n 3907.5n 0 0.5n
 * conversions end with DVALID high for one cycle; DOUT holds, so it is read where DVALID falls
 .meas tran b0_1 find v(dout0) when v(dvalid)={vdd/2} fall=1
 .meas tran b1_1 find v(dout1) when v(dvalid)={vdd/2} fall=1
@@ -62,10 +63,10 @@ vinn vinns 0 pwl(0 0.5 2012.5n 0.5 2013.5n 0.05 2512.5n 0.05 2513.5n 0.95)
 .meas tran to4_f find v(to4) at=3200n
 .meas tran to5_f find v(to5) at=3200n
 .meas tran tready when v(ready)={vdd/2} rise=1
-.meas tran i_vdd avg i(vdd) from=2267.6n to=3267.6n
-.meas tran i_vref avg i(vref) from=2267.6n to=3267.6n
-.meas tran v_ibias avg v(ibias) from=2267.6n to=3267.6n
-.meas tran i_vddl avg i(vddl) from=2267.6n to=3267.6n
+.meas tran i_vdd avg i(vdd) from=2892.6n to=3892.6n
+.meas tran i_vref avg i(vref) from=2892.6n to=3892.6n
+.meas tran v_ibias avg v(ibias) from=2892.6n to=3892.6n
+.meas tran i_vddl avg i(vddl) from=2892.6n to=3892.6n
 
 .control
 set num_threads=1

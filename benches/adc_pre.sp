@@ -2,10 +2,10 @@
 * (hand-written bench; tools/adc_bench.py runs it beside benches/adc.sp, same sample, and reads
 * the offset before calibration from its code).
 * Sequence (CLK 32 MHz through a kit buffer; the logic takes every falling edge, the first at
-* 17.6 ns): RST_N low to 40 ns with TRIM_OVR = 1, TRIM_IN = 27; release at 40 ns: READY at once,
-* one conversion of 0 V differential, DVALID falls at the 20th falling edge (642.6 ns).
+* 17.6 ns): RST_N low to 665 ns with TRIM_OVR = 1, TRIM_IN = 27; release at 665 ns: READY at once,
+* one conversion of 0 V differential, DVALID falls at the 40th falling edge (1267.6 ns).
 .include $ROOT/benches/adc_fixture.inc
-vrst rst_n 0 pwl(0 0 40n 0 40.1n {vdd})
+vrst rst_n 0 pwl(0 0 665n 0 665.1n {vdd})
 vovr trim_ovr 0 {vdd}
 vinp vinps 0 0.5
 vinn vinns 0 0.5
@@ -14,7 +14,7 @@ vinn vinns 0 0.5
 * needs a fine step (design notes), and both converter decks use the same schedule, so the
 * calibration meets the same simulated comparator
 .option reltol=1e-3
-.tran 0.1n 660n 0 0.5n
+.tran 0.1n 1285n 0 0.5n
 .meas tran b0_1 find v(dout0) when v(dvalid)={vdd/2} fall=1
 .meas tran b1_1 find v(dout1) when v(dvalid)={vdd/2} fall=1
 .meas tran b2_1 find v(dout2) when v(dvalid)={vdd/2} fall=1

@@ -3,8 +3,8 @@
 * The inputs see the top plates: 3.06 pF each (the CDAC's C_T, kit MIM), fed through 500 ohm from
 * the bench's input nodes inpa, inna (which the deck drives), so kickback acts on the real plate
 * capacitance. CLK comes through a kit buffer on the bench's own supply vddb; DEC drives a kit
-* buffer, the logic's input cell. The trim code t0..t5 is driven by the deck.
-xdut vdd 0 ibias clk inp inn t0 t1 t2 t3 t4 t5 0 dec comp_core
+* buffer, the logic's input cell. The trim code t0..t5 and CAL are driven by the deck.
+xdut vdd 0 ibias clk inp inn t0 t1 t2 t3 t4 t5 cal dec comp_core
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 ib vddb ibias {ibias}

@@ -1,6 +1,6 @@
 arnica-sar power-up: vcm_gen from a VREF ramp into the first calibration's VCM sample
 * VDD is up; VREF rises from 0 to its value in 100 ns through the bench's 10 ohm, every node
-* starting at 0 V (uic). RST_N is released 40 ns after the ramp ends, as in the converter bench,
+* starting at 0 V (uic). RST_N is released 40 ns after the ramp ends (the earliest release),
 * and the logic's outputs follow on the falling CLK edges of that bench (17.6 ns + k T): c0, the
 * third edge after the release, closes the VCM switches (CALS) and the short (SHRT) for three
 * cycles, and c4 lifts the b8 a-halves.

@@ -9,7 +9,7 @@ XMD VBS VBS VSS VSS sg13_lv_nmos w=3.15u l=5u ng=21
 XMC VC VC VBS VSS sg13_lv_nmos w=25.2u l=1u ng=42
 
 * decoupling: at CLK rise K falls to VSS and the legs draw their inversion charge from VBS
-XMDC VSS VBS VSS VSS sg13_lv_nmos w=40u l=40u ng=8
+XMDC VSS VBS VSS VSS sg13_lv_nmos w=20u l=20u ng=4
 XMCC VSS VC VSS VSS sg13_lv_nmos w=10u l=10u ng=2
 
 * base leg, 210 units, under its own cascode

@@ -70,6 +70,29 @@ def test_trim_figures_largest_step_and_non_monotonic():
     assert fig["step_min_mv"] < 0
 
 
+def test_half_step_in_steps_of_the_local_step():
+    off = np.arange(64) * 1.2 - 32.4
+    half = meas.half_step(off, off[27] - 0.6, 27)
+    assert half["shift_mv"] == pytest.approx(-0.6)
+    assert half["steps"] == pytest.approx(-0.5)
+
+
+def test_half_step_sign_follows_the_shift():
+    off = np.arange(64) * 1.2 - 32.4
+    assert meas.half_step(off, off[27] + 0.3, 27)["steps"] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("code,shifted", [(0, 1.0), (63, 1.0), (27, float("nan"))])
+def test_half_step_rejects_edge_code_or_garbled_value(code, shifted):
+    with pytest.raises(ValueError):
+        meas.half_step(np.arange(64) * 1.0, shifted, code)
+
+
+def test_half_step_rejects_falling_law():
+    with pytest.raises(ValueError):
+        meas.half_step(-np.arange(64) * 1.0, 0.0, 27)
+
+
 def test_trim_figures_one_sided_reach_is_zero_not_negative():
     fig = meas.trim_figures(np.linspace(5.0, 40.0, 64))
     assert fig["reach_neg_mv"] == 0.0
@@ -220,11 +243,11 @@ def test_adc_bench_case():
 GARBLED = [
     ("main", "b3_1 ", "bx_1 "),  # a DOUT bit missing
     ("main", "i_vdd  = -4.0e-05", "i_vdd  = garbage"),  # a number garbled
-    ("main", "tready = 1.736875e-06", ""),  # READY never rose
+    ("main", "tready = 2.361875e-06", ""),  # READY never rose
     ("pre", "b9_1 ", "b9_x "),  # a bit of the conversion before calibration missing
     # a conversion that ended a cycle late: the sequence has moved, so the figures would be misread
-    ("main", "tdv_2 = 2.7676e-06", "tdv_2 = 2.7989e-06"),
-    ("pre", "tdv_1 = 6.4263e-07", "tdv_1 = 6.7388e-07"),
+    ("main", "tdv_2 = 3.3926e-06", "tdv_2 = 3.4239e-06"),
+    ("pre", "tdv_1 = 1.26763e-06", "tdv_1 = 1.29888e-06"),
 ]
 
 

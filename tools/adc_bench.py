@@ -32,13 +32,13 @@ ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 INCLUDES = ["cells/arnica_sar.spice", "benches/arnica_ctrl.inc"]
 PERIOD_NS = 31.25
-RELEASE_NS = 40.0  # reset release in benches/adc.sp
+RELEASE_NS = 665.0  # reset release in benches/adc.sp and benches/adc_pre.sp
 INPUTS_V = [0.0, 0.9, -0.9]  # the calibrated conversions, in order
-# Falling CLK edges come at 17.625 ns + n T. DVALID falls at edge 20 in adc_pre (release at
-# 40 ns, then 16 cycles a conversion after the synchroniser), and in adc at edges 72, 88 and 104
-# (READY at edge 55, see rtl/arnica_ctrl.sv).
-EXPECTED_PRE_NS = [17.625 + PERIOD_NS * 20]
-EXPECTED_NS = [17.625 + PERIOD_NS * n for n in (72, 88, 104)]
+# Falling CLK edges come at 17.625 ns + n T. DVALID falls at edge 40 in adc_pre (release at
+# 665 ns, then 16 cycles a conversion after the synchroniser), and in adc at edges 92, 108 and 124
+# (READY at edge 75, 55 after the release, see rtl/arnica_ctrl.sv).
+EXPECTED_PRE_NS = [17.625 + PERIOD_NS * 40]
+EXPECTED_NS = [17.625 + PERIOD_NS * n for n in (92, 108, 124)]
 VREF_V = 1.0
 IBIAS_A = 5e-6
 # time step: 0.1 ns from CLK rise - 2 ns to CLK fall + 0.5 ns (the source's edges start at 2 ns and

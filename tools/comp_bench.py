@@ -42,22 +42,27 @@ T_NS = 31.25  # clock period
 FIRST_NS = 2.0  # delay of the first CLK edge at the source
 WINDOW_NS = (17.5, 18.5)  # tracker update, inside the low half after each rising edge
 TMAX_NS = 0.05  # largest time step: at 0.1 ns the threshold moved by 0.6 mV against 20 ps; at 50 ps by 0.03 mV
-CHUNKS = 8  # the trim bench runs the 64 codes as 8 ngspice runs of 8 codes side by side
+COARSE_NS = 0.5  # largest step outside the window in which the comparator releases and decides
+FINE_NS = (-0.5, 12.0)  # that window, from each CLK rise at the source
+CHUNKS = 1  # one run a corner: fresh runs started side by side disagreed by 0.3-0.5 mV at their first code
+SETTLE = 14  # cycles from the operating point until the bias reaches its periodic state
 
 
-def first_deltas(start=0.032, steps=11):
-    return [0.0, 0.0] + [start / 2 ** n for n in range(steps)]
+def first_deltas(start=0.032, steps=11, settle=SETTLE):
+    """A run's first segment: the clocked bias settles from the operating point for SETTLE cycles
+    (its decoupling takes about four), then a wide search."""
+    return [0.0] * settle + [start / 2 ** n for n in range(steps)]
 
 
-def comp_deltas():
+def comp_deltas(first=False):
     """A comp case: 6 cycles to settle after the code and common-mode change (at ss_hot 2 were too
     few: the threshold was still moving when the steps came, design notes), the wide search, then
     a fine pass from 2 mV that follows what is left of the settling."""
-    return [0.0] * 4 + first_deltas() + [0.002 / 2 ** n for n in range(6)]
+    return first_deltas(settle=SETTLE if first else 6) + [0.002 / 2 ** n for n in range(6)]
 
 
-def next_deltas(start=0.002, steps=6, settle=3):
-    """After a code change the starving legs' bias needs about 3 cycles to settle (design notes)."""
+def next_deltas(start=0.002, steps=8, settle=2):
+    """After a code change: two cycles to settle, then a fine pass from the last threshold."""
     return [0.0] * settle + [start / 2 ** n for n in range(steps)]
 
 
@@ -68,10 +73,10 @@ class Schedule:
         self.cycles = []
         self.resets = []
 
-    def add(self, deltas, code, vcm, step=0.0, reset=False):
+    def add(self, deltas, code, vcm, step=0.0, reset=False, cal=0):
         """Cycles of one segment; reset zeroes the tracker in the window before its first cycle."""
         first = len(self.cycles)
-        self.cycles += [(delta, code, vcm, step) for delta in deltas]
+        self.cycles += [(delta, code, vcm, step, cal) for delta in deltas]
         if reset:
             self.resets.append(first)
         return first, len(self.cycles) - 1
@@ -119,6 +124,7 @@ def sources(schedule, vdd):
     lines += [
         f"vcm cm 0 pwl({schedule.pwl(lambda cycle: cycle[2])})",
         f"vstp stp 0 pwl({schedule.pwl(lambda cycle: cycle[3])})",
+        f"vcal cal 0 pwl({schedule.pwl(lambda cycle: vdd * cycle[4])})",
         f"venv env 0 pwl({schedule.pwl(lambda cycle: cycle[0], windowed=True)})",
         f"vrst rst 0 pwl({schedule.reset_pwl()})",
         "* threshold tracker: 1 nF integrates -delta (DEC = 1) or +delta (DEC = 0) in each 1 ns window;",
@@ -140,7 +146,7 @@ def deck(schedule, measures, vdd, title):
         f".include {header}", f".include {netlist}", f".include {STDCELLS}", f".include {FIXTURE}",
         *sources(schedule, vdd),
         ".option reltol=1e-3",
-        f".tran {TMAX_NS}n {schedule.stop_ns():.3f}n",
+        f".tran {TMAX_NS}n {schedule.stop_ns():.3f}n 0 {COARSE_NS}n",
         *measures, ".control", "set num_threads=1", "run", ".endc", ".end", ""])
 
 
@@ -149,7 +155,9 @@ def run(name, text):
 
 
 def start(name, text, niceness=0):
-    return ngrun.start(os.environ["SIGNOFF_DIR"], f"{name}_run", text, niceness=niceness)
+    schedule = [f"{value:g}" for value in (TMAX_NS, COARSE_NS, T_NS, FIRST_NS + FINE_NS[0], FIRST_NS + FINE_NS[1])]
+    return ngrun.start(os.environ["SIGNOFF_DIR"], f"{name}_run", text, niceness=niceness,
+                       runner=(sys.executable, str(ROOT / "tools" / "ngstep.py")), arguments=schedule)
 
 
 def finish(name, process):
@@ -168,40 +176,34 @@ def window_end(n):
     return FIRST_NS + n * T_NS + WINDOW_NS[1] + 0.5
 
 
-def trim_chunk(codes, vdd):
-    """One run over some codes in turn; the first of them is tracked from 0 V with a wide delta."""
+def trim_deck(vdd):
+    """Codes 0..63 in turn in one run, then the neutral code with CAL set (path A's half unit)."""
     schedule, segments = Schedule(), []
-    for code in codes:
-        deltas = first_deltas() if code == codes[0] else next_deltas()
-        segments.append((code, deltas, schedule.add(deltas, code, 0.75)))
+    for code in range(64):
+        deltas = first_deltas() if code == 0 else next_deltas()
+        segments.append((f"k{code}", deltas, schedule.add(deltas, code, 0.75)))
+    deltas = next_deltas()
+    segments.append(("h27", deltas, schedule.add(deltas, 27, 0.75, cal=1)))
     half, lines = vdd / 2, []
-    for code, deltas, (first, last) in segments:
-        lines += [f".meas tran k{code}_a find v(trk) at={window_end(first - 1) if first else 0.1:.4f}n",
-                  f".meas tran k{code}_z find v(trk) at={window_end(last):.4f}n",
-                  f".meas tran ck{code} when v(clk)={half} rise={last + 1}",
-                  f".meas tran xk{code} when v(xdut.pchx)={half} rise={last + 1}",
-                  f".meas tran yk{code} when v(xdut.pchy)={half} rise={last + 1}"]
+    for tag, deltas, (first, last) in segments:
+        lines += [f".meas tran {tag}_a find v(trk) at={window_end(first - 1) if first else 0.1:.4f}n",
+                  f".meas tran {tag}_z find v(trk) at={window_end(last):.4f}n",
+                  f".meas tran {tag}_rb trig v(clk) val={half} rise={last + 1} targ v(xdut.pchx) val={half} rise={last + 1}",
+                  f".meas tran {tag}_ra trig v(clk) val={half} rise={last + 1} targ v(xdut.pchy) val={half} rise={last + 1}"]
     return segments, deck(schedule, lines, vdd, "trim")
 
 
 def trim_bench(vdd):
-    size = 64 // CHUNKS
-    chunks = [trim_chunk(list(range(first, first + size)), vdd) for first in range(0, 64, size)]
-    # niceness 10: in a whole signoff run the trim's 32 runs (8 a corner) share the cores with
-    # the converter's long calibration run, which sets the run's length, and with the comp runs,
-    # whose job slots the converter waits for; lowered priority changes no result, only the
-    # order in which the cores serve the runs
-    running = [(f"trim{index}", start(f"trim{index}", text, niceness=10)) for index, (_, text) in enumerate(chunks)]
-    values, segments = {}, []
-    for (name, process), (parts, _) in zip(running, chunks):
-        values |= finish(name, process)
-        segments += parts
-    vth = [tracked(values, f"k{code}", deltas) for code, deltas, _ in segments]
-    offsets = meas.trim_offsets(list(range(64)), vth)
+    segments, text = trim_deck(vdd)
+    # niceness 10: in a whole signoff run the trim's runs, the longest of the comparator benches,
+    # give way to the converter's and the comp runs; lowered priority changes no result, only
+    # the order in which the cores serve the runs
+    values = finish("trim", start("trim", text, niceness=10))
+    vth = {tag: tracked(values, tag, deltas) for tag, deltas, _ in segments}
+    offsets = meas.trim_offsets(list(range(64)), [vth[f"k{code}"] for code in range(64)])
     figures = meas.trim_figures(offsets)
-    clk = np.array([values[f"ck{code}"] for code in range(64)])
-    rel_b = (np.array([values[f"xk{code}"] for code in range(64)]) - clk) * 1e9
-    rel_a = (np.array([values[f"yk{code}"] for code in range(64)]) - clk) * 1e9
+    rel_b = np.array([values[f"k{code}_rb"] for code in range(64)]) * 1e9
+    rel_a = np.array([values[f"k{code}_ra"] for code in range(64)]) * 1e9
     skew_ps = (rel_a - rel_b) * 1000.0
     gain = meas.trim_gain(skew_ps, offsets, rel_b[0])
     with (Path(os.environ["SIGNOFF_DIR"]) / "trim_table.csv").open("w") as out:
@@ -215,19 +217,22 @@ def trim_bench(vdd):
     for name, value in gain.items():
         print(f"{name} = {value:.6g}")
     print(f"offset_neutral_mv = {offsets[27]:.6g}")
+    half = meas.half_step(offsets, -1000.0 * vth["h27"], 27)
+    print(f"cal_shift_mv = {half['shift_mv']:.6g}")
+    print(f"cal_shift_steps = {half['steps']:.6g}")
 
 
 def comp_bench(vdd):
     schedule, cases = Schedule(), []
     for vcm in (0.70, 0.80):
         for code in (0, 63):
-            deltas = comp_deltas()
+            deltas = comp_deltas(first=not schedule.cycles)
             track = schedule.add(deltas, code, vcm, reset=True)
             steps = schedule.add([0.0, 0.0, 0.0], code, vcm)
             # the steps: -5 mV, +1 mV, -1 mV about the tracked threshold
             for offset, step in enumerate((-0.005, 0.001, -0.001)):
                 n = steps[0] + offset
-                schedule.cycles[n] = (0.0, code, vcm, step)
+                schedule.cycles[n] = (0.0, code, vcm, step, 0)
             cases.append((f"c{code}_cm{round(vcm * 100)}", deltas, track, steps))
     half, lines = vdd / 2, []
     for tag, deltas, (first, last), (sa, sc) in cases:

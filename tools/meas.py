@@ -69,6 +69,20 @@ def trim_gain(skew_ps, offset_mv, t0_ns):
     return {"s_mv_per_ps": float(slope), "s_t0_mv": float(slope * t0_ns * 1000.0)}
 
 
+def half_step(offset_mv, shifted_mv, code):
+    """The calibration's shift: offset at CODE with CAL set, less the offset at CODE, in mV and in
+    steps of the local step (the mean of the two steps beside CODE)."""
+    off = _finite("offset_mv", offset_mv, 64)
+    shifted = _finite("shifted_mv", [shifted_mv], 1)[0]
+    if not 1 <= code <= 62:
+        raise ValueError("code: needs a neighbour on each side")
+    step = (off[code + 1] - off[code - 1]) / 2.0
+    if step <= 0:
+        raise ValueError("offset_mv: not rising about the code")
+    shift = float(shifted - off[code])
+    return {"shift_mv": shift, "steps": shift / step}
+
+
 def decision_times(clk_rise_ns, dec_edge_ns, levels_after):
     """Decision times (ns) of the 1 mV cases and the worst of them.
 
