@@ -141,3 +141,84 @@ def adc_figures(code_pre, codes, inputs_v, t_release_ns, t_ready_ns, period_ns):
         "code_err_lsb": max(errors),
         "cal_cycles": int(math.ceil((t_ready_ns - t_release_ns) / period_ns)),
     }
+
+
+def band_rms(freq_hz, density, f_low, f_high):
+    """RMS of a one-sided noise density (unit/sqrt(Hz)) over f_low..f_high, which the sweep must cover.
+
+    The power density is integrated in log frequency (trapezoids of S f over ln f), with the band
+    edges interpolated as power laws, so that both white and 1/f spectra come out within 0.1 % at
+    20 points a decade.
+    """
+    freq = _finite("freq_hz", freq_hz)
+    amplitude = _finite("density", density, freq.size)
+    if freq.size < 2 or np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise ValueError("freq_hz: expected at least 2 rising positive frequencies")
+    if np.any(amplitude < 0):
+        raise ValueError("density: a noise density cannot be negative")
+    if not 0 < f_low < f_high:
+        raise ValueError("band: expected 0 < f_low < f_high")
+    if f_low < freq[0] * (1 - 1e-9) or f_high > freq[-1] * (1 + 1e-9):
+        raise ValueError(f"band {f_low:.4g}..{f_high:.4g} Hz is not covered by the sweep {freq[0]:.4g}..{freq[-1]:.4g} Hz")
+    log_f = np.log(freq)
+    log_p = np.log(np.maximum(amplitude, 1e-300) ** 2 * freq)
+    edges = np.log([f_low, f_high])
+    inside = (log_f > edges[0]) & (log_f < edges[1])
+    grid = np.concatenate([[edges[0]], log_f[inside], [edges[1]]])
+    power = np.exp(np.interp(grid, log_f, log_p))
+    return float(math.sqrt(np.trapezoid(power, grid)))
+
+
+def thermal_ratio(density_v, resistance_ohm, temp_c):
+    """A resistor's noise density (V/sqrt(Hz)) over that of 4kTR: 1 for a resistor that makes its noise."""
+    if not (math.isfinite(density_v) and density_v >= 0):
+        raise ValueError("density_v: expected a finite density")
+    if not (math.isfinite(resistance_ohm) and resistance_ohm > 0):
+        raise ValueError("resistance_ohm: expected a positive resistance")
+    if not (math.isfinite(temp_c) and temp_c > -273.15):
+        raise ValueError("temp_c: expected a temperature")
+    return density_v ** 2 / (4 * 1.380649e-23 * (temp_c + 273.15) * resistance_ohm)
+
+
+def noise_figures(comp_mv, skew_ps, s_mv_per_ps):
+    """Preamp noise, release jitter through the trim gain, and their root-sum-square (mV rms)."""
+    for name, value in (("comp_mv", comp_mv), ("skew_ps", skew_ps), ("s_mv_per_ps", s_mv_per_ps)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name}: expected a positive finite number")
+    jitter = skew_ps * s_mv_per_ps
+    return {"comp_mv": comp_mv, "jitter_mv": jitter, "total_mv": math.hypot(comp_mv, jitter)}
+
+
+def flat_gain(freq_hz, output_density, input_density, f_low, f_high):
+    """The gain of a noise analysis, output over input-referred density, as its median over a band
+    where it must be flat within 5 %."""
+    freq = _finite("freq_hz", freq_hz)
+    output = _finite("output_density", output_density, freq.size)
+    referred = _finite("input_density", input_density, freq.size)
+    band = (freq >= f_low) & (freq <= f_high)
+    if band.sum() < 3 or np.any(referred[band] <= 0):
+        raise ValueError(f"no usable points between {f_low:.3g} and {f_high:.3g} Hz")
+    gain = output[band] / referred[band]
+    middle = float(np.median(gain))
+    if not middle > 0 or np.ptp(gain) > 0.05 * middle:
+        raise ValueError(f"the gain is not flat between {f_low:.3g} and {f_high:.3g} Hz")
+    return middle
+
+
+def integration_time(release_ns, fired_ns, rise_ns, half_period_ns):
+    """Later release to the latch's decision, both in one clock's high half (ns)."""
+    for name, value in (("release_ns", release_ns), ("fired_ns", fired_ns), ("rise_ns", rise_ns)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name}: expected a finite time")
+    if not rise_ns < release_ns < fired_ns < rise_ns + half_period_ns:
+        raise ValueError(f"release {release_ns:.4g} ns and latch {fired_ns:.4g} ns are not in order "
+                         f"within the clock's high half from {rise_ns:.4g} ns")
+    return fired_ns - release_ns
+
+
+def integration_from_trim(drain_a, gm_s, s_mv_per_ps):
+    """T_int (ns) that the trim gain implies: s = (I_D / gm) / T_int, and V over mV/ps is ns."""
+    for name, value in (("drain_a", drain_a), ("gm_s", gm_s), ("s_mv_per_ps", s_mv_per_ps)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name}: expected a positive finite number")
+    return drain_a / gm_s / s_mv_per_ps
