@@ -146,7 +146,7 @@ def test_timing_known_answer(monkeypatch):
             values[f"k{code}_a"] = 0.0
             values[f"k{code}_z"] = -0.0015 * (code - 27)  # offset 1.5 mV a code: s = 0.15 mV/ps
         values |= {f"c{code}": rise, f"p{code}": rise + 2.5e-9,
-                   f"x{code}": rise + 5.0e-9 - skew, f"y{code}": rise + 5.0e-9,
+                   f"x{code}": rise + 5.0e-9 - skew, f"y{code}": rise + 5.0e-9, f"s{code}": skew,
                    f"op{code}": rise + 6.0e-9, f"on{code}": rise + 9.0e-9}
     times = noise_bench.timing(values, segments, schedule)
     gain = meas.trim_gain(times["skews_ps"], times["offsets_mv"], times["t_starve_b_ns"])

@@ -12,7 +12,7 @@ both paths cancels as it does in the release; T is the mean starving time, and t
 times the trim gain s (offset against skew over codes 24, 27 and 30) is jitter_mv.
 
 Preamp: CLK high, both starved nodes held at 0.2 V (precharge switches off), X and Y held at
-(VDD + 0.5 V) / 2, the inputs at 0.75 V; comp_mv is the input-referred density of the X - Y
+VDD - 0.1 V, the inputs at 0.75 V; comp_mv is the input-referred density of the X - Y
 current over T_int = I_D / (gm s), the integration time that the trim itself sees. The latch
 arms at CLK rise and fires about 0.5 ns after the release, long before X reaches an NMOS
 threshold, so no node crossing marks the end of integration (t_latch_ns is printed beside it).
@@ -61,7 +61,10 @@ def transient_deck(vdd):
         lines += [f".meas tran c{code} when v(clk)={half} rise={last + 1}",
                   f".meas tran p{code} when v(xdut.pre)={half} rise={last + 1}",
                   f".meas tran x{code} when v(xdut.pchx)={half} rise={last + 1}",
-                  f".meas tran y{code} when v(xdut.pchy)={half} rise={last + 1}"]
+                  f".meas tran y{code} when v(xdut.pchy)={half} rise={last + 1}",
+                  # the skew as one measure, since the times alone print to 1 ps (a param
+                  # measure fails when ngspice evaluates the measures a second time)
+                  f".meas tran s{code} trig v(xdut.pchx) val={half} rise={last + 1} targ v(xdut.pchy) val={half} rise={last + 1}"]
         # the latch outputs at the neutral code's last cycle only: only one of them rises in a
         # cycle, and later segments give the other one a rise to find
         if code == CODE_A:
@@ -73,13 +76,13 @@ def transient_deck(vdd):
 def timing(values, segments, schedule):
     """s, the starving times and the latch time from the transient's measures."""
     missing = [name for code, deltas, _ in segments
-               for name in ([f"k{code}_a", f"k{code}_z"] if deltas else []) + [f"{p}{code}" for p in ("c", "p", "x", "y")]
+               for name in ([f"k{code}_a", f"k{code}_z"] if deltas else []) + [f"{p}{code}" for p in ("c", "p", "x", "y", "s")]
                + ([f"op{code}", f"on{code}"] if code == CODE_A else [])
                if name not in values]
     if missing:
         raise SystemExit(f"noise_bench: timing measures missing: {missing}")
     offsets = [-1000.0 * comp_bench.tracked(values, f"k{code}", deltas) for code, deltas, _ in segments if deltas]
-    skews = [1e12 * (values[f"y{code}"] - values[f"x{code}"]) for code, deltas, _ in segments if deltas]
+    skews = [1e12 * values[f"s{code}"] for code, deltas, _ in segments if deltas]
     pre = {code: values[f"p{code}"] for code, _, _ in segments}
     t_a = 1e9 * (values[f"y{CODE_A}"] - pre[CODE_A])
     t_b = 1e9 * (values[f"x{NOISE_CODE_B}"] - pre[NOISE_CODE_B])
@@ -116,7 +119,7 @@ def noise_deck(title, vdd, code, holds, operating, analyses):
         "en inn cm d 0 -0.5",
         "* inner nodes held by the bench, each source's current read by a transresistance",
         *holds,
-        "* lone rppd of the ratio generator's size, fed 1 uA: its noise must be 4kTR",
+        "* a lone rppd fed 1 uA: its noise must be 4kTR",
         "ichk 0 rchk 1u",
         "xrchk rchk 0 0 rppd w=0.5u l=20u",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
@@ -147,8 +150,7 @@ def jitter_deck(vdd, t_a_ns, t_b_ns, f_high):
              "ha na 0 vsa 1", "hb nb 0 vsb 1",
              "* inputs of flat gain for the noise analyses",
              "iina xdut.sa 0 dc 0 ac 1", "iinb xdut.sb 0 dc 0 ac 1"]
-    operating = ["let ia0 = i(vsa)", "let ib0 = i(vsb)", "print ia0 ib0",
-                 "let pcha = v(xdut.pchy)", "let pchb = v(xdut.pchx)", "print pcha pchb"]
+    operating = ["let ia0 = i(vsa)", "let ib0 = i(vsb)", "print ia0 ib0"]
     relative = ["let ga = 1 / ia0", "let gb = 1 / ib0", "alter ha gain = ga", "alter hb gain = gb"]
     # skew in ps: t_A dI_A / I_A0 - t_B dI_B / I_B0
     skew = [f"let ga = {1e3 * t_a_ns:.6g} / ia0", f"let gb = {1e3 * t_b_ns:.6g} / ib0",
@@ -159,20 +161,19 @@ def jitter_deck(vdd, t_a_ns, t_b_ns, f_high):
 
 
 def preamp_deck(vdd, f_high):
-    mid = (vdd + 0.5) / 2
+    # X and Y 0.1 V below VDD: the latch fires while they are still above 1 V (tt, clocked
+    # transient), so the integration spends its time near VDD, not at mid-rail
+    held = vdd - 0.1
     holds = ["vsa xdut.sa 0 0.2", "vsb xdut.sb 0 0.2",
-             f"vhx xdut.xdt.x 0 {mid:.4f}", f"vhy xdut.xdt.y 0 {mid:.4f}",
+             f"vhx xdut.xdt.x 0 {held:.4f}", f"vhy xdut.xdt.y 0 {held:.4f}",
              "hx nx 0 vhx 1", "hy ny 0 vhy 1",
              "* input of flat gain for the device totals",
              "iinx xdut.xdt.x 0 dc 0 ac 1"]
     operating = ["let ix0 = i(vhx)", "let iy0 = i(vhy)", "print ix0 iy0",
                  "let pchx = v(xdut.pchx)", "let pchy = v(xdut.pchy)", "let vcs = v(xdut.xdt.cs)",
                  "print pchx pchy vcs"]
-    return noise_deck("noise preamp", vdd, CODE_A, holds, operating, [([], ("v(nx,ny)", "vin", "preamp", f_high)), ([], ("v(nx,ny)", "iinx", "preamp_x", f_high))])
-
-
-def run(name, text):
-    return comp_bench.run(name, text)
+    analyses = [([], ("v(nx,ny)", "vin", "preamp", f_high)), ([], ("v(nx,ny)", "iinx", "preamp_x", f_high))]
+    return noise_deck("noise preamp", vdd, CODE_A, holds, operating, analyses)
 
 
 def spectrum(name, column):
@@ -233,13 +234,13 @@ def main():
     vdd, temp_c = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
 
     segments, schedule, text = transient_deck(vdd)
-    times = timing(run("timing", text), segments, schedule)
+    times = timing(comp_bench.run("timing", text), segments, schedule)
     gain = meas.trim_gain(times["skews_ps"], times["offsets_mv"], times["t_starve_b_ns"])
     s_mv_per_ps = abs(gain["s_mv_per_ps"])
     t_starve_ns = 0.5 * (times["t_starve_a_ns"] + times["t_starve_b_ns"])
     f_starve = 0.5 / (t_starve_ns * 1e-9)
 
-    values = run("jitter", jitter_deck(vdd, times["t_starve_a_ns"], times["t_starve_b_ns"], f_starve))
+    values = comp_bench.run("jitter", jitter_deck(vdd, times["t_starve_a_ns"], times["t_starve_b_ns"], f_starve))
     ia0, ib0 = need(values, ["ia0", "ib0"], "jitter")
     if not (ia0 < 0 and ib0 < 0):
         raise SystemExit(f"noise_bench: jitter: the starved nodes do not sink current ({ia0:.3g}, {ib0:.3g} A)")
@@ -249,7 +250,7 @@ def main():
     rel_diff = meas.band_rms(*spectrum("rel_diff", "onoise"), F_LOW_HZ, f_starve)
     skew_ps = meas.band_rms(*spectrum("skew", "onoise"), F_LOW_HZ, f_starve)
 
-    values = run("preamp", preamp_deck(vdd, F_PREAMP_HZ))
+    values = comp_bench.run("preamp", preamp_deck(vdd, F_PREAMP_HZ))
     ix0, iy0, pchx, pchy = need(values, ["ix0", "iy0", "pchx", "pchy"], "preamp")
     if min(pchx, pchy) < 0.9 * vdd:
         raise SystemExit(f"noise_bench: preamp: a precharge switch is on (PCHX {pchx:.3g} V, PCHY {pchy:.3g} V)")
