@@ -22,12 +22,16 @@ XMPB VCB VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=8
 * tail clock
 XTC VDD VSS CLK TAILB TAIL tail_clk
 
-* precharge release, shared by both paths so that its jitter is common to them: a slow pull-down
-* (0.15 um / 4 um into 12 fF) delays the rise of PRE by about 2.5 ns, and three inverters give
-* it a sharp edge, because while PRE rises slowly the path with more current starts to fall first
+* precharge release, shared by both paths so that its jitter is common to them: PREB falls on
+* about 2 uA of the starving current's law into 3 fF, so PRE rises about 1 ns after CLK, and
+* later where the legs settle later; three inverters give it a sharp edge, because while PRE rises
+* slowly the path with more current starts to fall first
+XPE1 VBE VBP VDD VDD sg13_lv_pmos w=4u l=4u ng=2
+XPE2 VBE VBE VSS VSS sg13_lv_nmos w=1u l=2u
 XPD1P PREB CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XPD1N PREB CLK VSS VSS sg13_lv_nmos w=0.15u l=4u
-XPDC VSS PREB VSS VSS sg13_lv_nmos w=1u l=1u
+XPD1N PREB CLK PS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPD1S PS VBE VSS VSS sg13_lv_nmos w=1u l=2u
+XPDC VSS PREB VSS VSS sg13_lv_nmos w=0.3u l=0.3u
 XPD2P PR2 PREB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XPD2N PR2 PREB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPD3P PR3 PR2 VDD VDD sg13_lv_pmos w=1.5u l=0.13u

@@ -150,11 +150,14 @@ def deck(schedule, measures, vdd, title):
         *measures, ".control", "set num_threads=1", "run", ".endc", ".end", ""])
 
 
-def run(name, text):
-    return finish(name, start(name, text))
+def run(name, text, stepped=True):
+    """A transient follows the clock's step schedule (tools/ngstep.py); other analyses run plain."""
+    return finish(name, start(name, text, stepped=stepped))
 
 
-def start(name, text, niceness=0):
+def start(name, text, niceness=0, stepped=True):
+    if not stepped:
+        return ngrun.start(os.environ["SIGNOFF_DIR"], f"{name}_run", text, niceness=niceness)
     schedule = [f"{value:g}" for value in (TMAX_NS, COARSE_NS, T_NS, FIRST_NS + FINE_NS[0], FIRST_NS + FINE_NS[1])]
     return ngrun.start(os.environ["SIGNOFF_DIR"], f"{name}_run", text, niceness=niceness,
                        runner=(sys.executable, str(ROOT / "tools" / "ngstep.py")), arguments=schedule)
@@ -177,13 +180,15 @@ def window_end(n):
 
 
 def trim_deck(vdd):
-    """Codes 0..63 in turn in one run, then the neutral code with CAL set (path A's half unit)."""
+    """Codes 0..63 in turn in one run, and after code 27 the same code with CAL set (path A's half
+    unit), whose threshold lies within a step of it."""
     schedule, segments = Schedule(), []
     for code in range(64):
         deltas = first_deltas() if code == 0 else next_deltas()
         segments.append((f"k{code}", deltas, schedule.add(deltas, code, 0.75)))
-    deltas = next_deltas()
-    segments.append(("h27", deltas, schedule.add(deltas, 27, 0.75, cal=1)))
+        if code == 27:
+            deltas = next_deltas()
+            segments.append(("h27", deltas, schedule.add(deltas, 27, 0.75, cal=1)))
     half, lines = vdd / 2, []
     for tag, deltas, (first, last) in segments:
         lines += [f".meas tran {tag}_a find v(trk) at={window_end(first - 1) if first else 0.1:.4f}n",

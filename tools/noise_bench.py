@@ -240,7 +240,7 @@ def main():
     t_starve_ns = 0.5 * (times["t_starve_a_ns"] + times["t_starve_b_ns"])
     f_starve = 0.5 / (t_starve_ns * 1e-9)
 
-    values = comp_bench.run("jitter", jitter_deck(vdd, times["t_starve_a_ns"], times["t_starve_b_ns"], f_starve))
+    values = comp_bench.run("jitter", jitter_deck(vdd, times["t_starve_a_ns"], times["t_starve_b_ns"], f_starve), stepped=False)
     ia0, ib0 = need(values, ["ia0", "ib0"], "jitter")
     if not (ia0 < 0 and ib0 < 0):
         raise SystemExit(f"noise_bench: jitter: the starved nodes do not sink current ({ia0:.3g}, {ib0:.3g} A)")
@@ -250,7 +250,7 @@ def main():
     rel_diff = meas.band_rms(*spectrum("rel_diff", "onoise"), F_LOW_HZ, f_starve)
     skew_ps = meas.band_rms(*spectrum("skew", "onoise"), F_LOW_HZ, f_starve)
 
-    values = comp_bench.run("preamp", preamp_deck(vdd, F_PREAMP_HZ))
+    values = comp_bench.run("preamp", preamp_deck(vdd, F_PREAMP_HZ), stepped=False)
     ix0, iy0, pchx, pchy = need(values, ["ix0", "iy0", "pchx", "pchy"], "preamp")
     if min(pchx, pchy) < 0.9 * vdd:
         raise SystemExit(f"noise_bench: preamp: a precharge switch is on (PCHX {pchx:.3g} V, PCHY {pchy:.3g} V)")
