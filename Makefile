@@ -6,12 +6,19 @@
 #   make signoff     signoff run on every configuration in signoff/, with the fixed seed
 #   make seed-scan   choose the run seed anew (after any change of the netlist's devices)
 #   make trim-tt comp-tt offset-tt   one comparator bench at the typical corner
+#   make offset-stats  comparator offset over 200 mismatch samples at tt (outside CI)
+#   make crossings   the short benches at the crossings of the ranges (outside CI)
 
 CONFIG := signoff/arnica.toml
 SEED := $(shell cat signoff/seed)
+COMMIT := $(shell git rev-parse --short HEAD)
 PYTHON ?= python3
+JOBS ?= 2
+SAMPLES ?= 200
+REACH_MV ?= 24
+CROSSINGS := ff_hot_low,ss_hot_bcs,ff_cold_wcs
 
-.PHONY: cosim adc-tt test signoff seed-scan trim-tt comp-tt offset-tt clean
+.PHONY: cosim adc-tt test signoff seed-scan trim-tt comp-tt offset-tt offset-stats crossings clean
 
 build/cosim/arnica_cosim.so: rtl/arnica_ctrl.sv rtl/arnica_cosim.sv tools/build_cosim.sh
 	tools/build_cosim.sh
@@ -33,6 +40,13 @@ signoff: cosim
 
 seed-scan:
 	$(PYTHON) tools/seed_scan.py > build/seed.txt && cp build/seed.txt signoff/seed
+
+offset-stats:
+	signoff sim $(CONFIG) offset --corner tt --samples $(SAMPLES) --seed $(SEED) --out build/offset-stats -j $(JOBS)
+	$(PYTHON) tools/offset_stats.py build/offset-stats --samples $(SAMPLES) --reach-mv $(REACH_MV) --seed $(SEED) --jobs $(JOBS) --commit $(COMMIT) --record docs/offset-stats.md
+
+crossings:
+	signoff sim tools/crossings.toml offset comp samp powerup --corner $(CROSSINGS) --out build/crossings -j $(JOBS)
 
 clean:
 	rm -rf build
