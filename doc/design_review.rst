@@ -1,0 +1,126 @@
+Design review
+=============
+
+Each finding of the reviews of arnica-sar stands here with its failing case, its severity, the fix
+or the reason for none, the test or run that covers it, and its state. R1-R10 come from the review
+of the plan, C1 from a later reading of the plan, D1-D5 from the review of the first cut on
+transistors. Every figure is from the schematic (nothing is drawn yet). "CI" is
+``signoff run signoff/arnica.toml --seed S`` with the seed of ``signoff/seed``, as ``.ci/run``
+makes it; its figures are in the README. Severity is high where a row of the specification fails,
+medium where a budget line fails or a row could fail at another corner or sample, low where only
+margin is lost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 6 28 16 12
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - Fixed leg at the DAC's arithmetic mid-scale: skew -230/+299 ps at tt, the short side
+       misses 24 mV.
+     - high
+     - Path A's fixed code at the harmonic centre of path B's end currents (27, the neutral code).
+     - trim bench, trim_range_neg and trim_range_pos at every corner (CI); zero_code printed
+     - met
+   * - R2
+     - The trim gain moves 1.8x between ss_hot and ff_cold, so the step misses 1.5 mV.
+     - high
+     - Starving current from a weak-inversion ratio over rppd, NMOS-gate starved node, MIM on X
+       and Y, cascoded drain nodes under the trip (design notes 20-25).
+     - trim bench, trim_step at every corner (CI); s and t0 per corner printed
+     - see README (met in attempt 3 of the design notes on the netlist before the faster PRE)
+   * - R3
+     - A tail chain timed just before the release comes after both releases at ss_hot.
+     - high
+     - Tail from CLK through two inverters.
+     - comp bench, tail_lead_ns at codes 0 and 63, every corner (CI)
+     - met (tail leads by several ns, README)
+   * - R4
+     - Clocked NMOS above the legs: its 0 V node shares charge with the starved node.
+     - high
+     - Foot at ground; the steered legs keep every drain node near VBS or VDD, none at 0 V.
+     - trim bench, monotonic offset table at every corner (CI)
+     - met where trim_step is met
+   * - R5
+     - 4 fF at 1 uA gives 2 mV rms of release jitter.
+     - medium
+     - Q_s above 0.12 pC a path; the path's own bias devices are quiet (see D1).
+     - noise bench, noise.jitter_mv at every corner (CI, estimate)
+     - met: 0.18-0.29 mV (estimates, noise bench on the netlist of design note 25)
+   * - R6
+     - The SNDR budget added up to 56.9 dB.
+     - medium
+     - Noise lines re-budgeted; the model will sum them.
+     - model.sndr_db (not built)
+     - open (the model is not built; signoff/pending)
+   * - R7
+     - A plain gate at 1.08 V has no overdrive at mid-rail; long-L gates add 8-16 % gain error.
+     - high
+     - Bootstrapped NMOS with a small PMOS; one timing chain a pair (sample_pair).
+     - function and function_typ at every corner (CI); samp bench
+     - see README; the switch's cascode exceeds VDD at turn-off (signoff/pending)
+   * - R8
+     - Leakage at 125 C builds a differential on the floating plates during calibration.
+     - medium
+     - Plates shorted through every calibration decision.
+     - Icarus bench (make test); cal_offset at ss_hot (CI); samp droop_lsb
+     - plates shorted: met; droop in the model: open
+   * - R9
+     - The fixed seed is tied to the netlist's order.
+     - medium
+     - comp_core first in every deck; ``make seed-scan`` after every change of devices.
+     - cal_seed (CI); docs/seed-scan.md
+     - met (seed scanned on this netlist)
+   * - R10
+     - At ss_cold and 0.70 V the tail source sags and the trim gain with it.
+     - medium
+     - Input pair VGS within 0.5 V at ss_cold; comparator CM 0.70 and 0.80 V in the comp bench.
+     - comp bench, decision_time at both CMs, every corner (CI)
+     - see README
+   * - C1
+     - A 1 mV step about 0 V meets a threshold that the trim moved by 30 mV.
+     - high
+     - The comp bench tracks the threshold at each code, corner and CM, then steps about it.
+     - tests/test_meas.py (decisions that do not differ fail); comp bench (CI)
+     - fixed
+   * - D1
+     - Release jitter 0.48 mV at tt and 0.70 mV at ss_hot from each path's diode and mirror.
+     - medium
+     - Each path's bias is heavily decoupled (5 pF on VBS, 20 pF on VC) and its mirror is long;
+       Q_s above 0.12 pC.
+     - noise bench: noise.jitter_mv, noise.comp_mv at every corner (CI, estimates)
+     - jitter met (0.18-0.29 mV); the preamp's own estimate is 0.52 mV at ss_hot, over the
+       0.35 mV line (open)
+   * - D2
+     - Every-corner converter rows ran at tt alone.
+     - high
+     - The lock lists their corners; the converter decks run in about 3 minutes (a step that
+       follows the clock, one timing chain a sampling pair).
+     - cal_offset, cal_cycles, function at 4 corners x 2 samples (CI)
+     - see README
+   * - D3
+     - The first calibration after power-up samples an unsettled VCM (tau 1.5 us).
+     - medium
+     - vcm_gen is a compensated divider (decoupling split between VREF and VSS): VCM follows
+       VREF/2 during the ramp.
+     - powerup bench: vcm_settle_us at every corner (CI)
+     - met: 0 us at all four corners (powerup bench)
+   * - D4
+     - Trim units in weak inversion: 7.8 % unit spread, largest step up to 2.2 mV over 40 seeds.
+     - high
+     - Units of 0.15/5 um in moderate to strong inversion (gm/I 8-11 /V).
+     - trim bench at every corner (CI); the step of each mismatch sample at tt is not yet
+       printed
+     - nominal steps: see README; the per-sample step is open (signoff/pending)
+   * - D5
+     - The calibration's residual is one-sided, up to a whole step.
+     - medium
+     - Path A adds one unit while the calibration decides (a half unit did not work, design note
+       26), so the residual lies between about -0.2 and +0.8 of a step, not within half a step.
+     - trim bench: cal_shift_steps (CI)
+     - open (signoff/pending)

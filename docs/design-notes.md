@@ -152,10 +152,62 @@ named. The trim's s and t0 at each corner, as the CI run printed them, are in th
    sourcepath in build/cosim/.spiceinit named a folder that does not exist and vlnggen fell back
    to the installed shim; the build's own check caught it. Fix: `setcs`, which keeps the case.
 
-## Trim gain at each corner
+## Trim across corners, second stage
 
-From the trim bench of `signoff run signoff/arnica.toml --seed 1` (the run that .ci/run makes;
-schematic, nominal devices: the trim bench draws no mismatch). t0 is path B's release at code 0
+20. **The trim gain followed temperature and the passives' corner** (s x t0 from 370 mV at ff_cold
+   to 676 mV at ss_hot, note 17). Cause: the starving current was a plain mirror of IBIAS, while
+   I0/gm of the input pair rises 1.47x from -40 to 125 C (46 mV at ff_cold and ss_cold, 68 mV at
+   ss_hot, DC runs of one input device at 10 uA), and the MIM of the starved node (+10 % at the
+   slow corners) did not appear in T_int. Fix: the starving current comes from a weak-inversion
+   ratio over rppd (n kT/q ln 8 / R, 1.41x from -40 to 125 C), the starved node is an NMOS gate
+   (its corner runs 7 % the other way), and the MIM on X and Y grew to 16 fF, so that s carries
+   the MIM corner that RG puts into t0.
+21. **Long-L units lifted the starved node above VDD and broke the binary weights.** With units of
+   0.15/5 um the legs' inversion charge, drawn at CLK rise, lifted S to 1.6 V and the steered
+   drain nodes to 3.2 V, and the step at 31 to 32 was 2.6 mV against 1.1 mV elsewhere (a
+   comp_core transient at tt, codes 30 to 33). Fix: S is held at VDD until PRE rises after the
+   foot closes, every drain node has a cascode and a clamp, each leg is 2^k fingers of one unit
+   with its junctions given a unit at a time (a single finger alone had twice the drain area).
+22. **S sagged by 0.2 V before its release at ss_cold** through the 2 um precharge PMOS, by an
+   amount that differed between the paths. Fix: 16 um. A slowly rising PRE let the path with
+   more current start first, so PRE now ends in three inverters.
+23. **The cascoded drain nodes sat above the trip of S at ff_cold**, so their capacitance joined S
+   before the trip on the set legs only, and the DAC's span there was 22 % short. Fix: the
+   cascode bias VC is a diode on top of VBS, so every drain node sits just under VBS, below the
+   trip at every corner; the span is then 0.126-0.129 of the starving time at all four corners.
+24. **The comparator's bias took some 10 cycles to reach its clocked state** from the operating
+   point (skew at code 0 from 265 to 250 ps over 31 cycles, tt), and runs started side by side
+   disagreed by 0.3-0.5 mV at their first code. Fix: the VBS decoupling from 20 to 5 pF, the trim
+   bench in one run a corner with 14 settling cycles, and the converter decks hold RST_N low for
+   20 cycles.
+25. **Codes with a binary carry read the code before** (step 31 to 32 of -0.02 mV, then 2.2 mV).
+   Cause: a PMOS alone passed VC to the 32-unit cascode's gate slowly at ff_cold, and the gate's
+   charge pulled VC down. Fix: a transmission gate, and 20 pF on VC.
+26. **The calibration's half unit did nothing.** A series pair of units, and later one unit split
+   between D and VDD by two cascodes (47 % to D at DC), moved path A's release by 0.1 ps where a
+   whole unit moves it by 8 ps (comp_core transients at tt). Cause not found. The unit H is now a
+   whole unit, so the calibration is shifted by about one step instead of half a step
+   (D5 stays open, signoff/pending).
+
+Attempts at trim_step, each from `signoff sim signoff/arnica.toml trim --corner
+tt,ss_hot,ff_cold,ss_cold` (schematic, nominal devices):
+
+| Attempt | Change | Largest step (mV) tt / ss_hot / ff_cold / ss_cold | Reach, weakest (mV) |
+|---|---|---|---|
+| first cut | mirror of IBIAS, units 0.3/2 um | 1.33 / 1.83 / 1.07 / 1.65 | 25.7 (ff_cold) |
+| 1 | notes 20-21: weak-inversion ratio current, units 0.15/5 um, drain steering, NMOS-gate starved node, X/Y MIM 16 fF, 8 runs a corner | 1.45 / 1.76 / 1.14 / 1.51 | 25.4 (ff_cold) |
+| 2 | notes 22-24, one run a corner | 1.18 / 1.75 / 1.72 / 2.51 (steps at the carries) | 28.3 (tt, ff_cold) |
+| 3 | note 25 | 1.25 / 1.34 / 1.25 / 1.50 (met) | 29.1 (tt) |
+
+Attempt 3 ran with PRE about 2.5 ns after CLK, which took the decision time to 8.09 ns at ss_hot
+(comp bench, all four corners). PRE now rises about 1 ns after CLK on a current of the starving
+law, where carries stay within 1 ps of the other steps at all four corners (transients of codes 0,
+1, 7, 8, 31, 32, 63); the CI run judges the rows on that netlist.
+
+## Trim gain at each corner of the first cut
+
+From the trim bench of the first cut's `signoff run signoff/arnica.toml --seed 1` (schematic,
+nominal devices: the trim bench draws no mismatch). t0 is path B's release at code 0
 (CLK rise to PCHX at VDD/2), s the offset per ps of release skew (fit over the 64 codes), reach
 and step as the trim rows read them.
 

@@ -5,11 +5,15 @@ neutral code, tt, comparator common mode 0.75 V, from the schematic (the short o
 `offset` of signoff/arnica.toml), for both mismatch samples of each run seed.
 Rule: one sample at least 17 mV, both within 21 mV.
 
-Chosen seed: **1** (samples +2.30 mV and +20.67 mV).
+Chosen seed: **5** (samples +19.03 mV and +0.28 mV).
 
 | seed | sample 1 (mV) | sample 2 (mV) |
 |---|---|---|
-| 1 | +2.30 | +20.67 |
-| 2 | +7.48 | -6.03 |
-| 3 | -2.18 | -0.66 |
-| 4 | -15.31 | +5.21 |
+| 1 | -4.20 | -8.68 |
+| 2 | +4.58 | +1.10 |
+| 3 | +7.10 | +22.69 |
+| 4 | -6.60 | +0.79 |
+| 5 | +19.03 | +0.28 |
+| 6 | +1.42 | -16.07 |
+| 7 | -3.00 | +24.90 |
+| 8 | +5.46 | -8.49 |
