@@ -20,7 +20,10 @@ vinp vinps 0 pwl(0 0.5 2637.5n 0.5 2638.5n 0.95 3137.5n 0.95 3138.5n 0.05)
 vinn vinns 0 pwl(0 0.5 2637.5n 0.5 2638.5n 0.05 3137.5n 0.05 3138.5n 0.95)
 * largest step 0.5 ns; tools/adc_bench.py runs the deck through tools/ngstep.py, which holds it
 * to 0.1 ns while CLK is high, as in benches/adc_pre.sp
-.option reltol=1e-3
+* the top plates and the bootstrap capacitors float while their switches are off, and at ss_cold
+* the operating point found no solution without a path to ground: 1 Tohm at every node, which
+* leaks 1 pA at 1 V, well under 1 uV over a conversion on a top plate
+.option reltol=1e-3 rshunt=1e12
 .tran 0.1n 3907.5n 0 0.5n
 * conversions end with DVALID high for one cycle; DOUT holds, so it is read where DVALID falls
 .meas tran b0_1 find v(dout0) when v(dvalid)={vdd/2} fall=1

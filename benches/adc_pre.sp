@@ -13,7 +13,10 @@ vinn vinns 0 0.5
 * to 0.1 ns from 2 ns before each CLK rise to 0.5 ns after its fall: the comparator's release skew
 * needs a fine step (design notes), and both converter decks use the same schedule, so the
 * calibration meets the same simulated comparator
-.option reltol=1e-3
+* the top plates and the bootstrap capacitors float while their switches are off, and at ss_cold
+* the operating point found no solution without a path to ground: 1 Tohm at every node, which
+* leaks 1 pA at 1 V, well under 1 uV over a conversion on a top plate
+.option reltol=1e-3 rshunt=1e12
 .tran 0.1n 1285n 0 0.5n
 .meas tran b0_1 find v(dout0) when v(dvalid)={vdd/2} fall=1
 .meas tran b1_1 find v(dout1) when v(dvalid)={vdd/2} fall=1
