@@ -9,17 +9,19 @@
 #   make trim-tt comp-tt offset-tt   one comparator bench at the typical corner
 #   make offset-stats  comparator offset over 200 mismatch samples at tt (outside CI)
 #   make crossings   the short benches at the crossings of the ranges (outside CI)
+#   make layout-rules  LU.b and the wide-metal spacing rules on comp_core's GDS (KLayout Python)
 
 CONFIG := signoff/arnica.toml
 SEED := $(shell cat signoff/seed)
 COMMIT := $(shell git rev-parse --short HEAD)
 PYTHON ?= python3
+KPYTHON ?= $(PYTHON_EXE)
 JOBS ?= 2
 SAMPLES ?= 200
 REACH_MV ?= 24
 CROSSINGS := ff_hot_low,ss_hot_bcs,ff_cold_wcs
 
-.PHONY: setup cosim adc-tt test signoff seed-scan trim-tt comp-tt offset-tt offset-stats crossings clean
+.PHONY: setup cosim adc-tt test signoff seed-scan trim-tt comp-tt offset-tt offset-stats crossings layout-rules clean
 
 setup:
 	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
@@ -52,6 +54,10 @@ offset-stats:
 
 crossings:
 	signoff sim tools/crossings.toml offset comp samp powerup --corner $(CROSSINGS) --out build/crossings -j $(JOBS)
+
+layout-rules: build/gds/comp_core.gds
+	@test -n "$(KPYTHON)" || { echo "layout-rules: set PYTHON_EXE (or KPYTHON) to a Python with the klayout module" >&2; exit 2; }
+	$(KPYTHON) layout/rules.py build/gds/comp_core.gds comp_core
 
 clean:
 	rm -rf build
