@@ -115,7 +115,7 @@ def build(layout, plan):
     groups2 = [("SA", "SB"), ("KA", "KB"), ("PCHY", "PCHX"), ("PRE",), ("CLK",), ("PREB",), ("PS",),
                ("PR2",), ("PR3",), ("VBE",)]
     extra2 = {"SA": [-half], "SB": [half], "KA": [-half], "KB": [half], "PCHY": [-half],
-              "PCHX": [half], "CLK": [half], "VBE": [right_link]}
+              "PCHX": [half], "CLK": [-half], "VBE": [right_link]}
     tracks2 = route_channel(block, npath, ppath, ch2, groups2, extra2, pitch)
     groups3 = [("VCA", "VCB"), ("VBP",), ("VBQ",), ("VGA",), ("VBE",)]
     extra3 = {"VCA": [-half], "VCB": [half], "VGA": [left_link + 1.0], "VBP": [left_link + 2.0],
@@ -141,7 +141,7 @@ def build(layout, plan):
     for tracks, names in ((tracks1, ("IBIAS",)), (tracks2, ("SA", "SB", "KA", "KB", "PCHY", "PCHX", "CLK")),
                           (tracks3, ("VCA", "VCB"))):
         for net in names:
-            x = -half if net in ("IBIAS", "SA", "KA", "PCHY", "VCA") else half
+            x = -half if net in ("IBIAS", "CLK", "SA", "KA", "PCHY", "VCA") else half
             y = tracks[net]
             pins[net] = [("Metal3", min(x, x + (0.6 if x < 0 else -0.6)), y - 0.1,
                           max(x, x + (0.6 if x < 0 else -0.6)), y + 0.1)]
