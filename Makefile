@@ -9,17 +9,19 @@
 #   make trim-tt comp-tt offset-tt   one comparator bench at the typical corner
 #   make offset-stats  comparator offset over 200 mismatch samples at tt (outside CI)
 #   make crossings   the short benches at the crossings of the ranges (outside CI)
+#   make layout      the drawn comparator core, build/gds/comp_core.gds
 
 CONFIG := signoff/arnica.toml
 SEED := $(shell cat signoff/seed)
 COMMIT := $(shell git rev-parse --short HEAD)
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 JOBS ?= 2
 SAMPLES ?= 200
 REACH_MV ?= 24
 CROSSINGS := ff_hot_low,ss_hot_bcs,ff_cold_wcs
 
-.PHONY: setup cosim adc-tt test signoff seed-scan trim-tt comp-tt offset-tt offset-stats crossings clean
+.PHONY: setup cosim layout adc-tt test signoff seed-scan trim-tt comp-tt offset-tt offset-stats crossings clean
 
 setup:
 	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
@@ -30,6 +32,14 @@ build/cosim/arnica_cosim.so: rtl/arnica_ctrl.sv rtl/arnica_cosim.sv tools/build_
 
 cosim: build/cosim/arnica_cosim.so
 
+build/gds/comp_core.gds: $(wildcard layout/*.py)
+	$(PYTHON_EXE) layout/comp_core.py build/gds/comp_core.gds
+
+layout: build/gds/comp_core.gds
+
+docs/figures/comp_core_layout.png: build/gds/comp_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/gds/comp_core.gds $@
+
 adc-tt: setup cosim
 	signoff sim $(CONFIG) adc --corner tt --samples 2 --seed $(SEED)
 
@@ -39,7 +49,7 @@ trim-tt comp-tt offset-tt:
 test: setup cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cosim
+signoff: setup cosim layout
 	@set -e; for config in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '/corners\.toml$$'); do \
 	  echo "== signoff run $$config --seed $(SEED)"; signoff run $$config --seed $(SEED); done
 
