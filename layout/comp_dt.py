@@ -30,7 +30,6 @@ def mim(block, x, yc, top, bottom, lead):
 
 def build(layout, track_counts):
     block = Block("comp_dt", layout)
-    half = 23.0
     pitch = PITCH
     count_a, count_b = track_counts
 
@@ -79,16 +78,24 @@ def build(layout, track_counts):
     n3.pair(2, 0.26, 1, ("VSS", "VSS", "VSS"), ("VSS", "VSS", "VSS"))
     n3.pair(4, 1, 4, ("TC", "IBIAS", "VSS"), ("TC", "IBIAS", "VSS"))
 
+    def reach(rows, margin):
+        return max(max(-m.x0, m.x1) for row in rows for m in row.devices) + margin
+
+    latch_reach = reach((p1, n1), 0.6)
+    quad_reach = reach((n2, n3), 0.5)
+    half = max(latch_reach, quad_reach + 7.1) + 0.5
+
     # rails and the well of the PMOS row
     for net, (y1, y2) in (("VDD", rail0), ("VSS", rail1), ("VSS", rail2)):
         rail(block, net, -half, half, y1, y2)
     well_top = max(m.y0 + m.wf for m in p1.devices) + 0.31
     block.rect("NWell", -half - 0.3, rail0[0] - 0.3, half + 0.3, well_top)
 
-    # integration capacitors, top plates X and Y, between the quad's rails
+    # integration capacitors beside the quad, top plates X and Y led outward
     cap_y = (rail1[1] + rail2[0]) / 2
-    x_lead, x_tie = mim(block, -half + 1.0, cap_y, "X", "VSS", +1)
-    y_lead, y_tie = mim(block, half - 4.3, cap_y, "Y", "VSS", -1)
+    inner = quad_reach + 0.9
+    x_lead, x_tie = mim(block, -inner - 3.3, cap_y, "X", "VSS", -1)
+    y_lead, y_tie = mim(block, inner, cap_y, "Y", "VSS", +1)
 
     # channels
     tail_x = max(m.x1 for m in n1.devices) + 0.6

@@ -28,10 +28,14 @@ def paths_n(row):
 def paths_p(row):
     row.pair(16, 0.13, 8, ("SA", "PRE", "VDD"), ("SB", "PRE", "VDD"), inner=0.7)
     row.pair(0.5, 0.13, 1, ("PCHY", "SA", "VDD"), ("PCHX", "SB", "VDD"))
-    row.cursor += 6.0
+    x = -row.cursor
+    for w, l, ng, nets in ((4, 4, 2, ("VBE", "VBP", "VDD")), (4, 1, 4, ("VBQ", "VBQ", "VDD"))):
+        mos = row.single(x - ng * (l + 0.38) - 0.3, w, l, ng, nets)
+        x = mos.x0 - row.gap
     x = row.cursor
     for w, l, ng, nets in ((0.5, 0.13, 1, ("PREB", "CLK", "VDD")), (0.5, 0.13, 1, ("PR2", "PREB", "VDD")),
-                           (1.5, 0.13, 1, ("PR3", "PR2", "VDD")), (6, 0.13, 2, ("PRE", "PR3", "VDD"))):
+                           (1.5, 0.13, 1, ("PR3", "PR2", "VDD")), (6, 0.13, 2, ("PRE", "PR3", "VDD")),
+                           (4, 1, 4, ("VGA", "VBQ", "VDD"))):
         mos = row.single(x, w, l, ng, nets)
         x = mos.x1 + row.gap
 
@@ -40,27 +44,25 @@ def bias_n1(row):
     row.pair(4, 1, 4, ("VGA", "VGA", "VSS"), ("VGA", "VGA", "VSS"), inner=0.7)
     for _ in range(2):
         row.pair(8, 1, 8, ("VBP", "VGA", "GS"), ("VBP", "VGA", "GS"), space=1.8)
-    row.pair(2, 1, 2, ("IBIAS", "IBIAS", "VSS"), ("VBQ", "IBIAS", "VSS"))
 
 
 def bias_n2(row):
     row.cursor = 0.7
     for _ in range(2):
         row.pair(8, 1, 8, ("VBP", "VGA", "GS"), ("VBP", "VGA", "GS"), space=1.8)
+    row.pair(2, 1, 2, ("IBIAS", "IBIAS", "VSS"), ("VBQ", "IBIAS", "VSS"))
 
 
 def bias_p1(row):
     length = 4 * 4.38 + 0.3
     row.single(-length / 2, 8, 4, 4, ("VBP", "VBP", "VDD"))
     row.pair(8, 4, 4, ("VCA", "VBP", "VDD"), ("VCB", "VBP", "VDD"), inner=length / 2 + 1.4)
-    row.pair(4, 1, 4, ("VBQ", "VBQ", "VDD"), ("VGA", "VBQ", "VDD"))
 
 
 def bias_p2(row):
     length = 4 * 4.38 + 0.3
     row.single(-length / 2, 8, 4, 4, ("VBP", "VBP", "VDD"))
     row.pair(8, 4, 4, ("VCA", "VBP", "VDD"), ("VCB", "VBP", "VDD"), inner=length / 2 + 1.4)
-    row.single(row.cursor, 4, 4, 2, ("VBE", "VBP", "VDD"))
 
 
 def depth(row):
@@ -71,7 +73,6 @@ def build(layout, plan):
     block = Block("prech", layout)
     counts, depths = plan
     measured = {}
-    half = 40.0
     pitch = PITCH
 
     def rows_about(y_rail, lower_fill, upper_fill, kind_low, kind_up, key, count):
@@ -93,6 +94,12 @@ def build(layout, plan):
     rails.append(("VDD", y))
     pb1, pb2, ch3, y = rows_about(y + RAIL, bias_p1, bias_p2, "pmos", "pmos", "pb2", counts[2])
     rails.append(("VDD", y))
+    def reach(rows, margin=0.6):
+        return max(max(-m.x0, m.x1) for row in rows for m in row.devices) + margin
+
+    half = reach((nb1, nb2, npath, ppath, pb1, pb2)) + 0.6
+    stubs_reach = reach((nb2, ppath), 0.9)
+    half = max(half, stubs_reach + 2.9)
     for net, y1 in rails:
         rail(block, net, -half, half, y1, y1 + RAIL)
     well_bottom = min(m.y0 for m in ppath.devices) - 0.31
@@ -106,24 +113,24 @@ def build(layout, plan):
     block.stack("Metal1", "Metal4", gs_x, res_y + 0.25, "GS")
     block.rect("Metal1", vss_x - 0.15, res_y, vss_x + 0.15, 0.2, "VSS")
 
-    left_link = -half + 3.0
-    right_link = half - 3.0
+    left_link = -stubs_reach - 1.2
     groups1 = [("VGA",), ("VBP",), ("GS",), ("IBIAS",), ("VBQ",)]
-    extra1 = {"VGA": [left_link + 1.0], "VBP": [left_link + 2.0], "VBQ": [left_link], "GS": [gs_x],
+    extra1 = {"VGA": [left_link + 0.6], "VBP": [left_link + 1.2], "VBQ": [left_link], "GS": [gs_x],
               "IBIAS": [-half]}
     tracks1 = route_channel(block, nb1, nb2, ch1, groups1, extra1, pitch)
     groups2 = [("SA", "SB"), ("KA", "KB"), ("PCHY", "PCHX"), ("PRE",), ("CLK",), ("PREB",), ("PS",),
-               ("PR2",), ("PR3",), ("VBE",)]
+               ("PR2",), ("PR3",), ("VBE",), ("VBQ",), ("VGA",), ("VBP",)]
     extra2 = {"SA": [-half], "SB": [half], "KA": [-half], "KB": [half], "PCHY": [-half],
-              "PCHX": [half], "CLK": [-half], "VBE": [right_link]}
+              "PCHX": [half], "CLK": [-half], "VBQ": [left_link], "VGA": [left_link + 0.6],
+              "VBP": [left_link + 1.2]}
     tracks2 = route_channel(block, npath, ppath, ch2, groups2, extra2, pitch)
-    groups3 = [("VCA", "VCB"), ("VBP",), ("VBQ",), ("VGA",), ("VBE",)]
-    extra3 = {"VCA": [-half], "VCB": [half], "VGA": [left_link + 1.0], "VBP": [left_link + 2.0],
-              "VBQ": [left_link], "VBE": [right_link]}
+    groups3 = [("VCA", "VCB"), ("VBP",)]
+    extra3 = {"VCA": [-half], "VCB": [half], "VBP": [left_link + 1.2]}
     tracks3 = route_channel(block, pb1, pb2, ch3, groups3, extra3, pitch)
-    for net, x in (("VGA", left_link + 1.0), ("VBP", left_link + 2.0), ("VBQ", left_link)):
-        link(block, net, x, tracks1[net], tracks3[net])
-    link(block, "VBE", right_link, tracks2["VBE"], tracks3["VBE"])
+    for net, x in (("VGA", left_link + 0.6), ("VBQ", left_link)):
+        link(block, net, x, tracks1[net], tracks2[net])
+    link(block, "VBP", left_link + 1.2, tracks1["VBP"], tracks3["VBP"])
+    block.via("Metal3", "Metal4", left_link + 1.2, tracks2["VBP"], "VBP")
     block.via("Metal3", "Metal4", gs_x, tracks1["GS"], "GS")
     block.rect("Metal4", gs_x - 0.1, res_y + 0.15, gs_x + 0.1, tracks1["GS"] + 0.1, "GS")
 
