@@ -51,63 +51,101 @@ def draw(layout, with_trim=True):
     top.sheet.place(dt_sheet, 0, dt_y, rot=2, mirror=True)
     dt_pins = {net: moved(places, 0, dt_y, mirror=True) for net, places in dt_pins.items()}
 
-    trim_pins = {}
-    bottom = bias_box.bottom
-    if trim_array is not None and with_trim:
-        trim_sheet, trim_pins = trim_array.draw(layout)
-        trim_box = trim_sheet.cell.dbbox()
-        trim_x = -(trim_box.left + trim_box.right) / 2
-        trim_y = bias_box.bottom - 3.0 - trim_box.top
-        top.sheet.place(trim_sheet, trim_x, trim_y)
-        trim_pins = {net: moved(places, trim_x, trim_y) for net, places in trim_pins.items()}
-        bottom = trim_y + trim_box.bottom
-
     # side columns on Metal4: signal columns next to the blocks, power outside them
     inner = bias_box.right + 0.8
-    left_nets = ["PCHY", "CLK", "IBIAS", "SA", "KA", "VCA"]
-    right_nets = ["PCHX", "SB", "KB", "VCB"]
-    columns = {}
-    for k, net in enumerate(left_nets):
-        columns[net] = -(inner + k * COLUMN)
-    for k, net in enumerate(right_nets):
-        columns[net] = inner + k * COLUMN
+    path_a = ["SA", "KA", "VCA"]
+    path_b = ["SB", "KB", "VCB"]
+    has_trim = trim_array is not None and with_trim
+    left_nets = ["PCHY", "CLK", "IBIAS"] + path_a + (path_b if has_trim else [])
+    right_nets = ["PCHX"] + path_b
+    left = {net: -(inner + k * COLUMN) for k, net in enumerate(left_nets)}
+    right = {net: inner + k * COLUMN for k, net in enumerate(right_nets)}
     power_x = inner + len(left_nets) * COLUMN + 0.6
     power = {"VSS": power_x + POWER / 2, "VDD": power_x + POWER + 0.8 + POWER / 2}
     boundary = power["VDD"] + POWER / 2 + 0.5
-    low = bottom - 1.0
     high = dt_y + dt_box.top + 0.5
+
+    # trim array below, its left edge just inside the signal columns, its pins on its lower edge
+    trim_pins = {}
+    gap = {}
+    if has_trim:
+        trim_sheet, trim_pins = trim_array.draw(layout)
+        trim_box = trim_sheet.cell.dbbox()
+        trim_x = -inner + 1.0 - trim_box.left
+        trim_y = bias_box.bottom - 3.0 - trim_box.top
+        top.sheet.place(trim_sheet, trim_x, trim_y)
+        trim_pins = {net: moved(places, trim_x, trim_y) for net, places in trim_pins.items()}
+        gap = {net: bias_box.bottom - 0.6 - 0.6 * k for k, net in enumerate(path_b)}
+        channel_nets = ["VSS", "VDD"] + path_a + path_b
+        channel = {net: trim_y + trim_box.bottom - 0.8 - 0.6 * k for k, net in enumerate(channel_nets)}
+        low = min(channel.values()) - 1.6
+    else:
+        low = bias_box.bottom - 1.0
 
     pins = {}
     spans = {}
 
-    def land(net, place):
-        """A block pin reaches its column on Metal3."""
-        x = columns[net]
+    def column(net, x, y):
+        spans.setdefault((net, x), []).append(y)
+
+    def land(net, place, x):
+        """A block pin on its edge reaches the column at x on Metal3."""
         y = centre_y(place)
         top.rect("Metal3", min(x, edge_x(place)) - 0.1, y - 0.1, max(x, edge_x(place)) + 0.1, y + 0.1, net)
         top.via("Metal3", "Metal4", x, y, net)
-        spans.setdefault(net, []).append(y)
+        column(net, x, y)
 
-    for net in ("PCHX", "PCHY"):
-        land(net, bias_pins[net][0])
-        land(net, dt_pins[net][0])
+    def cross(net, y, x1, x2):
+        """Metal3 at y between two columns."""
+        top.rect("Metal3", min(x1, x2) - 0.1, y - 0.1, max(x1, x2) + 0.1, y + 0.1, net)
+        for x in (x1, x2):
+            top.via("Metal3", "Metal4", x, y, net)
+            column(net, x, y)
+
+    land("PCHY", bias_pins["PCHY"][0], left["PCHY"])
+    land("PCHY", dt_pins["PCHY"][0], left["PCHY"])
+    land("PCHX", bias_pins["PCHX"][0], right["PCHX"])
+    land("PCHX", dt_pins["PCHX"][0], right["PCHX"])
     for net in ("CLK", "IBIAS"):
-        land(net, bias_pins[net][0])
+        land(net, bias_pins[net][0], left[net])
         place = dt_pins[net][0]
         y = centre_y(place)
         top.rect("Metal3", -boundary, y - 0.1, edge_x(place) + 0.1, y + 0.1, net)
-        top.via("Metal3", "Metal4", columns[net], y, net)
-        spans[net].append(y)
+        top.via("Metal3", "Metal4", left[net], y, net)
+        column(net, left[net], y)
         pins[net] = [("Metal3", -boundary, y - 0.1, -boundary + 0.6, y + 0.1)]
-    for net in ("SA", "KA", "VCA", "SB", "KB", "VCB"):
-        land(net, bias_pins[net][0])
-        if net in trim_pins:
-            land(net, trim_pins[net][0])
-        else:
-            spans[net].append(low + 0.5)
-            pins[net] = [("Metal4", columns[net] - 0.1, low + 0.1, columns[net] + 0.1, low + 0.9)]
-    for net, ys in spans.items():
-        x = columns[net]
+    for net in path_a:
+        land(net, bias_pins[net][0], left[net])
+    for net in path_b:
+        land(net, bias_pins[net][0], right[net])
+
+    if has_trim:
+        # path B comes over to the left in the gap above the trim array
+        for net in path_b:
+            cross(net, gap[net], right[net], left[net])
+
+        # the trim array's pins go down on Metal2 to a channel below it
+        for net, y in channel.items():
+            layer, x1, y1, x2, y2 = trim_pins[net][0]
+            x = (x1 + x2) / 2
+            top.rect("Metal2", x - 0.1, y - 0.1, x + 0.1, y1 + 0.4, net)
+            top.via("Metal2", "Metal3", x, y, net)
+            target = -power[net] if net in power else left[net]
+            top.rect("Metal3", target - 0.1, y - 0.1, x + 0.1, y + 0.1, net)
+            top.via("Metal3", "Metal4", target, y, net)
+            if net not in power:
+                column(net, target, y)
+        for net in ("T0", "T1", "T2", "T3", "T4", "T5", "CAL"):
+            layer, x1, y1, x2, y2 = trim_pins[net][0]
+            x = (x1 + x2) / 2
+            top.rect("Metal2", x - 0.1, low, x + 0.1, y1 + 0.4, net)
+            pins[net] = [("Metal2", x - 0.1, low, x + 0.1, low + 0.8)]
+    else:
+        for net, x in list(left.items()) + list(right.items()):
+            if net in path_a + path_b:
+                column(net, x, low + 0.5)
+                pins[net] = [("Metal4", x - 0.1, low + 0.1, x + 0.1, low + 0.9)]
+    for (net, x), ys in spans.items():
         top.rect("Metal4", x - 0.1, min(ys) - 0.1, x + 0.1, max(ys) + 0.1, net)
 
     # inputs and the decision go straight out on Metal3
@@ -120,15 +158,14 @@ def draw(layout, with_trim=True):
         pins[net] = [("Metal3", min(end, end + (0.6 if end < 0 else -0.6)), y - 0.1,
                       max(end, end + (0.6 if end < 0 else -0.6)), y + 0.1)]
 
-    # power: every Metal1 rail runs out to the columns on both sides
+    # power: every Metal1 rail of the blocks runs out to the columns on both sides; the columns
+    # on the right stop above the trim array
     for net in ("VSS", "VDD"):
         for side in (-1, 1):
             x = side * power[net]
-            top.rect("Metal4", x - POWER / 2, low, x + POWER / 2, high, net)
-        rails = bias_pins[net] + dt_pins[net] + trim_pins.get(net, [])
-        for layer, x1, y1, x2, y2 in rails:
-            if layer != "Metal1":
-                continue
+            bottom = low if side < 0 or not has_trim else bias_box.bottom - 0.5
+            top.rect("Metal4", x - POWER / 2, bottom, x + POWER / 2, high, net)
+        for layer, x1, y1, x2, y2 in bias_pins[net] + dt_pins[net]:
             for side in (-1, 1):
                 x = side * power[net]
                 edge = x1 if side < 0 else x2
@@ -136,10 +173,6 @@ def draw(layout, with_trim=True):
                 for dy in (-0.35, 0.35):
                     top.stack("Metal1", "Metal4", x, (y1 + y2) / 2 + dy, net)
         pins[net] = [("Metal4", -power[net] - POWER / 2, low, -power[net] + POWER / 2, low + 1.0)]
-
-    for net in ("T0", "T1", "T2", "T3", "T4", "T5", "CAL"):
-        if net in trim_pins:
-            pins[net] = trim_pins[net][:1]
 
     for net, places in pins.items():
         layer, x1, y1, x2, y2 = places[0]
