@@ -17,6 +17,7 @@ except ImportError:
 PORTS = ["VDD", "VSS", "IBIAS", "CLK", "INP", "INN", "T0", "T1", "T2", "T3", "T4", "T5", "CAL", "DEC"]
 COLUMN = 0.6
 POWER = 1.0
+BALANCE = 16.0
 
 
 def moved(places, dx, dy, mirror=False):
@@ -72,10 +73,10 @@ def draw(layout, with_trim=True):
         trim_sheet, trim_pins = trim_array.draw(layout)
         trim_box = trim_sheet.cell.dbbox()
         trim_x = -inner + 1.0 - trim_box.left
-        trim_y = bias_box.bottom - 3.0 - trim_box.top
+        trim_y = bias_box.bottom - 4.4 - trim_box.top
         top.sheet.place(trim_sheet, trim_x, trim_y)
         trim_pins = {net: moved(places, trim_x, trim_y) for net, places in trim_pins.items()}
-        gap = {net: bias_box.bottom - 0.6 - 0.6 * k for k, net in enumerate(path_b)}
+        gap = {net: bias_box.bottom - 0.6 - 0.6 * k for k, net in enumerate(path_b + path_a)}
         channel_nets = ["VSS", "VDD"] + path_a + path_b
         channel = {net: trim_y + trim_box.bottom - 0.8 - 0.6 * k for k, net in enumerate(channel_nets)}
         low = min(channel.values()) - 1.6
@@ -123,6 +124,13 @@ def draw(layout, with_trim=True):
         # path B comes over to the left in the gap above the trim array
         for net in path_b:
             cross(net, gap[net], right[net], left[net])
+
+        # path B's starved node is about 3.5 fF short of path A's in the extracted wiring (the
+        # column of SA is longer); an open Metal3 branch in the gap makes it up
+        x, y = left["SB"], gap["SA"]
+        top.rect("Metal3", x - 0.1, y - 0.1, x + BALANCE + 0.1, y + 0.1, "SB")
+        top.via("Metal3", "Metal4", x, y, "SB")
+        column("SB", x, y)
 
         # the trim array's pins go down on Metal2 to a channel below it
         for net, y in channel.items():
