@@ -9,6 +9,8 @@
 #   make trim-tt comp-tt offset-tt   one comparator bench at the typical corner
 #   make offset-stats  comparator offset over 200 mismatch samples at tt (outside CI)
 #   make crossings   the short benches at the crossings of the ranges (outside CI)
+#   make layout      the drawn comparator core, build/gds/comp_core.gds, and its extraction for
+#                    the benches, build/pex/comp_core.spice
 #   make layout-rules  LU.b and the wide-metal spacing rules on comp_core's GDS (KLayout Python)
 
 CONFIG := signoff/arnica.toml
@@ -21,7 +23,7 @@ SAMPLES ?= 200
 REACH_MV ?= 24
 CROSSINGS := ff_hot_low,ss_hot_bcs,ff_cold_wcs
 
-.PHONY: setup cosim adc-tt test signoff seed-scan trim-tt comp-tt offset-tt offset-stats crossings layout-rules clean
+.PHONY: setup cosim layout klayout-python adc-tt test signoff seed-scan trim-tt comp-tt offset-tt offset-stats crossings layout-rules clean
 
 setup:
 	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
@@ -32,6 +34,24 @@ build/cosim/arnica_cosim.so: rtl/arnica_ctrl.sv rtl/arnica_cosim.sv tools/build_
 
 cosim: build/cosim/arnica_cosim.so
 
+klayout-python:
+	@test -n "$(KPYTHON)" || { echo "make: set PYTHON_EXE (or KPYTHON) to a Python with the klayout module" >&2; exit 2; }
+
+build/gds/comp_core.gds: $(wildcard layout/*.py) | klayout-python
+	$(KPYTHON) layout/comp_core.py build/gds/comp_core.gds
+
+# Magic's extraction (the configuration's own extraction switched off by pex=), then one device a
+# finger group, so that the benches evaluate as many transistors as the schematic has
+build/pex/comp_core.spice: build/gds/comp_core.gds tools/merge_fingers.py $(wildcard cells/*.spice)
+	signoff extract signoff/comp_core.toml comp_core -D pex= --out build/signoff/extract --to build/extracted
+	@mkdir -p build/pex
+	$(PYTHON) tools/merge_fingers.py build/extracted/comp_core.spice $@
+
+layout: build/gds/comp_core.gds build/pex/comp_core.spice
+
+docs/figures/comp_core_layout.png: build/gds/comp_core.gds layout/plot.py
+	$(KPYTHON) layout/plot.py build/gds/comp_core.gds $@
+
 adc-tt: setup cosim
 	signoff sim $(CONFIG) adc --corner tt --samples 2 --seed $(SEED)
 
@@ -41,7 +61,7 @@ trim-tt comp-tt offset-tt:
 test: setup cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cosim
+signoff: setup cosim layout layout-rules
 	@set -e; for config in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '/corners\.toml$$'); do \
 	  echo "== signoff run $$config --seed $(SEED)"; signoff run $$config --seed $(SEED); done
 
@@ -56,7 +76,6 @@ crossings:
 	signoff sim tools/crossings.toml offset comp samp powerup --corner $(CROSSINGS) --out build/crossings -j $(JOBS)
 
 layout-rules: build/gds/comp_core.gds
-	@test -n "$(KPYTHON)" || { echo "layout-rules: set PYTHON_EXE (or KPYTHON) to a Python with the klayout module" >&2; exit 2; }
 	$(KPYTHON) layout/rules.py build/gds/comp_core.gds comp_core
 
 clean:
