@@ -1,0 +1,799 @@
+import os
+import sys
+from collections import Counter
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import klayout.db as db  # noqa: E402
+from prims import Sheet, um  # noqa: E402
+
+LEGS = ["0", "1", "2", "3", "4", "5", "H"]
+TIED_CODE = {"0": "VDD", "1": "VDD", "2": "VSS", "3": "VDD", "4": "VDD", "5": "VSS", "H": "CAL"}
+TRACK = 0.52
+M2_HALF = 0.1
+
+
+def units_of(leg):
+    return 1 if leg == "H" else 2 ** int(leg)
+
+
+def switch_width(leg):
+    return {"3": 0.3, "4": 0.6, "5": 1.2}.get(leg, 0.15)
+
+
+# shapes
+
+def via1(s, x, y, m1="h"):
+    s.rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    if m1 == "h":
+        s.rect("Metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+    else:
+        s.rect("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    s.rect("Metal2", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+
+
+def via2(s, x, y):
+    s.rect("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    s.rect("Metal2", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+    s.rect("Metal3", x - 0.145, y - 0.15, x + 0.145, y + 0.15)
+
+
+def poly_contact(s, x, y):
+    s.via("GatPoly", "Metal1", x, y)
+
+
+def master(s, kind, **params):
+    key = (kind, tuple(sorted((k, str(v)) for k, v in params.items())))
+    if key not in s._pcells:
+        s._pcells[key] = s.layout.create_cell(kind, "SG13_dev", params)
+    return s._pcells[key]
+
+
+def boxes(s, cell, layer):
+    li = s.layout.find_layer(*layer)
+    region = db.Region(cell.begin_shapes_rec(li)).merged()
+    return sorted(((b.left / 1000, b.right / 1000, b.bottom / 1000, b.top / 1000) for b in (p.bbox() for p in region.each())))
+
+
+class Geometry:
+    """Strips, fingers and active area of one MOS variant, read from the PCell."""
+
+    def __init__(self, s, kind, w, l, ng):
+        self.params = dict(w=f"{w:g}u", l=l, ng=ng)
+        cell = master(s, kind, **self.params)
+        self.strips = boxes(s, cell, (8, 0))
+        self.fingers = boxes(s, cell, (5, 0))
+        activ = boxes(s, cell, (1, 0))
+        self.width = max(b[1] for b in activ)
+        self.top = max(b[3] for b in activ)
+        self.kind = kind
+
+
+# channels and vertical wires
+
+class Channel:
+    def __init__(self, name):
+        self.name = name
+        self.taps = {}
+        self.y0 = None
+
+    def tap(self, net, x):
+        self.taps.setdefault(net, set()).add(round(x, 3))
+
+    def pack(self):
+        spans = sorted((min(xs), max(xs), net) for net, xs in self.taps.items())
+        ends, self.track = [], {}
+        for x1, x2, net in spans:
+            for i, end in enumerate(ends):
+                if x1 - end > 0.8:
+                    ends[i] = x2
+                    self.track[net] = i
+                    break
+            else:
+                ends.append(x2)
+                self.track[net] = len(ends) - 1
+        self.count = len(ends)
+        self.height = 0.6 + self.count * TRACK
+
+    def y(self, net):
+        return self.y0 + 0.45 + self.track[net] * TRACK
+
+    def draw(self, s):
+        for net, xs in self.taps.items():
+            y = self.y(net)
+            x1, x2 = min(xs) - 0.145, max(xs) + 0.145
+            if x2 - x1 < 0.6:
+                x2 = x1 + 0.6
+            s.rect("Metal3", x1, y - 0.15, x2, y + 0.15)
+            for x in xs:
+                via2(s, x, y)
+
+
+class Plan:
+    """Metal2 verticals whose ends land on channel tracks; a block end is (block, relative y)."""
+
+    def __init__(self, s):
+        self.s = s
+        self.verticals = []
+
+    def drop(self, x, end, channel, net):
+        channel.tap(net, x)
+        self.verticals.append((x, end, [channel], net))
+
+    def span(self, x, channels, net, end=None):
+        for channel in channels:
+            channel.tap(net, x)
+        self.verticals.append((x, end, channels, net))
+
+    def draw(self):
+        for x, end, channels, net in self.verticals:
+            ys = [c.y(net) for c in channels]
+            if isinstance(end, tuple):
+                ys.append(end[0].y0 + end[1])
+            elif end is not None:
+                ys.append(end)
+            y1, y2 = min(ys) - 0.145, max(ys) + 0.145
+            if y2 - y1 < 0.8:
+                y2 = y1 + 0.8
+            self.s.rect("Metal2", x - M2_HALF, y1, x + M2_HALF, y2)
+
+
+class Tracks:
+    """Metal2 track assignment within one array column."""
+
+    def __init__(self, positions):
+        self.positions = positions
+        self.used = {p: [] for p in positions}
+
+    def take(self, net, allowed, y1, y2):
+        for p in allowed:
+            if all(y2 + 0.4 < a or y1 - 0.4 > b or n == net for a, b, n in self.used[p]):
+                self.used[p].append((y1, y2, net))
+                return p
+        raise RuntimeError(f"no track left for {net}")
+
+
+# unit arrays
+
+def leg_array_plan():
+    """Legs of path A by column (rows in the order of A's rows); path B takes the same legs."""
+    columns = 37
+    centre = 18
+    plan = {c: ["B"] * 8 for c in range(columns)}
+
+    def both(d, legs):
+        plan[centre - d] = list(legs)
+        plan[centre + d] = list(reversed(legs))
+
+    plan[centre] = ["2", "1", "2", "0", "H", "2", "1", "2"]
+    for d in (2, 6, 10, 14):
+        both(d, ["5", "B", "5", "B", "B", "5", "B", "5"])
+    for d in (4, 12):
+        both(d, ["4", "B", "4", "B", "B", "4", "B", "4"])
+    both(8, ["3", "B", "3", "B", "B", "3", "B", "3"])
+    for d in (1, 3, 5, 9, 11):
+        both(d, ["B", "B", "B", "D", "D", "B", "B", "B"])
+    plan[0][0] = "D"
+    plan[columns - 1][7] = None
+    return plan
+
+
+def cascode_array_plan():
+    """Cascodes by column, path A's rows then path B's rows, each listed bottom up."""
+    columns = 69
+    centre = 34
+    plan = {c: (["B"] * 4, ["B"] * 4) for c in range(columns)}
+
+    def both(d, legs):
+        plan[centre - d] = (list(legs), list(legs))
+        plan[centre + d] = (list(legs), list(legs))
+
+    for d in (4, 9, 14, 19):
+        both(d, ["5"] * 4)
+    for d in (6, 16):
+        both(d, ["4"] * 4)
+    both(11, ["3"] * 4)
+    both(1, ["2", "2", "B", "B"])
+    plan[centre] = (["1", "1", "B", "B"], ["1", "1", "B", "B"])
+    plan[centre + 2] = (["0", "H", "B", "B"], ["B"] * 4)
+    plan[centre - 2] = (["B"] * 4, ["0", "H", "B", "B"])
+    plan[0][0][0] = None
+    plan[columns - 1][0][3] = None
+    plan[0][1][0] = None
+    plan[columns - 1][1][3] = None
+    collect = {centre - 29: "A", centre + 29: "A", centre - 24: "B", centre + 24: "B"}
+    return plan, collect
+
+
+class LegArray:
+    PITCH = 5.95
+    ROW = 1.95
+    A_ROWS = [0, 3, 4, 7, 8, 11, 12, 15]
+    B_ROWS = [1, 2, 5, 6, 9, 10, 13, 14]
+
+    def __init__(self, s, plan, x0):
+        self.s, self.x0 = s, x0
+        self.geometry = Geometry(s, "nmos", 0.15, "5u", 1)
+        self.columns = len(plan)
+        self.grid = {}
+        for c, legs in plan.items():
+            for i, leg in enumerate(legs):
+                self.grid[(self.A_ROWS[i], c)] = None if leg is None else ("A", leg)
+                self.grid[(self.B_ROWS[i], c)] = None if leg is None else ("B", leg)
+        self.rows = 16
+        self.width = (self.columns + 2) * self.PITCH + 0.2
+        self.height = 1.3 + (self.rows + 2) * self.ROW + 0.6
+
+    def ux(self, c):
+        return self.x0 + (c + 1) * self.PITCH
+
+    def uy(self, r):
+        return self.y0 + 1.3 + (r + 1) * self.ROW
+
+    def dac(self, r):
+        return "A" if r in self.A_ROWS else "B"
+
+    def reserved(self, c):
+        return [self.ux(c) + 0.57 + 0.42 * i for i in (9, 10)]
+
+    def plan_tracks(self, plan, below, above):
+        self.connections = []
+        self.y0 = 0.0
+        for c in range(self.columns):
+            x = self.ux(c)
+            jogs = [x + 0.57 + 0.42 * i for i in range(11) if i not in (9, 10)]
+            tracks = Tracks([x + 0.15] + jogs + [x + 5.59])
+            requests = {}
+            for r in range(self.rows):
+                spec = self.grid[(r, c)]
+                if spec is None:
+                    continue
+                dac, leg = spec
+                if leg == "D":
+                    requests.setdefault(("VSS", "up"), []).append((r, "vss"))
+                else:
+                    requests.setdefault((f"{dac}.N{leg}", "down"), []).append((r, "drain"))
+            if c % 6 == 0 or c == self.columns - 2:
+                for dac in "AB":
+                    rows = [r for r in range(self.rows) if self.dac(r) == dac and self.grid[(r, c)] is not None]
+                    requests[(f"K{dac}", "down")] = [(r, "k") for r in rows]
+            if c % 6 == 3:
+                for dac in "AB":
+                    rows = [r for r in range(self.rows) if self.dac(r) == dac and self.grid[(r, c)] is not None]
+                    requests[(f"{dac}.VBS", "up")] = [(r, "g") for r in rows]
+            for (net, way), ends in sorted(requests.items(), key=lambda item: (item[0][0] != "VSS", item[0][1] != "up")):
+                ys = [self.uy(r) + {"drain": 0.15, "vss": 0.15, "k": -0.6, "g": 0.8}[kind] for r, kind in ends]
+                if net == "VSS":
+                    allowed = [x + 0.15]
+                elif ends[0][1] == "drain":
+                    allowed = [x + 5.59] + list(reversed(jogs))
+                else:
+                    allowed = jogs
+                y1, y2 = (min(ys), self.top_y) if way == "up" else (self.bottom_y, max(ys))
+                p = tracks.take(net, allowed, y1, y2)
+                for (r, kind), y in zip(ends, ys):
+                    self.connections.append((r, c, kind, p, y, net))
+                channel = above if way == "up" else below
+                plan.drop(p, (self, min(ys) if way == "up" else max(ys)), channel, net)
+
+    def draw(self, y0):
+        s, g = self.s, self.geometry
+        self.y0 = y0
+        left, right = self.x0 + 0.25, self.x0 + self.width - 0.25
+        for r in range(-1, self.rows + 1):
+            y = self.uy(r)
+            real = [c for c in range(self.columns) if 0 <= r < self.rows and self.grid[(r, c)] is not None]
+            for c in range(-1, self.columns + 1):
+                x = self.ux(c)
+                s.pcell("nmos", x, y, **g.params)
+                s.rect("GatPoly", x + 2.72, y + 0.3, x + 3.02, y + 0.95)
+                poly_contact(s, x + 2.87, y + 0.8)
+                spec = self.grid.get((r, c)) if c in real else None
+                if spec is None or spec[1] != "D":
+                    s.rect("Metal1", x + 0.07, y - 0.75, x + 0.23, y + 0.28)
+                if spec is None or spec[1] == "D":
+                    s.rect("Metal1", x + 5.51, y + 0.02, x + 5.67, y + 0.95)
+                if spec is None:
+                    if c < (real[0] if real else 0):
+                        s.rect("Metal1", left, y - 0.75, x + 0.23, y - 0.45)
+                        s.rect("Metal1", left, y + 0.65, x + 5.67, y + 0.95)
+                    elif real and c > real[-1]:
+                        s.rect("Metal1", x + 0.07, y - 0.75, right, y - 0.45)
+                        s.rect("Metal1", x + 0.3, y + 0.65, right, y + 0.95)
+                    else:
+                        s.rect("Metal1", left, y - 0.75, right, y - 0.45)
+                        s.rect("Metal1", left, y + 0.65, right, y + 0.95)
+            if real:
+                s.rect("Metal1", self.ux(real[0]) + 0.07, y - 0.75, self.ux(real[-1]) + 5.4, y - 0.45)
+                s.rect("Metal1", self.ux(real[0]) + 0.3, y + 0.65, self.ux(real[-1]) + 5.4, y + 0.95)
+        for r, c, kind, p, y, net in self.connections:
+            x = self.ux(c)
+            y += y0
+            if kind == "drain":
+                if abs(p - (x + 5.59)) < 1e-6:
+                    s.rect("Metal1", x + 5.485, y - 0.25, x + 5.695, y + 0.2)
+                    via1(s, p, y, "v")
+                else:
+                    s.rect("Metal1", p - 0.145, self.uy(r) + 0.02, x + 5.67, self.uy(r) + 0.28)
+                    via1(s, p, y)
+            elif kind == "vss":
+                s.rect("Metal1", x + 0.045, y - 0.25, x + 0.255, y + 0.2)
+                via1(s, p, y, "v")
+            else:
+                via1(s, p, y)
+        # edge bars and substrate ties
+        bottom, top = self.uy(-1) - 1.25, self.uy(self.rows) + 1.6
+        s.rect("Metal1", self.x0, bottom, left, top)
+        s.rect("Metal1", self.ux(self.columns) + 5.51, bottom, self.x0 + self.width, top)
+        s.pcell("ptap1", self.x0 + 0.3, self.uy(-1) - 1.25, w=f"{self.width - 0.6:.2f}u", l="0.5u")
+        s.rect("Metal1", self.x0, self.uy(-1) - 1.25, self.x0 + self.width, self.uy(-1) - 0.45)
+        s.pcell("ptap1", self.x0 + 0.3, self.uy(self.rows) + 1.15, w=f"{self.width - 0.6:.2f}u", l="0.5u")
+        s.rect("Metal1", self.x0, self.uy(self.rows) + 0.65, self.x0 + self.width, self.uy(self.rows) + 1.6)
+        self.vss_bar = (self.x0, bottom, left, top)
+
+    @property
+    def bottom_y(self):
+        return 0.0
+
+    @property
+    def top_y(self):
+        return self.height
+
+
+class CascodeArray:
+    PITCH = 2.2
+    ROW = 2.45
+    A_ROWS = [0, 3, 4, 7]
+    B_ROWS = [1, 2, 5, 6]
+
+    def __init__(self, s, plan, collect, x0):
+        self.s, self.x0 = s, x0
+        self.geometry = Geometry(s, "nmos", 0.15, "1u", 1)
+        self.columns = len(plan)
+        self.collect = collect
+        self.grid = {}
+        for c, (legs_a, legs_b) in plan.items():
+            for i in range(4):
+                self.grid[(self.A_ROWS[i], c)] = None if legs_a[i] is None else ("A", legs_a[i])
+                self.grid[(self.B_ROWS[i], c)] = None if legs_b[i] is None else ("B", legs_b[i])
+        self.rows = 8
+        self.width = (self.columns + 2) * self.PITCH + 0.4
+        self.height = 1.3 + (self.rows + 2) * self.ROW + 0.6
+
+    def ux(self, c):
+        return self.x0 + 0.2 + (c + 1) * self.PITCH
+
+    def uy(self, r):
+        return self.y0 + 1.3 + (r + 1) * self.ROW
+
+    def dac(self, r):
+        return "A" if r in self.A_ROWS else "B"
+
+    def local(self, r, c):
+        """Global x of the source strip, drain strip and gate pad of the unit at (r, c)."""
+        x = self.ux(c)
+        if 0 <= r < self.rows and self.dac(r) == "B":
+            return dict(source=x + 1.41, drain=x - 0.03, gate=x + 0.69, place=x - 0.18, mirror=True)
+        return dict(source=x + 0.15, drain=x + 1.59, gate=x + 0.87, place=x, mirror=False)
+
+    def plan_tracks(self, plan, below, above):
+        self.connections = []
+        self.y0 = 0.0
+        for c in range(self.columns):
+            x = self.ux(c)
+            positions = [x + 0.15 + 0.42 * i for i in range(5)]
+            tracks = Tracks(positions)
+            requests = []
+            for r in range(self.rows):
+                spec = self.grid[(r, c)]
+                if spec is None:
+                    continue
+                dac, leg = spec
+                if self.dac(r) == "A":
+                    source_allowed = [positions[0], positions[1], positions[2]]
+                else:
+                    source_allowed = [positions[3], positions[2], positions[1]]
+                requests.append((f"{dac}.N{leg}", "up", r, "source", source_allowed))
+                if leg != "B":
+                    requests.append((f"{dac}.G{leg}", "down", r, "gate", list(reversed(positions))))
+            if c in self.collect:
+                dac = self.collect[c]
+                rows = [r for r in range(self.rows) if self.dac(r) == dac and self.grid[(r, c)] is not None]
+                for r in rows:
+                    requests.append((f"S{dac}", "down", r, "d", positions))
+                    requests.append((f"VC{dac}", "down", r, "vc", positions))
+            grouped = {}
+            for net, way, r, kind, allowed in requests:
+                grouped.setdefault((net, way), []).append((r, kind, allowed))
+            order = sorted(grouped.items(), key=lambda item: (len(item[1][0][2]), -len(item[1])))
+            for (net, way), ends in order:
+                ys = [self.uy(r) + {"source": 0.15, "gate": 0.8, "d": -0.6, "vc": 1.31}[kind] for r, kind, _ in ends]
+                allowed = [p for p in ends[0][2] if all(p in e[2] for e in ends)]
+                y1, y2 = (min(ys), self.y0 + self.height) if way == "up" else (self.y0, max(ys))
+                p = tracks.take(net, allowed, y1, y2)
+                for (r, kind, _), y in zip(ends, ys):
+                    self.connections.append((r, c, kind, p, y))
+                channel = above if way == "up" else below
+                plan.drop(p, (self, min(ys) if way == "up" else max(ys)), channel, net)
+
+    def draw(self, y0):
+        s, g = self.s, self.geometry
+        self.y0 = y0
+        left, right = self.x0 + 0.3, self.x0 + self.width - 0.25
+        for r in range(-1, self.rows + 1):
+            y = self.uy(r)
+            real = [c for c in range(self.columns) if 0 <= r < self.rows and self.grid[(r, c)] is not None]
+            for c in range(-1, self.columns + 1):
+                at = self.local(r, c)
+                if at["mirror"]:
+                    s.pcell("nmos", at["place"] + 1.74, y, rot=2, mirror=True, **g.params)
+                    s.rect("GatPoly", at["gate"] - 0.15, y + 0.3, at["gate"] + 0.15, y + 0.95)
+                else:
+                    s.pcell("nmos", at["place"], y, **g.params)
+                    s.rect("GatPoly", at["gate"] - 0.15, y + 0.3, at["gate"] + 0.15, y + 0.95)
+                poly_contact(s, at["gate"], y + 0.8)
+                spec = self.grid.get((r, c)) if c in real else None
+                s.rect("Metal1", at["drain"] - 0.08, y - 0.75, at["drain"] + 0.08, y + 0.28)
+                if spec is None or spec[1] == "B":
+                    s.rect("Metal1", at["gate"] - 0.13, y + 0.72, at["gate"] + 0.13, y + 1.45)
+                if spec is None:
+                    s.rect("Metal1", at["source"] - 0.08, y - 0.75, at["source"] + 0.08, y + 0.28)
+                    if c < (real[0] if real else 0):
+                        s.rect("Metal1", left, y - 0.75, max(at["drain"], at["source"]) + 0.08, y - 0.45)
+                        s.rect("Metal1", left, y + 1.17, at["gate"] + 0.13, y + 1.45)
+                    elif real and c > real[-1]:
+                        s.rect("Metal1", min(at["drain"], at["source"]) - 0.08, y - 0.75, right, y - 0.45)
+                        s.rect("Metal1", at["gate"] - 0.13, y + 1.17, right, y + 1.45)
+                    else:
+                        s.rect("Metal1", left, y - 0.75, right, y - 0.45)
+                        s.rect("Metal1", left, y + 1.17, right, y + 1.45)
+            if real:
+                first, last = self.local(r, real[0]), self.local(r, real[-1])
+                s.rect("Metal1", first["drain"] - 0.08, y - 0.75, last["drain"] + 0.08, y - 0.45)
+                s.rect("Metal1", first["gate"] - 0.13, y + 1.17, last["gate"] + 0.13, y + 1.45)
+        for r, c, kind, p, y in self.connections:
+            at = self.local(r, c)
+            yr = self.uy(r)
+            y += y0
+            if kind == "source":
+                if abs(p - at["source"]) < 1e-6:
+                    s.rect("Metal1", p - 0.105, y - 0.25, p + 0.105, y + 0.2)
+                    via1(s, p, y, "v")
+                else:
+                    s.rect("Metal1", min(p - 0.145, at["source"] - 0.08), yr + 0.02,
+                           max(p + 0.145, at["source"] + 0.08), yr + 0.28)
+                    via1(s, p, y)
+            elif kind == "gate":
+                s.rect("Metal1", min(p - 0.145, at["gate"] - 0.13), yr + 0.65,
+                       max(p + 0.145, at["gate"] + 0.13), yr + 0.95)
+                via1(s, p, y)
+            else:
+                via1(s, p, y)
+        bottom, top = self.uy(-1) - 1.25, self.uy(self.rows) + 2.1
+        s.rect("Metal1", self.x0, bottom, left, top)
+        s.rect("Metal1", right, bottom, self.x0 + self.width, top)
+        s.pcell("ptap1", self.x0 + 0.3, self.uy(-1) - 1.25, w=f"{self.width - 0.6:.2f}u", l="0.5u")
+        s.rect("Metal1", self.x0, self.uy(-1) - 1.25, self.x0 + self.width, self.uy(-1) - 0.45)
+        s.pcell("ptap1", self.x0 + 0.3, self.uy(self.rows) + 1.65, w=f"{self.width - 0.6:.2f}u", l="0.5u")
+        s.rect("Metal1", self.x0, self.uy(self.rows) + 1.17, self.x0 + self.width, self.uy(self.rows) + 2.1)
+        self.vss_bar = (self.x0, bottom, left, top)
+
+
+# rows of small devices between channels
+
+class DeviceRow:
+    """MOS devices side by side; strips land on the channel on one side, gates on the other."""
+
+    def __init__(self, s, kind, gate_up):
+        self.s, self.kind, self.gate_up = s, kind, gate_up
+        self.items = []
+        self.cursor = 0.0
+        self.geometries = {}
+
+    def add(self, w, ng, a, g, b):
+        key = (round(w, 3), ng)
+        if key not in self.geometries:
+            self.geometries[key] = Geometry(self.s, self.kind, w, "0.13u", ng)
+        geometry = self.geometries[key]
+        x = self.cursor + (0.35 if self.kind == "pmos" else 0.0)
+        self.items.append((x, geometry, a, g, b))
+        self.cursor = x + geometry.width + (0.95 if self.kind == "pmos" else 0.6)
+
+    def plan(self, plan, x0, strip_channel, gate_channel):
+        self.x0 = x0
+        self.height = max(g.top for _, g, _, _, _ in self.items)
+        for x, g, a, gate, b in self.items:
+            for i, strip in enumerate(g.strips):
+                sx = x0 + x + (strip[0] + strip[1]) / 2
+                vy = strip[2] - 0.2 if self.gate_up else strip[3] + 0.2
+                plan.drop(sx, (self, vy), strip_channel, a if i % 2 == 0 else b)
+            gx = x0 + x + (g.fingers[0][0] + g.fingers[-1][1]) / 2
+            plan.drop(gx, (self, g.top + 0.4 if self.gate_up else -0.4), gate_channel, gate)
+
+    def draw(self, y0):
+        s = self.s
+        self.y0 = y0
+        for x, g, a, gate, b in self.items:
+            x = self.x0 + x
+            s.pcell(self.kind, x, y0, **g.params)
+            bar = (g.top + 0.25, g.top + 0.55) if self.gate_up else (-0.55, -0.25)
+            fx1, fx2 = x + g.fingers[0][0], x + g.fingers[-1][1]
+            gx = (fx1 + fx2) / 2
+            for f in g.fingers:
+                if self.gate_up:
+                    s.rect("GatPoly", x + f[0], y0 + g.top, x + f[1], y0 + bar[1])
+                else:
+                    s.rect("GatPoly", x + f[0], y0 + bar[0], x + f[1], y0)
+            s.rect("GatPoly", min(fx1, gx - 0.15), y0 + bar[0], max(fx2, gx + 0.15), y0 + bar[1])
+            cy = y0 + (bar[0] + bar[1]) / 2
+            poly_contact(s, gx, cy)
+            via1(s, gx, cy)
+            s.rect("Metal1", gx - 0.2, cy - 0.15, gx + 0.2, cy + 0.15)
+            for strip in g.strips:
+                sx = x + (strip[0] + strip[1]) / 2
+                if self.gate_up:
+                    vy = y0 + strip[2] - 0.2
+                    s.rect("Metal1", sx - 0.105, vy - 0.145, sx + 0.105, y0 + strip[2] + 0.1)
+                else:
+                    vy = y0 + strip[3] + 0.2
+                    s.rect("Metal1", sx - 0.105, y0 + strip[3] - 0.1, sx + 0.105, vy + 0.145)
+                via1(s, sx, vy, "v")
+
+
+def slice_devices(nrow, prow, dac, leg, code):
+    p = f"{dac}."
+    t, tb, g, n, vc = code, f"{p}T{leg}B", f"{p}G{leg}", f"{p}N{leg}", f"VC{dac}"
+    reset = 0.15 * units_of(leg)
+    ng = 4 if reset > 1.2 else 1
+    start = max(nrow.cursor, prow.cursor)
+    nrow.cursor = prow.cursor = start
+    nrow.add(switch_width(leg), 1, g, t, vc)
+    nrow.add(0.15, 1, g, tb, "VSS")
+    nrow.add(reset, ng, "VDD", tb, n)
+    nrow.add(0.15, 1, tb, t, "VSS")
+    prow.add(switch_width(leg), 1, g, tb, vc)
+    prow.add(reset, ng, "VDD", t, n)
+    prow.add(0.3, 1, tb, t, "VDD")
+    end = max(nrow.cursor, prow.cursor)
+    nrow.cursor = prow.cursor = end
+
+
+# decoupling and the cascode bias
+
+class BigDevice:
+    """A wide MOS with its gate bar below and its strips joined above (decoupling), or a diode."""
+
+    def __init__(self, s, x, w, l, ng, gate, strips, diode=False):
+        self.s, self.x = s, x
+        self.g = Geometry(s, "nmos", w, l, ng)
+        self.gate, self.strips, self.diode = gate, strips, diode
+        self.width = self.g.width
+        self.height = self.g.top + 1.2
+
+    def plan(self, plan, channel, gate_x):
+        g, x = self.g, self.x
+        self.gate_x = gate_x
+        if not self.diode:
+            plan.drop(gate_x, (self, -0.375), channel, self.gate)
+        else:
+            plan.drop(gate_x, (self, -0.375), channel, self.strips)
+            plan.drop(gate_x + 0.42, (self, g.top + 0.375), channel, self.gate)
+
+    def draw(self, y):
+        s, g, x = self.s, self.g, self.x
+        self.y0 = y
+        s.pcell("nmos", x, y, **g.params)
+        fx1, fx2 = x + g.fingers[0][0], x + g.fingers[-1][1]
+        top = y + g.top
+        if not self.diode:
+            s.rect("GatPoly", fx1, y - 0.6, fx2, y - 0.1)
+            for f in g.fingers:
+                count = max(1, int((f[1] - f[0] - 0.3) / 0.4))
+                s.pcell("via_stack", x + (f[0] + f[1]) / 2, y - 0.375, b_layer="GatPoly", t_layer="Metal1",
+                        vn_columns=count, vn_rows=1)
+                if len(g.fingers) > 1:
+                    pass
+            s.rect("Metal1", fx1 + 0.1, y - 0.455, fx2 - 0.1, y - 0.295)
+            for f1, f2 in zip(g.fingers, g.fingers[1:]):
+                s.rect("Metal1", x + f1[1] - 0.2, y - 0.455, x + f2[0] + 0.2, y - 0.295)
+            via1(s, self.gate_x, y - 0.375)
+            for strip in g.strips:
+                s.rect("Metal1", x + strip[0], y + strip[2], x + strip[1], top + 0.6)
+            s.rect("Metal1", x + g.strips[0][0], top + 0.3, x + g.strips[-1][1], top + 0.6)
+            self.vss = (x + g.strips[0][0], top + 0.3, x + g.strips[-1][1], top + 0.6)
+            return
+        # diode: gate bar above joined to the odd strips, even strips joined below
+        s.rect("GatPoly", fx1, top + 0.1, fx2, top + 0.6)
+        for f in g.fingers:
+            s.pcell("via_stack", x + (f[0] + f[1]) / 2, top + 0.375, b_layer="GatPoly", t_layer="Metal1",
+                    vn_columns=1, vn_rows=1)
+        s.rect("Metal1", fx1, top + 0.295, fx2, top + 0.455)
+        for i, strip in enumerate(g.strips):
+            if i % 2 == 1:
+                s.rect("Metal1", x + strip[0], y + strip[2] + 0.4, x + strip[1], top + 0.455)
+            else:
+                s.rect("Metal1", x + strip[0], y - 0.455, x + strip[1], y + strip[3] - 0.4)
+        s.rect("Metal1", x + g.strips[0][0], y - 0.455, x + g.strips[-1][1], y - 0.295)
+        via1(s, self.gate_x, y - 0.375)
+        via1(s, self.gate_x + 0.42, top + 0.375)
+        self.vss = None
+
+
+def draw(layout):
+    s = Sheet("trim_array", layout)
+    plan = Plan(s)
+    names = ("pins", "gn", "gp", "p", "c", "mid_low", "mid_high", "top")
+    ch = {name: Channel(name) for name in names}
+
+    legs = LegArray(s, leg_array_plan(), 0.0)
+    cascode_plan, collect = cascode_array_plan()
+    cascodes = CascodeArray(s, cascode_plan, collect, 0.0)
+
+    # switches, path B's code slices first so that T0..T5 and CAL reach the edge in order
+    nrow, prow = DeviceRow(s, "nmos", True), DeviceRow(s, "pmos", False)
+    slices = [("B", leg, f"T{leg[-1]}") for leg in LEGS[:6]] + [("A", "H", "CAL")]
+    slices += [("A", leg, TIED_CODE[leg]) for leg in LEGS[:6]] + [("B", "H", "VSS")]
+    feeds = []
+    for dac, leg, code in slices:
+        slice_devices(nrow, prow, dac, leg, code)
+        feeds.append((dac, leg, code, nrow.cursor))
+        nrow.cursor = prow.cursor = nrow.cursor + 2.4
+    switch_x0 = 16.0
+    switch_end = switch_x0 + nrow.cursor
+    print("switch block ends at", switch_end, "cascodes end at", cascodes.x0 + cascodes.width)
+
+    legs.plan_tracks(plan, ch["mid_high"], ch["top"])
+    cascodes.plan_tracks(plan, ch["c"], ch["mid_low"])
+    nrow.plan(plan, switch_x0, ch["pins"], ch["gn"])
+    prow.plan(plan, switch_x0, ch["p"], ch["gp"])
+    for dac, leg, code, x in feeds:
+        fx = switch_x0 + x + 0.45
+        p = f"{dac}."
+        plan.span(fx, [ch["pins"], ch["gn"], ch["gp"], ch["p"]], f"{p}T{leg}B")
+        plan.span(fx + 0.5, [ch["pins"], ch["p"]], f"{p}G{leg}")
+        plan.span(fx + 1.0, [ch["pins"], ch["p"]], f"{p}N{leg}")
+        if code not in ("VDD", "VSS"):
+            plan.span(fx + 1.5, [ch["gn"], ch["gp"]], code, end=0.0)
+            feeds_pin = (code, fx + 1.5)
+            s_pins = getattr(draw, "pins", [])
+            s_pins.append(feeds_pin)
+            draw.pins = s_pins
+
+    # joiners right of the cascode array sit on columns of the leg array kept free for them
+    free = [x for c in range(legs.columns) for x in legs.reserved(c)
+            if x > max(cascodes.x0 + cascodes.width, switch_end) + 1.0]
+    nodes = [(d, g) for d in "AB" for g in LEGS]
+    for (dac, leg), x in zip(nodes, free):
+        plan.span(x, [ch["p"], ch["mid_low"], ch["mid_high"]], f"{dac}.N{leg}")
+    if len(free) < len(nodes):
+        raise RuntimeError(f"too few free columns for the joiners: {len(free)}")
+    taken = free[:len(nodes)]
+    spare = [x for x in (free[-1] + 0.6 + 0.5 * i for i in range(60)) if all(abs(x - t) > 0.45 for t in taken)]
+    for (dac, leg), x in zip(nodes, spare):
+        plan.span(x, [ch["p"], ch["c"]], f"{dac}.G{leg}")
+    joiners = {"VSS": names, "VDD": ("pins", "gn", "gp", "p"), "VCA": ("pins", "p", "c", "top"),
+               "VCB": ("pins", "p", "c", "top"), "KA": ("pins", "mid_high"), "KB": ("pins", "mid_high"),
+               "SA": ("pins", "c"), "SB": ("pins", "c"), "CAL": (), }
+    joiner_x = {}
+    for i, (net, channels) in enumerate(joiners.items()):
+        if channels:
+            joiner_x[net] = -1.0 - 0.5 * i
+            plan.span(joiner_x[net], [ch[n] for n in channels], net)
+    pins = []
+    for i, net in enumerate(["VSS", "VDD", "SA", "KA", "VCA", "SB", "KB", "VCB"]):
+        x = 1.0 + 1.8 * i
+        plan.span(x, [ch["pins"]], net, end=0.0)
+        pins.append((net, x))
+    pins += draw.pins
+    draw.pins = []
+
+    # decoupling and the cascode bias above the leg array
+    top_row = []
+    for dac in "AB":
+        kinds = [(40.0, "40u", 4, f"VC{dac}", "VSS", False), (20.0, "20u", 2, f"{dac}.VBS", "VSS", False),
+                 (25.2, "1u", 6, f"VC{dac}", f"{dac}.VBS", True)]
+        if dac == "B":
+            kinds.reverse()
+        x, devices = (0.5 if dac == "A" else 4.0), []
+        for w, l, ng, gate, strips, diode in kinds:
+            devices.append(BigDevice(s, x, w, l, ng, gate, strips, diode))
+            x += devices[-1].width + 1.5
+        top_row.append(devices)
+    spots = [legs.reserved(c)[0] for c in range(legs.columns)]
+    taken = set()
+    for devices in top_row:
+        for device in devices:
+            options = [x for x in spots if device.x + 0.6 < x < device.x + device.width - 0.8 and x not in taken]
+            spot = options[0] if device.diode else options[len(options) // 2]
+            taken.add(spot)
+            device.plan(plan, ch["top"], spot)
+
+    # heights, bottom up
+    for channel in ch.values():
+        channel.pack()
+    y = 1.0
+    ch["pins"].y0 = y
+    y += ch["pins"].height + 1.0
+    ptap_n = y
+    nrow_y = y + 1.3
+    nrow.height = max(g.top for _, g, _, _, _ in nrow.items)
+    y = nrow_y + nrow.height + 0.8
+    ch["gn"].y0 = y
+    y += ch["gn"].height
+    ch["gp"].y0 = y
+    y += ch["gp"].height + 0.6
+    prow_y = y
+    prow.height = max(g.top for _, g, _, _, _ in prow.items)
+    ntap_y = prow_y + prow.height + 1.0
+    y = ntap_y + 1.0 + 0.8
+    ch["p"].y0 = y
+    y += ch["p"].height
+    ch["c"].y0 = y
+    y += ch["c"].height
+    cascodes_y = y
+    y += cascodes.height
+    ch["mid_low"].y0 = y
+    y += ch["mid_low"].height
+    ch["mid_high"].y0 = y
+    y += ch["mid_high"].height
+    legs_y = y
+    y += legs.height
+    ch["top"].y0 = y
+    y += ch["top"].height + 0.6
+    rows_y = []
+    for devices in top_row:
+        rows_y.append(y)
+        y += max(d.height for d in devices) + 1.6
+    height = y
+
+    # drawing
+    nrow.draw(nrow_y)
+    prow.draw(prow_y)
+    cascodes.draw(cascodes_y)
+    legs.draw(legs_y)
+    for devices, ry in zip(top_row, rows_y):
+        for device in devices:
+            device.draw(ry + 0.8)
+    for channel in ch.values():
+        channel.draw(s)
+    plan.draw()
+
+    # substrate and well ties, rails to the joiners
+    width = legs.width
+    vss_x, vdd_x = joiner_x["VSS"], joiner_x["VDD"]
+    s.pcell("ptap1", switch_x0 - 0.5, ptap_n, w=f"{switch_end - switch_x0:.2f}u", l="0.5u")
+    s.rect("Metal1", vss_x - 0.15, ptap_n + 0.12, switch_end - 0.5, ptap_n + 0.38)
+    via1(s, vss_x, ptap_n + 0.25)
+    s.pcell("ntap1", switch_x0 - 0.5, ntap_y, w=f"{switch_end - switch_x0:.2f}u", l="1u")
+    s.rect("Metal1", vdd_x - 0.15, ntap_y + 0.35, switch_end - 0.5, ntap_y + 0.65)
+    via1(s, vdd_x, ntap_y + 0.5)
+    s.rect("NWell", switch_x0 - 1.0, prow_y - 0.75, switch_end + 0.2, ntap_y + 1.25)
+    for bar in (legs.vss_bar, cascodes.vss_bar):
+        s.rect("Metal1", vss_x - 0.15, bar[1], bar[2], bar[3])
+        for k in range(int((bar[3] - bar[1] - 0.6) / 2.0)):
+            via1(s, vss_x, bar[1] + 0.4 + 2.0 * k, "v")
+    for devices, ry in zip(top_row, rows_y):
+        for device in devices:
+            if device.vss:
+                box = device.vss
+                s.rect("Metal1", vss_x - 0.15, box[1], box[2], box[3])
+        top = ry + max(d.height for d in devices) + 0.2
+        s.pcell("ptap1", 0.5, top, w=f"{width - 1.0:.2f}u", l="0.5u")
+        s.rect("Metal1", vss_x - 0.15, top - 0.2, width - 0.5, top + 0.4)
+        for device in devices:
+            if device.vss:
+                s.rect("Metal1", device.vss[0], device.vss[3] - 0.1, device.vss[0] + 0.3, top + 0.4)
+        via1(s, vss_x, next(d for d in devices if d.vss).vss[1] + 0.15)
+
+    # pins on Metal2 at the lower edge
+    for net, x in pins:
+        s.pin("Metal2", net, x - 0.1, 0.0, x + 0.1, 0.8)
+    return s, {net: [("Metal2", x - 0.1, 0.0, x + 0.1, 0.8)] for net, x in pins}
+
+
+if __name__ == "__main__":
+    sheet, pins = draw(db.Layout())
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    sheet.write(os.path.join(root, "build", "gds", "trim_array.gds"))
+    box = sheet.cell.bbox()
+    print(f"trim_array {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
