@@ -138,6 +138,10 @@ class Plan:
             self.s.rect("Metal2", x - M2_HALF, y1, x + M2_HALF, y2)
 
 
+class Mark:
+    y0 = 0.0
+
+
 class Tracks:
     """Metal2 track assignment within one array column."""
 
@@ -591,11 +595,7 @@ class BigDevice:
                 count = max(1, int((f[1] - f[0] - 0.3) / 0.4))
                 s.pcell("via_stack", x + (f[0] + f[1]) / 2, y - 0.375, b_layer="GatPoly", t_layer="Metal1",
                         vn_columns=count, vn_rows=1)
-                if len(g.fingers) > 1:
-                    pass
-            s.rect("Metal1", fx1 + 0.1, y - 0.455, fx2 - 0.1, y - 0.295)
-            for f1, f2 in zip(g.fingers, g.fingers[1:]):
-                s.rect("Metal1", x + f1[1] - 0.2, y - 0.455, x + f2[0] + 0.2, y - 0.295)
+            s.rect("Metal1", fx1 + 0.1, y - 0.5, fx2 - 0.1, y - 0.25)
             via1(s, self.gate_x, y - 0.375)
             for strip in g.strips:
                 s.rect("Metal1", x + strip[0], y + strip[2], x + strip[1], top + 0.6)
@@ -607,13 +607,13 @@ class BigDevice:
         for f in g.fingers:
             s.pcell("via_stack", x + (f[0] + f[1]) / 2, top + 0.375, b_layer="GatPoly", t_layer="Metal1",
                     vn_columns=1, vn_rows=1)
-        s.rect("Metal1", fx1, top + 0.295, fx2, top + 0.455)
+        s.rect("Metal1", fx1, top + 0.25, fx2, top + 0.5)
         for i, strip in enumerate(g.strips):
             if i % 2 == 1:
                 s.rect("Metal1", x + strip[0], y + strip[2] + 0.4, x + strip[1], top + 0.455)
             else:
                 s.rect("Metal1", x + strip[0], y - 0.455, x + strip[1], y + strip[3] - 0.4)
-        s.rect("Metal1", x + g.strips[0][0], y - 0.455, x + g.strips[-1][1], y - 0.295)
+        s.rect("Metal1", x + g.strips[0][0], y - 0.5, x + g.strips[-1][1], y - 0.25)
         via1(s, self.gate_x, y - 0.375)
         via1(s, self.gate_x + 0.42, top + 0.375)
         self.vss = None
@@ -665,9 +665,11 @@ def draw(layout):
     nodes = [(d, g) for d in "AB" for g in LEGS]
     for (dac, leg), x in zip(nodes, free):
         plan.span(x, [ch["p"], ch["mid_low"], ch["mid_high"]], f"{dac}.N{leg}")
-    if len(free) < len(nodes):
+    for dac, x in zip("AB", free[len(nodes):]):
+        plan.span(x, [ch["mid_low"], ch["mid_high"]], f"{dac}.NB")
+    if len(free) < len(nodes) + 2:
         raise RuntimeError(f"too few free columns for the joiners: {len(free)}")
-    taken = free[:len(nodes)]
+    taken = free[:len(nodes) + 2]
     spare = [x for x in (free[-1] + 0.6 + 0.5 * i for i in range(60)) if all(abs(x - t) > 0.45 for t in taken)]
     for (dac, leg), x in zip(nodes, spare):
         plan.span(x, [ch["p"], ch["c"]], f"{dac}.G{leg}")
@@ -675,10 +677,11 @@ def draw(layout):
                "VCB": ("pins", "p", "c", "top"), "KA": ("pins", "mid_high"), "KB": ("pins", "mid_high"),
                "SA": ("pins", "c"), "SB": ("pins", "c"), "CAL": (), }
     joiner_x = {}
+    summit = Mark()
     for i, (net, channels) in enumerate(joiners.items()):
         if channels:
             joiner_x[net] = -1.0 - 0.5 * i
-            plan.span(joiner_x[net], [ch[n] for n in channels], net)
+            plan.span(joiner_x[net], [ch[n] for n in channels], net, end=(summit, 0.0) if net == "VSS" else None)
     pins = []
     for i, net in enumerate(["VSS", "VDD", "SA", "KA", "VCA", "SB", "KB", "VCB"]):
         x = 1.0 + 1.8 * i
@@ -745,6 +748,7 @@ def draw(layout):
         rows_y.append(y)
         y += max(d.height for d in devices) + 1.6
     height = y
+    summit.y0 = height - 1.0
 
     # drawing
     nrow.draw(nrow_y)
