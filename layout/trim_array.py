@@ -640,12 +640,16 @@ def draw(layout):
         nrow.cursor = prow.cursor = nrow.cursor + 2.4
     switch_x0 = 16.0
     switch_end = switch_x0 + nrow.cursor
-    print("switch block ends at", switch_end, "cascodes end at", cascodes.x0 + cascodes.width)
 
     legs.plan_tracks(plan, ch["mid_high"], ch["top"])
     cascodes.plan_tracks(plan, ch["c"], ch["mid_low"])
     nrow.plan(plan, switch_x0, ch["pins"], ch["gn"])
     prow.plan(plan, switch_x0, ch["p"], ch["gp"])
+    pins = []
+    for i, net in enumerate(["VSS", "VDD", "SA", "KA", "VCA", "SB", "KB", "VCB"]):
+        x = 1.0 + 1.8 * i
+        plan.span(x, [ch["pins"]], net, end=0.0)
+        pins.append((net, x))
     for dac, leg, code, x in feeds:
         fx = switch_x0 + x + 0.45
         p = f"{dac}."
@@ -654,10 +658,7 @@ def draw(layout):
         plan.span(fx + 1.0, [ch["pins"], ch["p"]], f"{p}N{leg}")
         if code not in ("VDD", "VSS"):
             plan.span(fx + 1.5, [ch["gn"], ch["gp"]], code, end=0.0)
-            feeds_pin = (code, fx + 1.5)
-            s_pins = getattr(draw, "pins", [])
-            s_pins.append(feeds_pin)
-            draw.pins = s_pins
+            pins.append((code, fx + 1.5))
 
     # joiners right of the cascode array sit on columns of the leg array kept free for them
     free = [x for c in range(legs.columns) for x in legs.reserved(c)
@@ -668,27 +669,24 @@ def draw(layout):
     for dac, x in zip("AB", free[len(nodes):]):
         plan.span(x, [ch["mid_low"], ch["mid_high"]], f"{dac}.NB")
     if len(free) < len(nodes) + 2:
-        raise RuntimeError(f"too few free columns for the joiners: {len(free)}")
-    taken = free[:len(nodes) + 2]
-    spare = [x for x in (free[-1] + 0.6 + 0.5 * i for i in range(60)) if all(abs(x - t) > 0.45 for t in taken)]
-    for (dac, leg), x in zip(nodes, spare):
+        raise RuntimeError(f"{len(free)} free columns for {len(nodes) + 2} joiners")
+
+    # the cascode gates only pass beside the cascode array, so their joiners need no free column
+    start = max(cascodes.x0 + cascodes.width, switch_end) + 0.6
+    lanes = [start + 0.5 * i for i in range(4 * len(nodes))]
+    lanes = [x for x in lanes if all(abs(x - f) > 0.45 for f in free[:len(nodes) + 2])]
+    for (dac, leg), x in zip(nodes, lanes):
         plan.span(x, [ch["p"], ch["c"]], f"{dac}.G{leg}")
+
+    # joiners left of the arrays; the VSS one runs to the top and takes the metal1 rails
     joiners = {"VSS": names, "VDD": ("pins", "gn", "gp", "p"), "VCA": ("pins", "p", "c", "top"),
                "VCB": ("pins", "p", "c", "top"), "KA": ("pins", "mid_high"), "KB": ("pins", "mid_high"),
-               "SA": ("pins", "c"), "SB": ("pins", "c"), "CAL": (), }
+               "SA": ("pins", "c"), "SB": ("pins", "c")}
     joiner_x = {}
     summit = Mark()
     for i, (net, channels) in enumerate(joiners.items()):
-        if channels:
-            joiner_x[net] = -1.0 - 0.5 * i
-            plan.span(joiner_x[net], [ch[n] for n in channels], net, end=(summit, 0.0) if net == "VSS" else None)
-    pins = []
-    for i, net in enumerate(["VSS", "VDD", "SA", "KA", "VCA", "SB", "KB", "VCB"]):
-        x = 1.0 + 1.8 * i
-        plan.span(x, [ch["pins"]], net, end=0.0)
-        pins.append((net, x))
-    pins += draw.pins
-    draw.pins = []
+        joiner_x[net] = -1.0 - 0.5 * i
+        plan.span(joiner_x[net], [ch[n] for n in channels], net, end=(summit, 0.0) if net == "VSS" else None)
 
     # decoupling and the cascode bias above the leg array
     top_row = []
@@ -789,10 +787,15 @@ def draw(layout):
                 s.rect("Metal1", device.vss[0], device.vss[3] - 0.1, device.vss[0] + 0.3, top + 0.4)
         via1(s, vss_x, next(d for d in devices if d.vss).vss[1] + 0.15)
 
-    # pins on Metal2 at the lower edge
+    # pins on metal2 at the lower edge, then the cell moved to the origin
     for net, x in pins:
-        s.pin("Metal2", net, x - 0.1, 0.0, x + 0.1, 0.8)
-    return s, {net: [("Metal2", x - 0.1, 0.0, x + 0.1, 0.8)] for net, x in pins}
+        s.pin("Metal2", net, x - 0.1, -0.145, x + 0.1, 0.8)
+    box = s.cell.bbox()
+    dx, dy = -box.left / 1000, -box.bottom / 1000
+    s.cell.transform(db.Trans(db.Vector(um(dx), um(dy))))
+    landing = {net: [("Metal2", x - 0.1 + dx, 0.0, x + 0.1 + dx, 0.8 + dy)] for net, x in pins}
+    landing["VSS"].append(("Metal2", vss_x - 0.1 + dx, dy, vss_x + 0.1 + dx, summit.y0 + dy))
+    return s, landing
 
 
 if __name__ == "__main__":
@@ -801,3 +804,5 @@ if __name__ == "__main__":
     sheet.write(os.path.join(root, "build", "gds", "trim_array.gds"))
     box = sheet.cell.bbox()
     print(f"trim_array {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+    for net, places in pins.items():
+        print(f"  {net:4} " + "  ".join(f"{layer} ({x1:.2f}, {y1:.2f})-({x2:.2f}, {y2:.2f})" for layer, x1, y1, x2, y2 in places))
