@@ -9,7 +9,7 @@ from prims import Sheet, um  # noqa: E402
 
 LEGS = ["0", "1", "2", "3", "4", "5", "H"]
 TIED_CODE = {"0": "VDD", "1": "VDD", "2": "VSS", "3": "VDD", "4": "VDD", "5": "VSS", "H": "CAL"}
-TRACK = 0.52
+TRACK = 0.42
 M2_HALF = 0.1
 
 
@@ -35,7 +35,7 @@ def via1(s, x, y, m1="h"):
 def via2(s, x, y):
     s.rect("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     s.rect("Metal2", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
-    s.rect("Metal3", x - 0.145, y - 0.15, x + 0.145, y + 0.15)
+    s.rect("Metal3", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
 
 
 def poly_contact(s, x, y):
@@ -102,9 +102,9 @@ class Channel:
         for net, xs in self.taps.items():
             y = self.y(net)
             x1, x2 = min(xs) - 0.145, max(xs) + 0.145
-            if x2 - x1 < 0.6:
-                x2 = x1 + 0.6
-            s.rect("Metal3", x1, y - 0.15, x2, y + 0.15)
+            if x2 - x1 < 0.75:
+                x2 = x1 + 0.75
+            s.rect("Metal3", x1, y - 0.1, x2, y + 0.1)
             for x in xs:
                 via2(s, x, y)
 
