@@ -1,3 +1,4 @@
+import itertools
 import os
 import sys
 from collections import Counter
@@ -238,14 +239,14 @@ class LegArray:
         return "A" if r in self.A_ROWS else "B"
 
     def reserved(self, c):
-        return [self.ux(c) + 0.57 + 0.42 * i for i in (9, 10)]
+        return [self.ux(c) + 0.57 + 0.42 * i for i in (8, 9, 10)]
 
     def plan_tracks(self, plan, below, above):
         self.connections = []
         self.y0 = 0.0
         for c in range(self.columns):
             x = self.ux(c)
-            jogs = [x + 0.57 + 0.42 * i for i in range(11) if i not in (9, 10)]
+            jogs = [x + 0.57 + 0.42 * i for i in range(8)]
             tracks = Tracks([x + 0.15] + jogs + [x + 5.59])
             requests = {}
             for r in range(self.rows):
@@ -257,7 +258,7 @@ class LegArray:
                     requests.setdefault(("VSS", "up"), []).append((r, "vss"))
                 else:
                     requests.setdefault((f"{dac}.N{leg}", "down"), []).append((r, "drain"))
-            if c % 6 == 0 or c == self.columns - 2:
+            if c in (0, 6, 12, 24, 30, self.columns - 2):
                 for dac in "AB":
                     rows = [r for r in range(self.rows) if self.dac(r) == dac and self.grid[(r, c)] is not None]
                     requests[(f"K{dac}", "down")] = [(r, "k") for r in rows]
@@ -345,7 +346,7 @@ class LegArray:
 
 
 class CascodeArray:
-    PITCH = 2.2
+    PITCH = 2.62
     ROW = 2.45
     A_ROWS = [0, 3, 4, 7]
     B_ROWS = [1, 2, 5, 6]
@@ -380,12 +381,16 @@ class CascodeArray:
             return dict(source=x + 1.41, drain=x - 0.03, gate=x + 0.69, place=x - 0.18, mirror=True)
         return dict(source=x + 0.15, drain=x + 1.59, gate=x + 0.87, place=x, mirror=False)
 
+    def reserved(self, c):
+        """Two lanes of each column that no track takes, for wires that cross the array."""
+        return [self.ux(c) + 1.83, self.ux(c) + 2.25]
+
     def plan_tracks(self, plan, below, above):
         self.connections = []
         self.y0 = 0.0
         for c in range(self.columns):
             x = self.ux(c)
-            positions = [x + 0.15 + 0.42 * i for i in range(5)]
+            positions = [x + 0.15 + 0.42 * i for i in range(4)]
             tracks = Tracks(positions)
             requests = []
             for r in range(self.rows):
@@ -410,15 +415,30 @@ class CascodeArray:
             for net, way, r, kind, allowed in requests:
                 grouped.setdefault((net, way), []).append((r, kind, allowed))
             order = sorted(grouped.items(), key=lambda item: (len(item[1][0][2]), -len(item[1])))
-            for (net, way), ends in order:
-                ys = [self.uy(r) + {"source": 0.15, "gate": 0.8, "d": -0.6, "vc": 1.31}[kind] for r, kind, _ in ends]
-                allowed = [p for p in ends[0][2] if all(p in e[2] for e in ends)]
-                y1, y2 = (min(ys), self.y0 + self.height) if way == "up" else (self.y0, max(ys))
-                p = tracks.take(net, allowed, y1, y2)
+            taken = None
+            # the column of the single-unit legs needs its nets tried in another order
+            for attempt in itertools.chain([order], itertools.permutations(order)):
+                try:
+                    taken = self._take(Tracks(positions), attempt)
+                    break
+                except RuntimeError:
+                    continue
+            if taken is None:
+                raise RuntimeError(f"no track order fits cascode column {c}")
+            for net, way, ends, ys, p in taken:
                 for (r, kind, _), y in zip(ends, ys):
                     self.connections.append((r, c, kind, p, y))
                 channel = above if way == "up" else below
                 plan.drop(p, (self, min(ys) if way == "up" else max(ys)), channel, net)
+
+    def _take(self, tracks, order):
+        taken = []
+        for (net, way), ends in order:
+            ys = [self.uy(r) + {"source": 0.15, "gate": 0.8, "d": -0.6, "vc": 1.31}[kind] for r, kind, _ in ends]
+            allowed = [p for p in ends[0][2] if all(p in e[2] for e in ends)]
+            y1, y2 = (min(ys), self.y0 + self.height) if way == "up" else (self.y0, max(ys))
+            taken.append((net, way, ends, ys, tracks.take(net, allowed, y1, y2)))
+        return taken
 
     def draw(self, y0):
         s, g = self.s, self.geometry
@@ -633,12 +653,14 @@ def draw(layout):
     nrow, prow = DeviceRow(s, "nmos", True), DeviceRow(s, "pmos", False)
     slices = [("B", leg, f"T{leg[-1]}") for leg in LEGS[:6]] + [("A", "H", "CAL")]
     slices += [("A", leg, TIED_CODE[leg]) for leg in LEGS[:6]] + [("B", "H", "VSS")]
+    switch_x0 = 16.0
+    lanes = [cascodes.reserved(c)[0] for c in range(cascodes.columns)]
     feeds = []
     for dac, leg, code in slices:
         slice_devices(nrow, prow, dac, leg, code)
-        feeds.append((dac, leg, code, nrow.cursor))
-        nrow.cursor = prow.cursor = nrow.cursor + 2.4
-    switch_x0 = 16.0
+        lane = min(x for x in lanes if x - switch_x0 >= nrow.cursor + 1.4)
+        feeds.append((dac, leg, code, nrow.cursor, lane))
+        nrow.cursor = prow.cursor = lane + 0.9 - switch_x0
     switch_end = switch_x0 + nrow.cursor
 
     legs.plan_tracks(plan, ch["mid_high"], ch["top"])
@@ -650,33 +672,25 @@ def draw(layout):
         x = 1.0 + 1.8 * i
         plan.span(x, [ch["pins"]], net, end=0.0)
         pins.append((net, x))
-    for dac, leg, code, x in feeds:
+    for dac, leg, code, x, lane in feeds:
         fx = switch_x0 + x + 0.45
         p = f"{dac}."
         plan.span(fx, [ch["pins"], ch["gn"], ch["gp"], ch["p"]], f"{p}T{leg}B")
-        plan.span(fx + 0.5, [ch["pins"], ch["p"]], f"{p}G{leg}")
-        plan.span(fx + 1.0, [ch["pins"], ch["p"]], f"{p}N{leg}")
         if code not in ("VDD", "VSS"):
-            plan.span(fx + 1.5, [ch["gn"], ch["gp"]], code, end=0.0)
-            pins.append((code, fx + 1.5))
+            plan.span(fx + 0.5, [ch["gn"], ch["gp"]], code, end=0.0)
+            pins.append((code, fx + 0.5))
 
-    # joiners right of the cascode array sit on columns of the leg array kept free for them
-    free = [x for c in range(legs.columns) for x in legs.reserved(c)
-            if x > max(cascodes.x0 + cascodes.width, switch_end) + 1.0]
-    nodes = [(d, g) for d in "AB" for g in LEGS]
-    for (dac, leg), x in zip(nodes, free):
-        plan.span(x, [ch["p"], ch["mid_low"], ch["mid_high"]], f"{dac}.N{leg}")
-    for dac, x in zip("AB", free[len(nodes):]):
-        plan.span(x, [ch["mid_low"], ch["mid_high"]], f"{dac}.NB")
-    if len(free) < len(nodes) + 2:
-        raise RuntimeError(f"{len(free)} free columns for {len(nodes) + 2} joiners")
+        # the gate and node wires of a slice rise on lanes that the cascode array keeps free
+        plan.span(lane, [ch["pins"], ch["p"], ch["mid_low"]], f"{p}N{leg}")
+        plan.span(lane + 0.42, [ch["pins"], ch["p"], ch["c"]], f"{p}G{leg}")
 
-    # the cascode gates only pass beside the cascode array, so their joiners need no free column
-    start = max(cascodes.x0 + cascodes.width, switch_end) + 0.6
-    lanes = [start + 0.5 * i for i in range(4 * len(nodes))]
-    lanes = [x for x in lanes if all(abs(x - f) > 0.45 for f in free[:len(nodes) + 2])]
-    for (dac, leg), x in zip(nodes, lanes):
-        plan.span(x, [ch["p"], ch["c"]], f"{dac}.G{leg}")
+    # joiners between the two halves of the middle channel, on columns of the leg array kept free
+    free = [x for c in range(legs.columns) for x in legs.reserved(c) if x > cascodes.x0 + cascodes.width + 1.0]
+    nodes = [f"{d}.N{g}" for d in "AB" for g in LEGS + ["B"]]
+    if len(free) < len(nodes):
+        raise RuntimeError(f"{len(free)} free columns for {len(nodes)} joiners")
+    for net, x in zip(nodes, free):
+        plan.span(x, [ch["mid_low"], ch["mid_high"]], net)
 
     # joiners left of the arrays; the VSS one runs to the top and takes the metal1 rails
     joiners = {"VSS": names, "VDD": ("pins", "gn", "gp", "p"), "VCA": ("pins", "p", "c", "top"),
