@@ -10,6 +10,8 @@ from prims import Sheet, um  # noqa: E402
 
 LEGS = ["0", "1", "2", "3", "4", "5", "H"]
 TIED_CODE = {"0": "VDD", "1": "VDD", "2": "VSS", "3": "VDD", "4": "VDD", "5": "VSS", "H": "CAL"}
+BASE_UNITS = 210
+DIODE_UNITS = 21
 TRACK = 0.42
 M2_HALF = 0.1
 
@@ -210,6 +212,42 @@ def cascode_array_plan():
     return plan, collect
 
 
+def expected_units(cascodes):
+    """Units of each leg in one DAC: B is the base leg, D the bias diode XMD."""
+    units = {leg: units_of(leg) for leg in LEGS}
+    units["B"] = BASE_UNITS
+    if not cascodes:
+        units["D"] = DIODE_UNITS
+    return units
+
+
+def leg_grid(plan):
+    grid = {}
+    for c, legs in plan.items():
+        for i, leg in enumerate(legs):
+            grid[(LegArray.A_ROWS[i], c)] = None if leg is None else ("A", leg)
+            grid[(LegArray.B_ROWS[i], c)] = None if leg is None else ("B", leg)
+    return grid
+
+
+def cascode_grid(plan):
+    grid = {}
+    for c, (legs_a, legs_b) in plan.items():
+        for i in range(4):
+            grid[(CascodeArray.A_ROWS[i], c)] = None if legs_a[i] is None else ("A", legs_a[i])
+            grid[(CascodeArray.B_ROWS[i], c)] = None if legs_b[i] is None else ("B", legs_b[i])
+    return grid
+
+
+def verify(grid, cascodes):
+    """Raise ValueError unless the grid holds exactly the units of both DACs."""
+    want = {(dac, leg): n for dac in "AB" for leg, n in expected_units(cascodes).items()}
+    got = Counter(spec for spec in grid.values() if spec is not None)
+    wrong = sorted(key for key in set(want) | set(got) if want.get(key, 0) != got.get(key, 0))
+    if wrong:
+        raise ValueError("units differ from trim_idac for " + ", ".join(f"{d}.{leg}" for d, leg in wrong))
+
+
 class LegArray:
     PITCH = 5.95
     ROW = 1.95
@@ -220,11 +258,8 @@ class LegArray:
         self.s, self.x0 = s, x0
         self.geometry = Geometry(s, "nmos", 0.15, "5u", 1)
         self.columns = len(plan)
-        self.grid = {}
-        for c, legs in plan.items():
-            for i, leg in enumerate(legs):
-                self.grid[(self.A_ROWS[i], c)] = None if leg is None else ("A", leg)
-                self.grid[(self.B_ROWS[i], c)] = None if leg is None else ("B", leg)
+        self.grid = leg_grid(plan)
+        verify(self.grid, cascodes=False)
         self.rows = 16
         self.width = (self.columns + 2) * self.PITCH + 0.2
         self.height = 1.3 + (self.rows + 2) * self.ROW + 0.6
@@ -356,11 +391,8 @@ class CascodeArray:
         self.geometry = Geometry(s, "nmos", 0.15, "1u", 1)
         self.columns = len(plan)
         self.collect = collect
-        self.grid = {}
-        for c, (legs_a, legs_b) in plan.items():
-            for i in range(4):
-                self.grid[(self.A_ROWS[i], c)] = None if legs_a[i] is None else ("A", legs_a[i])
-                self.grid[(self.B_ROWS[i], c)] = None if legs_b[i] is None else ("B", legs_b[i])
+        self.grid = cascode_grid(plan)
+        verify(self.grid, cascodes=True)
         self.rows = 8
         self.width = (self.columns + 2) * self.PITCH + 0.4
         self.height = 1.3 + (self.rows + 2) * self.ROW + 0.6

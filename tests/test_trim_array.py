@@ -1,0 +1,96 @@
+"""Unit plans and pins of the trim array layout (layout/trim_array.py)."""
+
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+import klayout.db as db  # noqa: E402
+import trim_array  # noqa: E402
+
+PORT_ORDER = ["SA", "KA", "VCA", "SB", "KB", "VCB", "T0", "T1", "T2", "T3", "T4", "T5", "CAL"]
+
+
+def schematic_units():
+    """Units of 0.15 um of each leg in cells/trim_idac.spice, by channel length."""
+    units = {"5u": {}, "1u": {}}
+    names = {"XMB": "B", "XSB": "B", "XMD": "D", "XLH": "H", "XSH": "H"}
+    for line in (ROOT / "cells" / "trim_idac.spice").read_text().splitlines():
+        match = re.match(r"(X[LS][0-5H]|XMB|XSB|XMD)\s.*\bw=([\d.]+)u\s+l=(\d+u)", line)
+        if match:
+            name, width, length = match.groups()
+            leg = names.get(name, name[2:])
+            units[length][leg] = round(float(width) / 0.15)
+    return units
+
+
+def centroids(grid, pitch_x, pitch_y):
+    sums = defaultdict(lambda: [0.0, 0.0, 0])
+    for (r, c), spec in grid.items():
+        if spec is not None:
+            entry = sums[spec]
+            entry[0] += c * pitch_x
+            entry[1] += r * pitch_y
+            entry[2] += 1
+    return {spec: (x / n, y / n) for spec, (x, y, n) in sums.items()}
+
+
+def test_units_match_the_schematic():
+    units = schematic_units()
+    assert units["5u"] == {"0": 1, "1": 2, "2": 4, "3": 8, "4": 16, "5": 32, "H": 1, "B": 210, "D": 21}
+    assert units["5u"] == trim_array.expected_units(cascodes=False)
+    assert units["1u"] == trim_array.expected_units(cascodes=True)
+
+
+def test_plans_hold_every_unit_of_both_dacs():
+    trim_array.verify(trim_array.leg_grid(trim_array.leg_array_plan()), cascodes=False)
+    plan, _ = trim_array.cascode_array_plan()
+    trim_array.verify(trim_array.cascode_grid(plan), cascodes=True)
+
+
+@pytest.mark.parametrize("change", ["drop", "swap", "extra"])
+def test_a_garbled_plan_fails(change):
+    grid = trim_array.leg_grid(trim_array.leg_array_plan())
+    spot = next(key for key, spec in grid.items() if spec == ("B", "5"))
+    if change == "drop":
+        grid[spot] = None
+    elif change == "swap":
+        grid[spot] = ("A", "5")
+    else:
+        grid[spot] = ("B", "6")
+    with pytest.raises(ValueError):
+        trim_array.verify(grid, cascodes=False)
+
+
+def test_both_dacs_share_the_centroid_of_every_leg():
+    arrays = [(trim_array.leg_grid(trim_array.leg_array_plan()), trim_array.LegArray),
+              (trim_array.cascode_grid(trim_array.cascode_array_plan()[0]), trim_array.CascodeArray)]
+    for grid, kind in arrays:
+        found = centroids(grid, kind.PITCH, kind.ROW)
+        columns = 1 + max(c for _, c in grid)
+        centre_x = (columns - 1) / 2 * kind.PITCH
+        centre_y = (max(r for r, _ in grid) / 2) * kind.ROW
+        for leg in ["1", "2", "3", "4", "5", "B"]:
+            (xa, ya), (xb, yb) = found[("A", leg)], found[("B", leg)]
+            assert xa == pytest.approx(xb, abs=0.1)
+            assert xa == pytest.approx(centre_x, abs=0.1)
+            if leg in ("3", "4", "5", "B"):
+                assert ya == pytest.approx(centre_y, abs=0.3)
+                assert yb == pytest.approx(centre_y, abs=0.3)
+
+
+def test_pins_sit_in_order_on_the_lower_edge():
+    sheet, pins = trim_array.draw(db.Layout())
+    assert set(pins) == set(PORT_ORDER) | {"VDD", "VSS"}
+    firsts = {net: places[0] for net, places in pins.items()}
+    for net, (layer, x1, y1, x2, y2) in firsts.items():
+        assert layer == "Metal2"
+        assert y1 == pytest.approx(0.0, abs=1e-3)
+    xs = [firsts[net][1] for net in PORT_ORDER]
+    assert xs == sorted(xs)
+    box = sheet.cell.bbox()
+    assert box.left == 0 and box.bottom == 0
