@@ -129,6 +129,7 @@ class Plan:
         self.verticals.append((x, end, channels, net))
 
     def draw(self):
+        wires = []
         for x, end, channels, net in self.verticals:
             ys = [c.y(net) for c in channels]
             if isinstance(end, tuple):
@@ -139,9 +140,20 @@ class Plan:
             if y2 - y1 < 0.8:
                 y2 = y1 + 0.8
             self.s.rect("Metal2", x - M2_HALF, y1, x + M2_HALF, y2)
+            wires.append((x, y1, y2, net))
+
+        # lanes are chosen so that no two nets meet; a slip here would only show in LVS
+        wires.sort()
+        for i, (x, y1, y2, net) in enumerate(wires):
+            for other in wires[i + 1:]:
+                if other[0] - x >= 0.41:
+                    break
+                if other[3] != net and other[1] < y2 + 0.21 and y1 < other[2] + 0.21:
+                    raise RuntimeError(f"metal2 of {net} and {other[3]} meet at x = {x:.2f}")
 
 
 class Mark:
+    """A height known only once the channels are packed."""
     y0 = 0.0
 
 
