@@ -274,13 +274,32 @@ class LegArray:
         verify(self.grid, cascodes=False)
         self.rows = 16
         self.width = (self.columns + 2) * self.PITCH + 0.2
-        self.height = 1.3 + (self.rows + 2) * self.ROW + 0.6
+
+        # rows of one DAC that meet share their gate line, the upper one mirrored; rows whose
+        # dummies differ keep their own lines, so that no dummy gate joins a bias line
+        self.offset, self.flip = {}, {}
+        y, flipped = 1.3, False
+        for r in range(-1, self.rows + 1):
+            below = r - 1
+            pair = (0 < r < self.rows and self.dac(r) == self.dac(below) and not self.flip.get(below)
+                    and self._ends(r) == self._ends(below))
+            if r > -1:
+                y += 1.6 if pair else (1.75 if flipped else self.ROW)
+            self.offset[r], self.flip[r] = y, pair
+            flipped = pair
+        self.height = y + 1.6 + 0.6
+
+    def _ends(self, r):
+        return [c for c in range(self.columns) if self.grid[(r, c)] is not None]
 
     def ux(self, c):
         return self.x0 + (c + 1) * self.PITCH
 
     def uy(self, r):
-        return self.y0 + 1.3 + (r + 1) * self.ROW
+        return self.y0 + self.offset[r]
+
+    def ry(self, r, dy):
+        return self.uy(r) + (-dy if self.flip[r] else dy)
 
     def dac(self, r):
         return "A" if r in self.A_ROWS else "B"
@@ -311,17 +330,18 @@ class LegArray:
                     requests[(f"K{dac}", "down")] = [(r, "k") for r in rows]
             if c % 6 == 3:
                 for dac in "AB":
-                    rows = [r for r in range(self.rows) if self.dac(r) == dac and self.grid[(r, c)] is not None]
+                    rows = [r for r in range(self.rows) if self.dac(r) == dac and self.grid[(r, c)] is not None
+                            and not self.flip[r]]
                     requests[(f"{dac}.VBS", "up")] = [(r, "g") for r in rows]
             for (net, way), ends in sorted(requests.items(), key=lambda item: (item[0][0] != "VSS", item[0][1] != "up")):
-                ys = [self.uy(r) + {"drain": 0.15, "vss": 0.15, "k": -0.6, "g": 0.8}[kind] for r, kind in ends]
+                ys = [self.ry(r, {"drain": 0.15, "vss": 0.15, "k": -0.6, "g": 0.8}[kind]) for r, kind in ends]
                 if net == "VSS":
                     allowed = [x + 0.15]
                 elif ends[0][1] == "drain":
                     allowed = [x + 5.59] + list(reversed(jogs))
                 else:
                     allowed = jogs
-                y1, y2 = (min(ys), self.top_y) if way == "up" else (self.bottom_y, max(ys))
+                y1, y2 = (min(ys), self.height) if way == "up" else (0.0, max(ys))
                 p = tracks.take(net, allowed, y1, y2)
                 for (r, kind), y in zip(ends, ys):
                     self.connections.append((r, c, kind, p, y, net))
@@ -335,44 +355,49 @@ class LegArray:
         for r in range(-1, self.rows + 1):
             y = self.uy(r)
             real = [c for c in range(self.columns) if 0 <= r < self.rows and self.grid[(r, c)] is not None]
+
+            def band(layer, x1, x2, d1, d2):
+                s.rect(layer, x1, self.ry(r, d1), x2, self.ry(r, d2))
+
             for c in range(-1, self.columns + 1):
                 x = self.ux(c)
-                s.pcell("nmos", x, y, **g.params)
-                s.rect("GatPoly", x + 2.72, y + 0.3, x + 3.02, y + 0.95)
-                poly_contact(s, x + 2.87, y + 0.8)
+                s.pcell("nmos", x, y, mirror=self.flip[r], **g.params)
+                band("GatPoly", x + 2.72, x + 3.02, 0.3, 0.95)
+                poly_contact(s, x + 2.87, self.ry(r, 0.8))
                 spec = self.grid.get((r, c)) if c in real else None
                 if spec is None or spec[1] != "D":
-                    s.rect("Metal1", x + 0.07, y - 0.75, x + 0.23, y + 0.28)
+                    band("Metal1", x + 0.07, x + 0.23, -0.75, 0.28)
                 if spec is None or spec[1] == "D":
-                    s.rect("Metal1", x + 5.51, y + 0.02, x + 5.67, y + 0.95)
+                    band("Metal1", x + 5.51, x + 5.67, 0.02, 0.95)
                 if spec is None:
                     if c < (real[0] if real else 0):
-                        s.rect("Metal1", left, y - 0.75, x + 0.23, y - 0.45)
-                        s.rect("Metal1", left, y + 0.65, x + 5.67, y + 0.95)
+                        band("Metal1", left, x + 0.23, -0.75, -0.45)
+                        band("Metal1", left, x + 5.67, 0.65, 0.95)
                     elif real and c > real[-1]:
-                        s.rect("Metal1", x + 0.07, y - 0.75, right, y - 0.45)
-                        s.rect("Metal1", x + 0.3, y + 0.65, right, y + 0.95)
+                        band("Metal1", x + 0.07, right, -0.75, -0.45)
+                        band("Metal1", x + 0.3, right, 0.65, 0.95)
                     else:
-                        s.rect("Metal1", left, y - 0.75, right, y - 0.45)
-                        s.rect("Metal1", left, y + 0.65, right, y + 0.95)
+                        band("Metal1", left, right, -0.75, -0.45)
+                        band("Metal1", left, right, 0.65, 0.95)
             if real:
-                s.rect("Metal1", self.ux(real[0]) + 0.07, y - 0.75, self.ux(real[-1]) + 5.4, y - 0.45)
-                s.rect("Metal1", self.ux(real[0]) + 0.3, y + 0.65, self.ux(real[-1]) + 5.4, y + 0.95)
+                band("Metal1", self.ux(real[0]) + 0.07, self.ux(real[-1]) + 5.4, -0.75, -0.45)
+                band("Metal1", self.ux(real[0]) + 0.3, self.ux(real[-1]) + 5.4, 0.65, 0.95)
         for r, c, kind, p, y, net in self.connections:
             x = self.ux(c)
             y += y0
             if kind == "drain":
                 if abs(p - (x + 5.59)) < 1e-6:
-                    s.rect("Metal1", x + 5.485, y - 0.25, x + 5.695, y + 0.2)
+                    s.rect("Metal1", x + 5.485, self.ry(r, -0.1), x + 5.695, self.ry(r, 0.35))
                     via1(s, p, y, "v")
                 else:
-                    s.rect("Metal1", p - 0.145, self.uy(r) + 0.02, x + 5.67, self.uy(r) + 0.28)
+                    s.rect("Metal1", p - 0.145, self.ry(r, 0.02), x + 5.67, self.ry(r, 0.28))
                     via1(s, p, y)
             elif kind == "vss":
-                s.rect("Metal1", x + 0.045, y - 0.25, x + 0.255, y + 0.2)
+                s.rect("Metal1", x + 0.045, self.ry(r, -0.1), x + 0.255, self.ry(r, 0.35))
                 via1(s, p, y, "v")
             else:
                 via1(s, p, y)
+
         # edge bars and substrate ties
         bottom, top = self.uy(-1) - 1.25, self.uy(self.rows) + 1.6
         s.rect("Metal1", self.x0, bottom, left, top)
@@ -382,14 +407,6 @@ class LegArray:
         s.pcell("ptap1", self.x0 + 0.3, self.uy(self.rows) + 1.15, w=f"{self.width - 0.6:.2f}u", l="0.5u")
         s.rect("Metal1", self.x0, self.uy(self.rows) + 0.65, self.x0 + self.width, self.uy(self.rows) + 1.6)
         self.vss_bar = (self.x0, bottom, left, top)
-
-    @property
-    def bottom_y(self):
-        return 0.0
-
-    @property
-    def top_y(self):
-        return self.height
 
 
 class CascodeArray:
