@@ -74,6 +74,11 @@ class Geometry:
 
 # channels and vertical wires
 
+# Every net between blocks runs on a metal3 track of a channel and reaches it on metal2. No two
+# verticals of different nets may come from opposite sides of a channel at one x, so the middle
+# channel is split in two (the tracks of the two arrays do not share a pitch) and the wires that
+# cross an array rise on lanes that its columns keep free.
+
 class Channel:
     def __init__(self, name):
         self.name = name
@@ -175,7 +180,12 @@ class Tracks:
 # unit arrays
 
 def leg_array_plan():
-    """Legs of path A by column (rows in the order of A's rows); path B takes the same legs."""
+    """Legs of path A by column (rows in the order of A's rows); path B takes the same legs.
+
+    Columns left and right of the centre mirror each other with their rows reversed, so every
+    binary leg and the base leg has its centroid at the centre of the array. The odd unit of XMD
+    and the one spare position sit at opposite ends of the array, the spare as a dummy.
+    """
     columns = 37
     centre = 18
     plan = {c: ["B"] * 8 for c in range(columns)}
@@ -198,7 +208,11 @@ def leg_array_plan():
 
 
 def cascode_array_plan():
-    """Cascodes by column, path A's rows then path B's rows, each listed bottom up."""
+    """Cascodes by column, path A's rows then path B's rows, each listed bottom up.
+
+    A column holds one leg of each DAC where it can, because a column has four tracks for the
+    node and gate nets of its units. The two spare positions of each DAC are row ends.
+    """
     columns = 69
     centre = 34
     plan = {c: (["B"] * 4, ["B"] * 4) for c in range(columns)}
@@ -629,6 +643,7 @@ def slice_devices(nrow, prow, dac, leg, code):
     p = f"{dac}."
     t, tb, g, n, vc = code, f"{p}T{leg}B", f"{p}G{leg}", f"{p}N{leg}", f"VC{dac}"
     reset = 0.15 * units_of(leg)
+    # the 4.8 um reset pair of the 32-unit leg in four fingers, as tall as the largest switch
     ng = 4 if reset > 1.2 else 1
     start = max(nrow.cursor, prow.cursor)
     nrow.cursor = prow.cursor = start
@@ -712,7 +727,7 @@ def draw(layout):
 
     # switches, path B's code slices first so that T0..T5 and CAL reach the edge in order
     nrow, prow = DeviceRow(s, "nmos", True), DeviceRow(s, "pmos", False)
-    slices = [("B", leg, f"T{leg[-1]}") for leg in LEGS[:6]] + [("A", "H", "CAL")]
+    slices = [("B", leg, f"T{leg}") for leg in LEGS[:6]] + [("A", "H", "CAL")]
     slices += [("A", leg, TIED_CODE[leg]) for leg in LEGS[:6]] + [("B", "H", "VSS")]
     switch_x0 = 16.0
     lanes = [cascodes.reserved(c)[0] for c in range(cascodes.columns)]
@@ -766,6 +781,7 @@ def draw(layout):
     # decoupling and the cascode bias above the leg array
     top_row = []
     for dac in "AB":
+        # XMCC, XMDC and XMC; fingers of 10 um keep each row of them 10 um tall
         kinds = [(40.0, "40u", 4, f"VC{dac}", "VSS", False), (20.0, "20u", 2, f"{dac}.VBS", "VSS", False),
                  (25.2, "1u", 6, f"VC{dac}", f"{dac}.VBS", True)]
         if dac == "B":
