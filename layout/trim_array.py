@@ -1,3 +1,4 @@
+import itertools
 import os
 import sys
 from collections import Counter
@@ -9,7 +10,9 @@ from prims import Sheet, um  # noqa: E402
 
 LEGS = ["0", "1", "2", "3", "4", "5", "H"]
 TIED_CODE = {"0": "VDD", "1": "VDD", "2": "VSS", "3": "VDD", "4": "VDD", "5": "VSS", "H": "CAL"}
-TRACK = 0.52
+BASE_UNITS = 210
+DIODE_UNITS = 21
+TRACK = 0.42
 M2_HALF = 0.1
 
 
@@ -35,7 +38,7 @@ def via1(s, x, y, m1="h"):
 def via2(s, x, y):
     s.rect("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     s.rect("Metal2", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
-    s.rect("Metal3", x - 0.145, y - 0.15, x + 0.145, y + 0.15)
+    s.rect("Metal3", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
 
 
 def poly_contact(s, x, y):
@@ -71,6 +74,11 @@ class Geometry:
 
 # channels and vertical wires
 
+# Every net between blocks runs on a metal3 track of a channel and reaches it on metal2. No two
+# verticals of different nets may come from opposite sides of a channel at one x, so the middle
+# channel is split in two (the tracks of the two arrays do not share a pitch) and the wires that
+# cross an array rise on lanes that its columns keep free.
+
 class Channel:
     def __init__(self, name):
         self.name = name
@@ -102,9 +110,9 @@ class Channel:
         for net, xs in self.taps.items():
             y = self.y(net)
             x1, x2 = min(xs) - 0.145, max(xs) + 0.145
-            if x2 - x1 < 0.6:
-                x2 = x1 + 0.6
-            s.rect("Metal3", x1, y - 0.15, x2, y + 0.15)
+            if x2 - x1 < 0.75:
+                x2 = x1 + 0.75
+            s.rect("Metal3", x1, y - 0.1, x2, y + 0.1)
             for x in xs:
                 via2(s, x, y)
 
@@ -126,6 +134,7 @@ class Plan:
         self.verticals.append((x, end, channels, net))
 
     def draw(self):
+        wires = []
         for x, end, channels, net in self.verticals:
             ys = [c.y(net) for c in channels]
             if isinstance(end, tuple):
@@ -136,9 +145,20 @@ class Plan:
             if y2 - y1 < 0.8:
                 y2 = y1 + 0.8
             self.s.rect("Metal2", x - M2_HALF, y1, x + M2_HALF, y2)
+            wires.append((x, y1, y2, net))
+
+        # lanes are chosen so that no two nets meet; a slip here would only show in LVS
+        wires.sort()
+        for i, (x, y1, y2, net) in enumerate(wires):
+            for other in wires[i + 1:]:
+                if other[0] - x >= 0.41:
+                    break
+                if other[3] != net and other[1] < y2 + 0.21 and y1 < other[2] + 0.21:
+                    raise RuntimeError(f"metal2 of {net} and {other[3]} meet at x = {x:.2f}")
 
 
 class Mark:
+    """A height known only once the channels are packed."""
     y0 = 0.0
 
 
@@ -160,7 +180,12 @@ class Tracks:
 # unit arrays
 
 def leg_array_plan():
-    """Legs of path A by column (rows in the order of A's rows); path B takes the same legs."""
+    """Legs of path A by column (rows in the order of A's rows); path B takes the same legs.
+
+    Columns left and right of the centre mirror each other with their rows reversed, so every
+    binary leg and the base leg has its centroid at the centre of the array. The odd unit of XMD
+    and the one spare position sit at opposite ends of the array, the spare as a dummy.
+    """
     columns = 37
     centre = 18
     plan = {c: ["B"] * 8 for c in range(columns)}
@@ -183,7 +208,11 @@ def leg_array_plan():
 
 
 def cascode_array_plan():
-    """Cascodes by column, path A's rows then path B's rows, each listed bottom up."""
+    """Cascodes by column, path A's rows then path B's rows, each listed bottom up.
+
+    A column holds one leg of each DAC where it can, because a column has four tracks for the
+    node and gate nets of its units. The two spare positions of each DAC are row ends.
+    """
     columns = 69
     centre = 34
     plan = {c: (["B"] * 4, ["B"] * 4) for c in range(columns)}
@@ -209,6 +238,42 @@ def cascode_array_plan():
     return plan, collect
 
 
+def expected_units(cascodes):
+    """Units of each leg in one DAC: B is the base leg, D the bias diode XMD."""
+    units = {leg: units_of(leg) for leg in LEGS}
+    units["B"] = BASE_UNITS
+    if not cascodes:
+        units["D"] = DIODE_UNITS
+    return units
+
+
+def leg_grid(plan):
+    grid = {}
+    for c, legs in plan.items():
+        for i, leg in enumerate(legs):
+            grid[(LegArray.A_ROWS[i], c)] = None if leg is None else ("A", leg)
+            grid[(LegArray.B_ROWS[i], c)] = None if leg is None else ("B", leg)
+    return grid
+
+
+def cascode_grid(plan):
+    grid = {}
+    for c, (legs_a, legs_b) in plan.items():
+        for i in range(4):
+            grid[(CascodeArray.A_ROWS[i], c)] = None if legs_a[i] is None else ("A", legs_a[i])
+            grid[(CascodeArray.B_ROWS[i], c)] = None if legs_b[i] is None else ("B", legs_b[i])
+    return grid
+
+
+def verify(grid, cascodes):
+    """Raise ValueError unless the grid holds exactly the units of both DACs."""
+    want = {(dac, leg): n for dac in "AB" for leg, n in expected_units(cascodes).items()}
+    got = Counter(spec for spec in grid.values() if spec is not None)
+    wrong = sorted(key for key in set(want) | set(got) if want.get(key, 0) != got.get(key, 0))
+    if wrong:
+        raise ValueError("units differ from trim_idac for " + ", ".join(f"{d}.{leg}" for d, leg in wrong))
+
+
 class LegArray:
     PITCH = 5.95
     ROW = 1.95
@@ -219,33 +284,49 @@ class LegArray:
         self.s, self.x0 = s, x0
         self.geometry = Geometry(s, "nmos", 0.15, "5u", 1)
         self.columns = len(plan)
-        self.grid = {}
-        for c, legs in plan.items():
-            for i, leg in enumerate(legs):
-                self.grid[(self.A_ROWS[i], c)] = None if leg is None else ("A", leg)
-                self.grid[(self.B_ROWS[i], c)] = None if leg is None else ("B", leg)
+        self.grid = leg_grid(plan)
+        verify(self.grid, cascodes=False)
         self.rows = 16
         self.width = (self.columns + 2) * self.PITCH + 0.2
-        self.height = 1.3 + (self.rows + 2) * self.ROW + 0.6
+
+        # rows of one DAC that meet share their gate line, the upper one mirrored; rows whose
+        # dummies differ keep their own lines, so that no dummy gate joins a bias line
+        self.offset, self.flip = {}, {}
+        y, flipped = 1.3, False
+        for r in range(-1, self.rows + 1):
+            below = r - 1
+            pair = (0 < r < self.rows and self.dac(r) == self.dac(below) and not self.flip.get(below)
+                    and self._ends(r) == self._ends(below))
+            if r > -1:
+                y += 1.6 if pair else (1.75 if flipped else self.ROW)
+            self.offset[r], self.flip[r] = y, pair
+            flipped = pair
+        self.height = y + 1.6 + 0.6
+
+    def _ends(self, r):
+        return [c for c in range(self.columns) if self.grid[(r, c)] is not None]
 
     def ux(self, c):
         return self.x0 + (c + 1) * self.PITCH
 
     def uy(self, r):
-        return self.y0 + 1.3 + (r + 1) * self.ROW
+        return self.y0 + self.offset[r]
+
+    def ry(self, r, dy):
+        return self.uy(r) + (-dy if self.flip[r] else dy)
 
     def dac(self, r):
         return "A" if r in self.A_ROWS else "B"
 
     def reserved(self, c):
-        return [self.ux(c) + 0.57 + 0.42 * i for i in (9, 10)]
+        return [self.ux(c) + 0.57 + 0.42 * i for i in (8, 9, 10)]
 
     def plan_tracks(self, plan, below, above):
         self.connections = []
         self.y0 = 0.0
         for c in range(self.columns):
             x = self.ux(c)
-            jogs = [x + 0.57 + 0.42 * i for i in range(11) if i not in (9, 10)]
+            jogs = [x + 0.57 + 0.42 * i for i in range(8)]
             tracks = Tracks([x + 0.15] + jogs + [x + 5.59])
             requests = {}
             for r in range(self.rows):
@@ -257,23 +338,24 @@ class LegArray:
                     requests.setdefault(("VSS", "up"), []).append((r, "vss"))
                 else:
                     requests.setdefault((f"{dac}.N{leg}", "down"), []).append((r, "drain"))
-            if c % 6 == 0 or c == self.columns - 2:
+            if c in (0, 6, 12, 24, 30, self.columns - 2):
                 for dac in "AB":
                     rows = [r for r in range(self.rows) if self.dac(r) == dac and self.grid[(r, c)] is not None]
                     requests[(f"K{dac}", "down")] = [(r, "k") for r in rows]
             if c % 6 == 3:
                 for dac in "AB":
-                    rows = [r for r in range(self.rows) if self.dac(r) == dac and self.grid[(r, c)] is not None]
+                    rows = [r for r in range(self.rows) if self.dac(r) == dac and self.grid[(r, c)] is not None
+                            and not self.flip[r]]
                     requests[(f"{dac}.VBS", "up")] = [(r, "g") for r in rows]
             for (net, way), ends in sorted(requests.items(), key=lambda item: (item[0][0] != "VSS", item[0][1] != "up")):
-                ys = [self.uy(r) + {"drain": 0.15, "vss": 0.15, "k": -0.6, "g": 0.8}[kind] for r, kind in ends]
+                ys = [self.ry(r, {"drain": 0.15, "vss": 0.15, "k": -0.6, "g": 0.8}[kind]) for r, kind in ends]
                 if net == "VSS":
                     allowed = [x + 0.15]
                 elif ends[0][1] == "drain":
                     allowed = [x + 5.59] + list(reversed(jogs))
                 else:
                     allowed = jogs
-                y1, y2 = (min(ys), self.top_y) if way == "up" else (self.bottom_y, max(ys))
+                y1, y2 = (min(ys), self.height) if way == "up" else (0.0, max(ys))
                 p = tracks.take(net, allowed, y1, y2)
                 for (r, kind), y in zip(ends, ys):
                     self.connections.append((r, c, kind, p, y, net))
@@ -287,44 +369,49 @@ class LegArray:
         for r in range(-1, self.rows + 1):
             y = self.uy(r)
             real = [c for c in range(self.columns) if 0 <= r < self.rows and self.grid[(r, c)] is not None]
+
+            def band(layer, x1, x2, d1, d2):
+                s.rect(layer, x1, self.ry(r, d1), x2, self.ry(r, d2))
+
             for c in range(-1, self.columns + 1):
                 x = self.ux(c)
-                s.pcell("nmos", x, y, **g.params)
-                s.rect("GatPoly", x + 2.72, y + 0.3, x + 3.02, y + 0.95)
-                poly_contact(s, x + 2.87, y + 0.8)
+                s.pcell("nmos", x, y, mirror=self.flip[r], **g.params)
+                band("GatPoly", x + 2.72, x + 3.02, 0.3, 0.95)
+                poly_contact(s, x + 2.87, self.ry(r, 0.8))
                 spec = self.grid.get((r, c)) if c in real else None
                 if spec is None or spec[1] != "D":
-                    s.rect("Metal1", x + 0.07, y - 0.75, x + 0.23, y + 0.28)
+                    band("Metal1", x + 0.07, x + 0.23, -0.75, 0.28)
                 if spec is None or spec[1] == "D":
-                    s.rect("Metal1", x + 5.51, y + 0.02, x + 5.67, y + 0.95)
+                    band("Metal1", x + 5.51, x + 5.67, 0.02, 0.95)
                 if spec is None:
                     if c < (real[0] if real else 0):
-                        s.rect("Metal1", left, y - 0.75, x + 0.23, y - 0.45)
-                        s.rect("Metal1", left, y + 0.65, x + 5.67, y + 0.95)
+                        band("Metal1", left, x + 0.23, -0.75, -0.45)
+                        band("Metal1", left, x + 5.67, 0.65, 0.95)
                     elif real and c > real[-1]:
-                        s.rect("Metal1", x + 0.07, y - 0.75, right, y - 0.45)
-                        s.rect("Metal1", x + 0.3, y + 0.65, right, y + 0.95)
+                        band("Metal1", x + 0.07, right, -0.75, -0.45)
+                        band("Metal1", x + 0.3, right, 0.65, 0.95)
                     else:
-                        s.rect("Metal1", left, y - 0.75, right, y - 0.45)
-                        s.rect("Metal1", left, y + 0.65, right, y + 0.95)
+                        band("Metal1", left, right, -0.75, -0.45)
+                        band("Metal1", left, right, 0.65, 0.95)
             if real:
-                s.rect("Metal1", self.ux(real[0]) + 0.07, y - 0.75, self.ux(real[-1]) + 5.4, y - 0.45)
-                s.rect("Metal1", self.ux(real[0]) + 0.3, y + 0.65, self.ux(real[-1]) + 5.4, y + 0.95)
+                band("Metal1", self.ux(real[0]) + 0.07, self.ux(real[-1]) + 5.4, -0.75, -0.45)
+                band("Metal1", self.ux(real[0]) + 0.3, self.ux(real[-1]) + 5.4, 0.65, 0.95)
         for r, c, kind, p, y, net in self.connections:
             x = self.ux(c)
             y += y0
             if kind == "drain":
                 if abs(p - (x + 5.59)) < 1e-6:
-                    s.rect("Metal1", x + 5.485, y - 0.25, x + 5.695, y + 0.2)
+                    s.rect("Metal1", x + 5.485, self.ry(r, -0.1), x + 5.695, self.ry(r, 0.35))
                     via1(s, p, y, "v")
                 else:
-                    s.rect("Metal1", p - 0.145, self.uy(r) + 0.02, x + 5.67, self.uy(r) + 0.28)
+                    s.rect("Metal1", p - 0.145, self.ry(r, 0.02), x + 5.67, self.ry(r, 0.28))
                     via1(s, p, y)
             elif kind == "vss":
-                s.rect("Metal1", x + 0.045, y - 0.25, x + 0.255, y + 0.2)
+                s.rect("Metal1", x + 0.045, self.ry(r, -0.1), x + 0.255, self.ry(r, 0.35))
                 via1(s, p, y, "v")
             else:
                 via1(s, p, y)
+
         # edge bars and substrate ties
         bottom, top = self.uy(-1) - 1.25, self.uy(self.rows) + 1.6
         s.rect("Metal1", self.x0, bottom, left, top)
@@ -335,17 +422,9 @@ class LegArray:
         s.rect("Metal1", self.x0, self.uy(self.rows) + 0.65, self.x0 + self.width, self.uy(self.rows) + 1.6)
         self.vss_bar = (self.x0, bottom, left, top)
 
-    @property
-    def bottom_y(self):
-        return 0.0
-
-    @property
-    def top_y(self):
-        return self.height
-
 
 class CascodeArray:
-    PITCH = 2.2
+    PITCH = 2.62
     ROW = 2.45
     A_ROWS = [0, 3, 4, 7]
     B_ROWS = [1, 2, 5, 6]
@@ -355,11 +434,8 @@ class CascodeArray:
         self.geometry = Geometry(s, "nmos", 0.15, "1u", 1)
         self.columns = len(plan)
         self.collect = collect
-        self.grid = {}
-        for c, (legs_a, legs_b) in plan.items():
-            for i in range(4):
-                self.grid[(self.A_ROWS[i], c)] = None if legs_a[i] is None else ("A", legs_a[i])
-                self.grid[(self.B_ROWS[i], c)] = None if legs_b[i] is None else ("B", legs_b[i])
+        self.grid = cascode_grid(plan)
+        verify(self.grid, cascodes=True)
         self.rows = 8
         self.width = (self.columns + 2) * self.PITCH + 0.4
         self.height = 1.3 + (self.rows + 2) * self.ROW + 0.6
@@ -380,12 +456,16 @@ class CascodeArray:
             return dict(source=x + 1.41, drain=x - 0.03, gate=x + 0.69, place=x - 0.18, mirror=True)
         return dict(source=x + 0.15, drain=x + 1.59, gate=x + 0.87, place=x, mirror=False)
 
+    def reserved(self, c):
+        """Two lanes of each column that no track takes, for wires that cross the array."""
+        return [self.ux(c) + 1.83, self.ux(c) + 2.25]
+
     def plan_tracks(self, plan, below, above):
         self.connections = []
         self.y0 = 0.0
         for c in range(self.columns):
             x = self.ux(c)
-            positions = [x + 0.15 + 0.42 * i for i in range(5)]
+            positions = [x + 0.15 + 0.42 * i for i in range(4)]
             tracks = Tracks(positions)
             requests = []
             for r in range(self.rows):
@@ -410,15 +490,30 @@ class CascodeArray:
             for net, way, r, kind, allowed in requests:
                 grouped.setdefault((net, way), []).append((r, kind, allowed))
             order = sorted(grouped.items(), key=lambda item: (len(item[1][0][2]), -len(item[1])))
-            for (net, way), ends in order:
-                ys = [self.uy(r) + {"source": 0.15, "gate": 0.8, "d": -0.6, "vc": 1.31}[kind] for r, kind, _ in ends]
-                allowed = [p for p in ends[0][2] if all(p in e[2] for e in ends)]
-                y1, y2 = (min(ys), self.y0 + self.height) if way == "up" else (self.y0, max(ys))
-                p = tracks.take(net, allowed, y1, y2)
+            taken = None
+            # the column of the single-unit legs needs its nets tried in another order
+            for attempt in itertools.chain([order], itertools.permutations(order)):
+                try:
+                    taken = self._take(Tracks(positions), attempt)
+                    break
+                except RuntimeError:
+                    continue
+            if taken is None:
+                raise RuntimeError(f"no track order fits cascode column {c}")
+            for net, way, ends, ys, p in taken:
                 for (r, kind, _), y in zip(ends, ys):
                     self.connections.append((r, c, kind, p, y))
                 channel = above if way == "up" else below
                 plan.drop(p, (self, min(ys) if way == "up" else max(ys)), channel, net)
+
+    def _take(self, tracks, order):
+        taken = []
+        for (net, way), ends in order:
+            ys = [self.uy(r) + {"source": 0.15, "gate": 0.8, "d": -0.6, "vc": 1.31}[kind] for r, kind, _ in ends]
+            allowed = [p for p in ends[0][2] if all(p in e[2] for e in ends)]
+            y1, y2 = (min(ys), self.y0 + self.height) if way == "up" else (self.y0, max(ys))
+            taken.append((net, way, ends, ys, tracks.take(net, allowed, y1, y2)))
+        return taken
 
     def draw(self, y0):
         s, g = self.s, self.geometry
@@ -548,6 +643,7 @@ def slice_devices(nrow, prow, dac, leg, code):
     p = f"{dac}."
     t, tb, g, n, vc = code, f"{p}T{leg}B", f"{p}G{leg}", f"{p}N{leg}", f"VC{dac}"
     reset = 0.15 * units_of(leg)
+    # the 4.8 um reset pair of the 32-unit leg in four fingers, as tall as the largest switch
     ng = 4 if reset > 1.2 else 1
     start = max(nrow.cursor, prow.cursor)
     nrow.cursor = prow.cursor = start
@@ -631,68 +727,61 @@ def draw(layout):
 
     # switches, path B's code slices first so that T0..T5 and CAL reach the edge in order
     nrow, prow = DeviceRow(s, "nmos", True), DeviceRow(s, "pmos", False)
-    slices = [("B", leg, f"T{leg[-1]}") for leg in LEGS[:6]] + [("A", "H", "CAL")]
+    slices = [("B", leg, f"T{leg}") for leg in LEGS[:6]] + [("A", "H", "CAL")]
     slices += [("A", leg, TIED_CODE[leg]) for leg in LEGS[:6]] + [("B", "H", "VSS")]
+    switch_x0 = 16.0
+    lanes = [cascodes.reserved(c)[0] for c in range(cascodes.columns)]
     feeds = []
     for dac, leg, code in slices:
         slice_devices(nrow, prow, dac, leg, code)
-        feeds.append((dac, leg, code, nrow.cursor))
-        nrow.cursor = prow.cursor = nrow.cursor + 2.4
-    switch_x0 = 16.0
+        lane = min(x for x in lanes if x - switch_x0 >= nrow.cursor + 1.4)
+        feeds.append((dac, leg, code, nrow.cursor, lane))
+        nrow.cursor = prow.cursor = lane + 0.9 - switch_x0
     switch_end = switch_x0 + nrow.cursor
-    print("switch block ends at", switch_end, "cascodes end at", cascodes.x0 + cascodes.width)
 
     legs.plan_tracks(plan, ch["mid_high"], ch["top"])
     cascodes.plan_tracks(plan, ch["c"], ch["mid_low"])
     nrow.plan(plan, switch_x0, ch["pins"], ch["gn"])
     prow.plan(plan, switch_x0, ch["p"], ch["gp"])
-    for dac, leg, code, x in feeds:
-        fx = switch_x0 + x + 0.45
-        p = f"{dac}."
-        plan.span(fx, [ch["pins"], ch["gn"], ch["gp"], ch["p"]], f"{p}T{leg}B")
-        plan.span(fx + 0.5, [ch["pins"], ch["p"]], f"{p}G{leg}")
-        plan.span(fx + 1.0, [ch["pins"], ch["p"]], f"{p}N{leg}")
-        if code not in ("VDD", "VSS"):
-            plan.span(fx + 1.5, [ch["gn"], ch["gp"]], code, end=0.0)
-            feeds_pin = (code, fx + 1.5)
-            s_pins = getattr(draw, "pins", [])
-            s_pins.append(feeds_pin)
-            draw.pins = s_pins
-
-    # joiners right of the cascode array sit on columns of the leg array kept free for them
-    free = [x for c in range(legs.columns) for x in legs.reserved(c)
-            if x > max(cascodes.x0 + cascodes.width, switch_end) + 1.0]
-    nodes = [(d, g) for d in "AB" for g in LEGS]
-    for (dac, leg), x in zip(nodes, free):
-        plan.span(x, [ch["p"], ch["mid_low"], ch["mid_high"]], f"{dac}.N{leg}")
-    for dac, x in zip("AB", free[len(nodes):]):
-        plan.span(x, [ch["mid_low"], ch["mid_high"]], f"{dac}.NB")
-    if len(free) < len(nodes) + 2:
-        raise RuntimeError(f"too few free columns for the joiners: {len(free)}")
-    taken = free[:len(nodes) + 2]
-    spare = [x for x in (free[-1] + 0.6 + 0.5 * i for i in range(60)) if all(abs(x - t) > 0.45 for t in taken)]
-    for (dac, leg), x in zip(nodes, spare):
-        plan.span(x, [ch["p"], ch["c"]], f"{dac}.G{leg}")
-    joiners = {"VSS": names, "VDD": ("pins", "gn", "gp", "p"), "VCA": ("pins", "p", "c", "top"),
-               "VCB": ("pins", "p", "c", "top"), "KA": ("pins", "mid_high"), "KB": ("pins", "mid_high"),
-               "SA": ("pins", "c"), "SB": ("pins", "c"), "CAL": (), }
-    joiner_x = {}
-    summit = Mark()
-    for i, (net, channels) in enumerate(joiners.items()):
-        if channels:
-            joiner_x[net] = -1.0 - 0.5 * i
-            plan.span(joiner_x[net], [ch[n] for n in channels], net, end=(summit, 0.0) if net == "VSS" else None)
     pins = []
     for i, net in enumerate(["VSS", "VDD", "SA", "KA", "VCA", "SB", "KB", "VCB"]):
         x = 1.0 + 1.8 * i
         plan.span(x, [ch["pins"]], net, end=0.0)
         pins.append((net, x))
-    pins += draw.pins
-    draw.pins = []
+    for dac, leg, code, x, lane in feeds:
+        fx = switch_x0 + x + 0.45
+        p = f"{dac}."
+        plan.span(fx, [ch["pins"], ch["gn"], ch["gp"], ch["p"]], f"{p}T{leg}B")
+        if code not in ("VDD", "VSS"):
+            plan.span(fx + 0.5, [ch["gn"], ch["gp"]], code, end=0.0)
+            pins.append((code, fx + 0.5))
+
+        # the gate and node wires of a slice rise on lanes that the cascode array keeps free
+        plan.span(lane, [ch["pins"], ch["p"], ch["mid_low"]], f"{p}N{leg}")
+        plan.span(lane + 0.42, [ch["pins"], ch["p"], ch["c"]], f"{p}G{leg}")
+
+    # joiners between the two halves of the middle channel, on columns of the leg array kept free
+    free = [x for c in range(legs.columns) for x in legs.reserved(c) if x > cascodes.x0 + cascodes.width + 1.0]
+    nodes = [f"{d}.N{g}" for d in "AB" for g in LEGS + ["B"]]
+    if len(free) < len(nodes):
+        raise RuntimeError(f"{len(free)} free columns for {len(nodes)} joiners")
+    for net, x in zip(nodes, free):
+        plan.span(x, [ch["mid_low"], ch["mid_high"]], net)
+
+    # joiners left of the arrays; the VSS one runs to the top and takes the metal1 rails
+    joiners = {"VSS": names, "VDD": ("pins", "gn", "gp", "p"), "VCA": ("pins", "p", "c", "top"),
+               "VCB": ("pins", "p", "c", "top"), "KA": ("pins", "mid_high"), "KB": ("pins", "mid_high"),
+               "SA": ("pins", "c"), "SB": ("pins", "c")}
+    joiner_x = {}
+    summit = Mark()
+    for i, (net, channels) in enumerate(joiners.items()):
+        joiner_x[net] = -1.0 - 0.5 * i
+        plan.span(joiner_x[net], [ch[n] for n in channels], net, end=(summit, 0.0) if net == "VSS" else None)
 
     # decoupling and the cascode bias above the leg array
     top_row = []
     for dac in "AB":
+        # XMCC, XMDC and XMC; fingers of 10 um keep each row of them 10 um tall
         kinds = [(40.0, "40u", 4, f"VC{dac}", "VSS", False), (20.0, "20u", 2, f"{dac}.VBS", "VSS", False),
                  (25.2, "1u", 6, f"VC{dac}", f"{dac}.VBS", True)]
         if dac == "B":
@@ -789,10 +878,15 @@ def draw(layout):
                 s.rect("Metal1", device.vss[0], device.vss[3] - 0.1, device.vss[0] + 0.3, top + 0.4)
         via1(s, vss_x, next(d for d in devices if d.vss).vss[1] + 0.15)
 
-    # pins on Metal2 at the lower edge
+    # pins on metal2 at the lower edge, then the cell moved to the origin
     for net, x in pins:
-        s.pin("Metal2", net, x - 0.1, 0.0, x + 0.1, 0.8)
-    return s, {net: [("Metal2", x - 0.1, 0.0, x + 0.1, 0.8)] for net, x in pins}
+        s.pin("Metal2", net, x - 0.1, -0.145, x + 0.1, 0.8)
+    box = s.cell.bbox()
+    dx, dy = -box.left / 1000, -box.bottom / 1000
+    s.cell.transform(db.Trans(db.Vector(um(dx), um(dy))))
+    landing = {net: [("Metal2", x - 0.1 + dx, 0.0, x + 0.1 + dx, 0.8 + dy)] for net, x in pins}
+    landing["VSS"].append(("Metal2", vss_x - 0.1 + dx, dy, vss_x + 0.1 + dx, summit.y0 + dy))
+    return s, landing
 
 
 if __name__ == "__main__":
@@ -801,3 +895,5 @@ if __name__ == "__main__":
     sheet.write(os.path.join(root, "build", "gds", "trim_array.gds"))
     box = sheet.cell.bbox()
     print(f"trim_array {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+    for net, places in pins.items():
+        print(f"  {net:4} " + "  ".join(f"{layer} ({x1:.2f}, {y1:.2f})-({x2:.2f}, {y2:.2f})" for layer, x1, y1, x2, y2 in places))
