@@ -198,11 +198,43 @@ tt,ss_hot,ff_cold,ss_cold` (schematic, nominal devices):
 | 1 | notes 20-21: weak-inversion ratio current, units 0.15/5 um, drain steering, NMOS-gate starved node, X/Y MIM 16 fF, 8 runs a corner | 1.45 / 1.76 / 1.14 / 1.51 | 25.4 (ff_cold) |
 | 2 | notes 22-24, one run a corner | 1.18 / 1.75 / 1.72 / 2.51 (steps at the carries) | 28.3 (tt, ff_cold) |
 | 3 | note 25 | 1.25 / 1.34 / 1.25 / 1.50 (met) | 29.1 (tt) |
+| 4 | PRE about 1 ns after CLK on the starving law (kept) | 1.25 / 2.00 / 1.25 / 1.50 | 29.1 (tt) |
+| 5 | PRE on a copy of IBIAS, 2.26 ns at ss_hot (note 28) | 1.18 / 1.59 / 1.31 / 1.50 | 29.1 (tt) |
 
 Attempt 3 ran with PRE about 2.5 ns after CLK, which took the decision time to 8.09 ns at ss_hot
 (comp bench, all four corners). PRE now rises about 1 ns after CLK on a current of the starving
 law, where carries stay within 1 ps of the other steps at all four corners (transients of codes 0,
-1, 7, 8, 31, 32, 63); the CI run judges the rows on that netlist.
+1, 7, 8, 31, 32, 63); attempt 4 is that netlist, from the first clean-clone run of .ci/run on it
+(seed 5).
+
+27. **Shortening PRE brought the carry steps back at ss_hot** (attempt 4: 2.00 mV at 15 to 16,
+   1.94 at 7 to 8, against a mean step of 1.31 mV). A comp_core transient at ss_hot, code 27,
+   shows why PRE's timing hardly matters below 2 ns: S reached 1.0 V 2.54 ns after CLK whether PRE
+   rose at 1.04 or 1.58 ns, and PCHX moved by 4 ps. The legs' currents take about 2 ns to reach S
+   after the foot closes, and while they build up the legs do not keep their binary ratio. Only a
+   PRE later than that build-up makes S fall on the settled currents.
+28. **A later PRE at ss_hot cost a nanosecond at ss_cold** (attempt 5). PRE's current from a copy
+   of IBIAS (XPE1 2 um on VBQ, 0.6 uA) in place of the starving law gave PRE 2.26 ns at ss_hot, a
+   largest step of 1.59 mV there, and decision times of 5.76 / 5.94 / 5.84 / 7.54 ns (tt / ss_hot /
+   ff_cold / ss_cold, comp bench), where attempt 4 has 5.47 / 5.88 / 5.52 / 6.52 ns. A long NMOS on
+   VDD as the starving device (0.15/6 and 0.15/8 um) gave PRE 1.0-1.2 ns at both ss corners.
+   Attempt 5 was not kept: it still misses 1.5 mV at ss_hot, and it leaves 0.46 ns of the decision
+   time before layout parasitics. What would meet both is a release that waits for the legs'
+   build-up at the hot corners alone. trim_step stays open (signoff/pending) with attempts 1-5.
+
+## Trim gain at each corner, attempt 4
+
+From the trim bench of the first clean-clone run of .ci/run on the attempt-4 netlist (schematic,
+nominal devices, seed 5), with the columns of the first cut's table below.
+
+| Corner | t0 (ns) | s (mV/ps) | s x t0 (mV) | reach - / + (mV) | largest step (mV) | monotonic | zero code |
+|---|---|---|---|---|---|---|---|
+| tt (1.20 V, 27 C) | 4.598 | 0.1032 | 474 | 29.1 / 30.4 | 1.25 | yes | 27 |
+| ss_hot (1.08 V, 125 C) | 4.926 | 0.1449 | 714 | 39.9 / 42.4 | 2.00 | yes | 27 |
+| ff_cold (1.32 V, -40 C) | 4.756 | 0.0893 | 425 | 29.4 / 30.5 | 1.25 | yes | 27 |
+| ss_cold (1.08 V, -40 C) | 5.752 | 0.0945 | 544 | 32.4 / 33.5 | 1.50 | yes | 27 |
+
+Spread of s x t0: 714 / 425 = 1.68.
 
 ## Trim gain at each corner of the first cut
 
@@ -219,3 +251,56 @@ and step as the trim rows read them.
 | ss_cold (1.08 V, -40 C) | 3.456 | 0.1328 | 459 | 29.7 / 31.3 | 1.65 | yes | 27 |
 
 Spread of s x t0: 676 / 370 = 1.83 (plan: at most 1.45).
+
+## Second-stage run time and power-up
+
+33. **A converter run at 4 corners x 2 samples did not fit the CI budget** (each deck 10-15
+   minutes at a 0.1 ns step throughout). Fix: tools/ngstep.py holds the step to 0.1 ns while CLK
+   is high and lets it grow to 0.5 ns in the rest of the low half, the decks keep trtol 7, the two
+   gates of one sampling enable share one timing chain (sample_pair, 44 fewer transistors), and
+   RST_N and the trim inputs enter the logic without kit inverters (16 fewer). A deck then took
+   2.3-2.8 minutes alone, and an adc run 5.1-5.8 minutes in the clean-clone run (two decks side by
+   side, eight runs sharing the cores).
+34. **The calibration sampled VCM 44 mV low**, a comparator common mode of 0.700 V at tt (samp
+   bench), and after power-up VCM charged with a 1.5 us time constant. Cause: the plates' charge
+   shared onto VCM, and the divider's 75 kohm against its decoupling. Fix: vcm_gen became a
+   compensated divider with its 210 pF split between VREF and VSS, so VCM follows VREF/2 through
+   the ramp (powerup bench: settled at the end of the ramp at every corner), and the calibration's
+   common mode is 0.741 V at tt against 0.743 V for conversions.
+35. **The noise bench's skew read 1-10 ps apart from run to run** when taken as the difference of
+   two release times printed separately. Fix: the skew is one trig/targ measure, and the .noise
+   decks hold X and Y 0.1 V below VDD, where the preamp integrates.
+
+## Calibration centring
+
+29. **A half unit for the calibration's shift cannot be had from longer or split units.** Path A's
+   H unit shifts the calibration by 0.83 step (trim bench, tt). H as one 0.15/10 um unit, which
+   carries about half a unit at DC, shifted it by 0.015 step, and H split between D and VDD by two
+   equal cascodes by 0.135 step (trim bench, tt, each). Both are consistent with note 27: what
+   reaches D within the release is the part of a leg's current that has built up, and a longer or
+   shared channel builds up far more slowly. D5 stays open (signoff/pending).
+
+## Converter at ss_cold
+
+30. **Both converter decks stopped at ss_cold with "Transient op failed, timestep too small"**
+   (gmin and source stepping failed first; the first clean-clone run on the second-stage netlist).
+   Cause: the top plates and the bootstrap capacitors float while their switches are off (note 12),
+   and at ss_cold the transient operating point found no solution either. Fix: `rshunt=1e12` in
+   both decks, 1 Tohm from every node to ground, which leaks 1 pA at 1 V. ss_cold then ran:
+   calibrated codes 512 and 513 at 0 V, code error 5.7 and 6.7 LSB.
+
+## Drawn comparator core
+
+31. **Magic extracts every finger of a multi-finger PCell as a device of its own**: 1761 devices
+   where the schematic has about 200, which would multiply the model evaluations of every bench on
+   the extracted core. Fix: tools/merge_fingers.py merges parallel fingers (same model, length and
+   finger width, one gate and bulk net, one pair of source and drain nets) into one device with
+   w summed and ng counted, keeping Magic's capacitors; `make layout` writes it to
+   build/pex/comp_core.spice, and the configurations sign off on it (extracted), which signoff
+   holds to the schematic and to Magic's capacitance.
+32. **On the first extracted core the comparator stopped tracking at code 63** (comp bench, tt: DEC
+   = 1 at 5 mV below the tracked threshold) and the offset at the neutral code was -9.9 mV (offset
+   bench, tt, nominal devices). Cause: wiring capacitance from Magic's extraction of 320 fF on each
+   starved node, whose device capacitance is about 170 fF, so the release came much later, and A/B
+   differences of 30 % on the base leg's node (587 / 758 fF), 10 % on VC and 7 % on VBS, which
+   shift the neutral code.
