@@ -17,7 +17,6 @@ except ImportError:
 PORTS = ["VDD", "VSS", "IBIAS", "CLK", "INP", "INN", "T0", "T1", "T2", "T3", "T4", "T5", "CAL", "DEC"]
 COLUMN = 0.6
 POWER = 1.0
-BALANCE = 16.0
 
 
 def moved(places, dx, dy, mirror=False):
@@ -54,8 +53,8 @@ def draw(layout, with_trim=True):
 
     # side columns on Metal4: signal columns next to the blocks, power outside them
     inner = bias_box.right + 0.8
-    path_a = ["SA", "KA", "VCA"]
-    path_b = ["SB", "KB", "VCB"]
+    path_a = ["KA", "VCA"]
+    path_b = ["KB", "VCB"]
     has_trim = trim_array is not None and with_trim
     left_nets = ["PCHY", "CLK", "IBIAS"] + path_a + (path_b if has_trim else [])
     right_nets = ["PCHX"] + path_b
@@ -66,17 +65,18 @@ def draw(layout, with_trim=True):
     boundary = power["VDD"] + POWER / 2 + 0.5
     high = dt_y + dt_box.top + 0.5
 
-    # trim array below, its left edge just inside the signal columns, its pins on its lower edge
+    # trim array below, its cascode blocks centred under the precharge paths, its other pins on
+    # its lower edge
     trim_pins = {}
     gap = {}
     if has_trim:
         trim_sheet, trim_pins = trim_array.draw(layout)
         trim_box = trim_sheet.cell.dbbox()
-        trim_x = -inner + 1.0 - trim_box.left
+        trim_x = -(trim_pins["SA"][0][1] + trim_pins["SB"][0][3]) / 2
         trim_y = bias_box.bottom - 4.4 - trim_box.top
         top.sheet.place(trim_sheet, trim_x, trim_y)
         trim_pins = {net: moved(places, trim_x, trim_y) for net, places in trim_pins.items()}
-        gap = {net: bias_box.bottom - 0.6 - 0.6 * k for k, net in enumerate(path_b + path_a)}
+        gap = {net: bias_box.bottom - 0.6 - 0.6 * k for k, net in enumerate(path_b)}
         channel_nets = ["VSS", "VDD"] + path_a + path_b
         channel = {net: trim_y + trim_box.bottom - 0.8 - 0.6 * k for k, net in enumerate(channel_nets)}
         low = min(channel.values()) - 1.6
@@ -125,12 +125,18 @@ def draw(layout, with_trim=True):
         for net in path_b:
             cross(net, gap[net], right[net], left[net])
 
-        # path B's starved node is about 3.5 fF short of path A's in the extracted wiring (the
-        # column of SA is longer); an open Metal3 branch in the gap makes it up
-        x, y = left["SB"], gap["SA"]
-        top.rect("Metal3", x - 0.1, y - 0.1, x + BALANCE + 0.1, y + 0.1, "SB")
-        top.via("Metal3", "Metal4", x, y, "SB")
-        column("SB", x, y)
+        # each starved node rises from its cascode block's spine on Metal5 straight to its drain
+        # stub in the precharge path, clear of the columns and channels
+        for net in ("SA", "SB"):
+            layer, x1, y1, x2, y2 = trim_pins[net][0]
+            x = (x1 + x2) / 2
+            target = bias_pins[net][0]
+            tx, ty = (target[1] + target[3]) / 2, centre_y(target)
+            top.via("Metal4", "Metal5", x, y2 - 0.3, net)
+            top.rect("Metal5", x - 0.1, y2 - 0.45, x + 0.1, ty + 0.1, net)
+            top.rect("Metal5", min(x, tx) - 0.1, ty - 0.1, max(x, tx) + 0.1, ty + 0.1, net)
+            top.via("Metal3", "Metal4", tx, ty, net)
+            top.via("Metal4", "Metal5", tx, ty, net)
 
         # the trim array's pins go down on Metal2 to a channel below it
         for net, y in channel.items():

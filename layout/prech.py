@@ -120,7 +120,7 @@ def build(layout, plan):
     tracks1 = route_channel(block, nb1, nb2, ch1, groups1, extra1, pitch)
     groups2 = [("SA", "SB"), ("KA", "KB"), ("PCHY", "PCHX"), ("PRE",), ("CLK",), ("PREB",), ("PS",),
                ("PR2",), ("PR3",), ("VBE",), ("VBQ",), ("VGA",), ("VBP",)]
-    extra2 = {"SA": [-half], "SB": [half], "KA": [-half], "KB": [half], "PCHY": [-half],
+    extra2 = {"KA": [-half], "KB": [half], "PCHY": [-half],
               "PCHX": [half], "CLK": [-half], "VBQ": [left_link], "VGA": [left_link + 0.6],
               "VBP": [left_link + 1.2]}
     tracks2 = route_channel(block, npath, ppath, ch2, groups2, extra2, pitch)
@@ -145,7 +145,12 @@ def build(layout, plan):
             block.rect("Metal4", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2, net)
 
     pins = {net: [("Metal1", -half, y1, half, y1 + RAIL) for n, y1 in rails if n == net] for net in ("VDD", "VSS")}
-    for tracks, names in ((tracks1, ("IBIAS",)), (tracks2, ("SA", "SB", "KA", "KB", "PCHY", "PCHX", "CLK")),
+    # the starved nodes are taken from above at their innermost drain stub, on Metal4 already
+    for net in ("SA", "SB"):
+        x = min((a.x for a in ppath.accesses()[net]), key=abs)
+        y = tracks2[net]
+        pins[net] = [("Metal3", x - 0.3, y - 0.1, x + 0.3, y + 0.1)]
+    for tracks, names in ((tracks1, ("IBIAS",)), (tracks2, ("KA", "KB", "PCHY", "PCHX", "CLK")),
                           (tracks3, ("VCA", "VCB"))):
         for net in names:
             x = -half if net in ("IBIAS", "CLK", "SA", "KA", "PCHY", "VCA") else half

@@ -113,8 +113,12 @@ class Channel:
             if x2 - x1 < 0.75:
                 x2 = x1 + 0.75
             s.rect("Metal3", x1, y - 0.1, x2, y + 0.1)
-            for x in xs:
-                via2(s, x, y)
+            last = None
+            for x in sorted(xs):
+                # a tap that overlaps the previous one shares its via
+                if last is None or x - last > 0.2:
+                    via2(s, x, y)
+                    last = x
 
 
 class Plan:
@@ -207,37 +211,6 @@ def leg_array_plan():
     return plan
 
 
-def cascode_array_plan():
-    """Cascodes by column, path A's rows then path B's rows, each listed bottom up.
-
-    A column holds one leg of each DAC where it can, because a column has four tracks for the
-    node and gate nets of its units. The two spare positions of each DAC are row ends.
-    """
-    columns = 69
-    centre = 34
-    plan = {c: (["B"] * 4, ["B"] * 4) for c in range(columns)}
-
-    def both(d, legs):
-        plan[centre - d] = (list(legs), list(legs))
-        plan[centre + d] = (list(legs), list(legs))
-
-    for d in (4, 9, 14, 19):
-        both(d, ["5"] * 4)
-    for d in (6, 16):
-        both(d, ["4"] * 4)
-    both(11, ["3"] * 4)
-    both(1, ["2", "2", "B", "B"])
-    plan[centre] = (["1", "1", "B", "B"], ["1", "1", "B", "B"])
-    plan[centre + 2] = (["0", "H", "B", "B"], ["B"] * 4)
-    plan[centre - 2] = (["B"] * 4, ["0", "H", "B", "B"])
-    plan[0][0][0] = None
-    plan[columns - 1][0][3] = None
-    plan[0][1][0] = None
-    plan[columns - 1][1][3] = None
-    collect = {centre - 29: "A", centre + 29: "A", centre - 24: "B", centre + 24: "B"}
-    return plan, collect
-
-
 def expected_units(cascodes):
     """Units of each leg in one DAC: B is the base leg, D the bias diode XMD."""
     units = {leg: units_of(leg) for leg in LEGS}
@@ -253,15 +226,6 @@ def leg_grid(plan):
         for i, leg in enumerate(legs):
             grid[(LegArray.A_ROWS[i], c)] = None if leg is None else ("A", leg)
             grid[(LegArray.B_ROWS[i], c)] = None if leg is None else ("B", leg)
-    return grid
-
-
-def cascode_grid(plan):
-    grid = {}
-    for c, (legs_a, legs_b) in plan.items():
-        for i in range(4):
-            grid[(CascodeArray.A_ROWS[i], c)] = None if legs_a[i] is None else ("A", legs_a[i])
-            grid[(CascodeArray.B_ROWS[i], c)] = None if legs_b[i] is None else ("B", legs_b[i])
     return grid
 
 
@@ -337,7 +301,7 @@ class LegArray:
                 if leg == "D":
                     requests.setdefault(("VSS", "up"), []).append((r, "vss"))
                 else:
-                    requests.setdefault((f"{dac}.N{leg}", "down"), []).append((r, "drain"))
+                    requests.setdefault((f"{dac}.N{leg}", "up"), []).append((r, "drain"))
             if c in (0, 6, 12, 24, 30, self.columns - 2):
                 for dac in "AB":
                     rows = [r for r in range(self.rows) if self.dac(r) == dac and self.grid[(r, c)] is not None]
@@ -423,159 +387,146 @@ class LegArray:
         self.vss_bar = (self.x0, bottom, left, top)
 
 
-class CascodeArray:
-    PITCH = 2.62
-    ROW = 2.45
-    A_ROWS = [0, 3, 4, 7]
-    B_ROWS = [1, 2, 5, 6]
+def via3(s, x, y):
+    s.rect("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    s.rect("Metal3", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+    s.rect("Metal4", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
 
-    def __init__(self, s, plan, collect, x0):
-        self.s, self.x0 = s, x0
-        self.geometry = Geometry(s, "nmos", 0.15, "1u", 1)
-        self.columns = len(plan)
-        self.collect = collect
-        self.grid = cascode_grid(plan)
-        verify(self.grid, cascodes=True)
-        self.rows = 8
-        self.width = (self.columns + 2) * self.PITCH + 0.4
-        self.height = 1.3 + (self.rows + 2) * self.ROW + 0.6
 
-    def ux(self, c):
-        return self.x0 + 0.2 + (c + 1) * self.PITCH
+def cascode_rows():
+    """Strips of each row of one DAC's cascode block, bottom up: a leg name for a source strip,
+    D for a drain strip. A finger lies between two strips and belongs to the leg of its source
+    strip; each row starts at strip position shift, in finger pitches."""
+    rows = [(1, ["0", "D"] + ["5", "D"] * 16 + ["H"]),
+            (0, ["D"] + ["4", "D"] * 8 + ["3", "D"] * 4 + ["2", "D"] * 2 + ["1", "D"] + ["B", "D"] * 3)]
+    rows += [(0, ["D"] + ["B", "D"] * 17)] * 6
+    return rows
 
-    def uy(self, r):
-        return self.y0 + 1.3 + (r + 1) * self.ROW
 
-    def dac(self, r):
-        return "A" if r in self.A_ROWS else "B"
+def block_units(rows):
+    units = Counter()
+    for _, strips in rows:
+        for a, b in zip(strips, strips[1:]):
+            units[a if a != "D" else b] += 1
+    return dict(units)
 
-    def local(self, r, c):
-        """Global x of the source strip, drain strip and gate pad of the unit at (r, c)."""
-        x = self.ux(c)
-        if 0 <= r < self.rows and self.dac(r) == "B":
-            return dict(source=x + 1.41, drain=x - 0.03, gate=x + 0.69, place=x - 0.18, mirror=True)
-        return dict(source=x + 0.15, drain=x + 1.59, gate=x + 0.87, place=x, mirror=False)
 
-    def reserved(self, c):
-        """Two lanes of each column that no track takes, for wires that cross the array."""
-        return [self.ux(c) + 1.83, self.ux(c) + 2.25]
+class CascodeBlock:
+    """The cascodes of one DAC as rows of shared diffusion, drawn once and placed for both DACs,
+    the second as a mirror image. Rows pair about a Metal2 bus that takes every drain strip of
+    both; the buses meet a Metal4 spine at the inner end. Each leg leaves the block at its lower
+    edge on a Metal3 wire of its own: the node from a source strip, the gate from a contact on the
+    leg's poly bar."""
 
-    def plan_tracks(self, plan, below, above):
-        self.connections = []
-        self.y0 = 0.0
-        for c in range(self.columns):
-            x = self.ux(c)
-            positions = [x + 0.15 + 0.42 * i for i in range(4)]
-            tracks = Tracks(positions)
-            requests = []
-            for r in range(self.rows):
-                spec = self.grid[(r, c)]
-                if spec is None:
-                    continue
-                dac, leg = spec
-                if self.dac(r) == "A":
-                    source_allowed = [positions[0], positions[1], positions[2]]
-                else:
-                    source_allowed = [positions[3], positions[2], positions[1]]
-                requests.append((f"{dac}.N{leg}", "up", r, "source", source_allowed))
-                if leg != "B":
-                    requests.append((f"{dac}.G{leg}", "down", r, "gate", list(reversed(positions))))
-            if c in self.collect:
-                dac = self.collect[c]
-                rows = [r for r in range(self.rows) if self.dac(r) == dac and self.grid[(r, c)] is not None]
-                for r in rows:
-                    requests.append((f"S{dac}", "down", r, "d", positions))
-                    requests.append((f"VC{dac}", "down", r, "vc", positions))
-            grouped = {}
-            for net, way, r, kind, allowed in requests:
-                grouped.setdefault((net, way), []).append((r, kind, allowed))
-            order = sorted(grouped.items(), key=lambda item: (len(item[1][0][2]), -len(item[1])))
-            taken = None
-            # the column of the single-unit legs needs its nets tried in another order
-            for attempt in itertools.chain([order], itertools.permutations(order)):
-                try:
-                    taken = self._take(Tracks(positions), attempt)
-                    break
-                except RuntimeError:
-                    continue
-            if taken is None:
-                raise RuntimeError(f"no track order fits cascode column {c}")
-            for net, way, ends, ys, p in taken:
-                for (r, kind, _), y in zip(ends, ys):
-                    self.connections.append((r, c, kind, p, y))
-                channel = above if way == "up" else below
-                plan.drop(p, (self, min(ys) if way == "up" else max(ys)), channel, net)
+    PITCH = 1.44
+    PAIR = 3.2
+    FIRST = 1.3
+    # (row, leg): source strip and finger of the exit wires; the base leg shares one pair of
+    # wires through all its rows
+    EXITS = {(0, "0"): (0, 0), (0, "5"): (16, 16), (0, "H"): (34, 33), (1, "4"): (7, 7),
+             (1, "3"): (19, 19), (1, "2"): (25, 25), (1, "1"): (29, 28)}
+    BASE_EXIT = (33, 32)
 
-    def _take(self, tracks, order):
-        taken = []
-        for (net, way), ends in order:
-            ys = [self.uy(r) + {"source": 0.15, "gate": 0.8, "d": -0.6, "vc": 1.31}[kind] for r, kind, _ in ends]
-            allowed = [p for p in ends[0][2] if all(p in e[2] for e in ends)]
-            y1, y2 = (min(ys), self.y0 + self.height) if way == "up" else (self.y0, max(ys))
-            taken.append((net, way, ends, ys, tracks.take(net, allowed, y1, y2)))
-        return taken
+    def __init__(self, layout):
+        self.s = Sheet("cascode_block", layout)
+        self.rows = cascode_rows()
+        units = block_units(self.rows)
+        want = {leg: n for leg, n in expected_units(cascodes=True).items()}
+        if units != want:
+            raise ValueError(f"cascode rows hold {units}, trim_idac has {want}")
+        self.exits = {}
+        for r, (shift, strips) in enumerate(self.rows):
+            for leg in set(strips) - {"D"}:
+                strip, finger = self.EXITS.get((r, leg), self.BASE_EXIT if leg == "B" else (None, None))
+                if strip is None or strips[strip] != leg:
+                    raise ValueError(f"no exit for leg {leg} in cascode row {r}")
+                x0 = shift * self.PITCH
+                self.exits.setdefault(("N", leg), (x0 + 0.15 + self.PITCH * strip, []))[1].append((r, "N"))
+                self.exits.setdefault(("G", leg), (x0 + 0.87 + self.PITCH * finger, []))[1].append((r, "G"))
+        length = max(shift * self.PITCH + (len(strips) - 1) * self.PITCH + 0.3 for shift, strips in self.rows)
+        self.spine = length + 1.0
+        self.width = self.spine + 0.3
+        self.height = self.FIRST + (len(self.rows) // 2 - 1) * self.PAIR + 0.8 + 1.2 + 0.4
+        self.draw()
 
-    def draw(self, y0):
-        s, g = self.s, self.geometry
-        self.y0 = y0
-        left, right = self.x0 + 0.3, self.x0 + self.width - 0.25
-        for r in range(-1, self.rows + 1):
-            y = self.uy(r)
-            real = [c for c in range(self.columns) if 0 <= r < self.rows and self.grid[(r, c)] is not None]
-            for c in range(-1, self.columns + 1):
-                at = self.local(r, c)
-                if at["mirror"]:
-                    s.pcell("nmos", at["place"] + 1.74, y, rot=2, mirror=True, **g.params)
-                    s.rect("GatPoly", at["gate"] - 0.15, y + 0.3, at["gate"] + 0.15, y + 0.95)
-                else:
-                    s.pcell("nmos", at["place"], y, **g.params)
-                    s.rect("GatPoly", at["gate"] - 0.15, y + 0.3, at["gate"] + 0.15, y + 0.95)
-                poly_contact(s, at["gate"], y + 0.8)
-                spec = self.grid.get((r, c)) if c in real else None
-                s.rect("Metal1", at["drain"] - 0.08, y - 0.75, at["drain"] + 0.08, y + 0.28)
-                if spec is None or spec[1] == "B":
-                    s.rect("Metal1", at["gate"] - 0.13, y + 0.72, at["gate"] + 0.13, y + 1.45)
-                if spec is None:
-                    s.rect("Metal1", at["source"] - 0.08, y - 0.75, at["source"] + 0.08, y + 0.28)
-                    if c < (real[0] if real else 0):
-                        s.rect("Metal1", left, y - 0.75, max(at["drain"], at["source"]) + 0.08, y - 0.45)
-                        s.rect("Metal1", left, y + 1.17, at["gate"] + 0.13, y + 1.45)
-                    elif real and c > real[-1]:
-                        s.rect("Metal1", min(at["drain"], at["source"]) - 0.08, y - 0.75, right, y - 0.45)
-                        s.rect("Metal1", at["gate"] - 0.13, y + 1.17, right, y + 1.45)
-                    else:
-                        s.rect("Metal1", left, y - 0.75, right, y - 0.45)
-                        s.rect("Metal1", left, y + 1.17, right, y + 1.45)
-            if real:
-                first, last = self.local(r, real[0]), self.local(r, real[-1])
-                s.rect("Metal1", first["drain"] - 0.08, y - 0.75, last["drain"] + 0.08, y - 0.45)
-                s.rect("Metal1", first["gate"] - 0.13, y + 1.17, last["gate"] + 0.13, y + 1.45)
-        for r, c, kind, p, y in self.connections:
-            at = self.local(r, c)
-            yr = self.uy(r)
-            y += y0
-            if kind == "source":
-                if abs(p - at["source"]) < 1e-6:
-                    s.rect("Metal1", p - 0.105, y - 0.25, p + 0.105, y + 0.2)
-                    via1(s, p, y, "v")
-                else:
-                    s.rect("Metal1", min(p - 0.145, at["source"] - 0.08), yr + 0.02,
-                           max(p + 0.145, at["source"] + 0.08), yr + 0.28)
-                    via1(s, p, y)
-            elif kind == "gate":
-                s.rect("Metal1", min(p - 0.145, at["gate"] - 0.13), yr + 0.65,
-                       max(p + 0.145, at["gate"] + 0.13), yr + 0.95)
-                via1(s, p, y)
+    def row_y(self, r):
+        return self.FIRST + (r // 2) * self.PAIR + (0.8 if r % 2 else 0.0)
+
+    def ry(self, r, t):
+        """Height t above the active's lower edge, measured toward the gate side."""
+        y = self.row_y(r)
+        return y + t if r % 2 else y + 0.3 - t
+
+    def draw(self):
+        s, pitch = self.s, self.PITCH
+        for r, (shift, strips) in enumerate(self.rows):
+            x0 = shift * pitch
+            ng = len(strips) - 1
+            params = dict(w=f"{0.15 * ng:.2f}u", l="1u", ng=ng)
+            if r % 2:
+                s.pcell("nmos", x0, self.row_y(r), **params)
             else:
-                via1(s, p, y)
-        bottom, top = self.uy(-1) - 1.25, self.uy(self.rows) + 2.1
-        s.rect("Metal1", self.x0, bottom, left, top)
-        s.rect("Metal1", right, bottom, self.x0 + self.width, top)
-        s.pcell("ptap1", self.x0 + 0.3, self.uy(-1) - 1.25, w=f"{self.width - 0.6:.2f}u", l="0.5u")
-        s.rect("Metal1", self.x0, self.uy(-1) - 1.25, self.x0 + self.width, self.uy(-1) - 0.45)
-        s.pcell("ptap1", self.x0 + 0.3, self.uy(self.rows) + 1.65, w=f"{self.width - 0.6:.2f}u", l="0.5u")
-        s.rect("Metal1", self.x0, self.uy(self.rows) + 1.17, self.x0 + self.width, self.uy(self.rows) + 2.1)
-        self.vss_bar = (self.x0, bottom, left, top)
+                s.pcell("nmos", x0, self.row_y(r) + 0.3, mirror=True, **params)
+            bus = self.ry(r, -0.25)
+            for i, net in enumerate(strips):
+                x = x0 + 0.15 + pitch * i
+                if net == "D":
+                    s.rect("Metal1", x - 0.08, min(bus, self.ry(r, 0.28)), x + 0.08, max(bus, self.ry(r, 0.28)))
+                    via1(s, x, bus, "v")
+                else:
+                    s.rect("Metal1", x - 0.08, min(self.ry(r, 0.02), self.ry(r, 1.2)), x + 0.08,
+                           max(self.ry(r, 0.02), self.ry(r, 1.2)))
+
+            # poly bar and node bus of each run of one leg's fingers
+            legs = [a if a != "D" else b for a, b in zip(strips, strips[1:])]
+            runs = [(leg, [j for j, _ in group]) for leg, group in itertools.groupby(enumerate(legs), key=lambda e: e[1])]
+            for leg, fingers in runs:
+                fx1, fx2 = x0 + 0.37 + pitch * fingers[0], x0 + 1.37 + pitch * fingers[-1]
+                s.rect("GatPoly", fx1, self.ry(r, 0.405), fx2, self.ry(r, 0.75))
+                sources = [x0 + 0.15 + pitch * i for i, net in enumerate(strips) if net == leg]
+                s.rect("Metal1", sources[0] - 0.08, self.ry(r, 1.0), sources[-1] + 0.08, self.ry(r, 1.2))
+            lx1 = x0 + 0.15 + pitch * min(i for i, n in enumerate(strips) if n == "D")
+            s.rect("Metal2", lx1 - 0.1, bus - 0.1, self.spine + 0.1, bus + 0.1)
+            if r % 2 == 0:
+                via2(s, self.spine, bus)
+                via3(s, self.spine, bus)
+                s.rect("Metal3", self.spine - 0.145, bus - 0.25, self.spine + 0.145, bus + 0.25)
+
+        # exits to the lower edge; those of the lowest row take Metal2 straight down
+        for (kind, leg), (x, ends) in self.exits.items():
+            ys = []
+            for r, _ in ends:
+                if kind == "N":
+                    y = self.ry(r, 1.1)
+                else:
+                    y = self.ry(r, 0.6)
+                    poly_contact(s, x, y)
+                    s.rect("Metal1", x - 0.15, y - 0.18, x + 0.15, y + 0.18)
+                via1(s, x, y)
+                s.rect("Metal2", x - 0.1, y - 0.36, x + 0.1, y + 0.36)
+                ys.append(y)
+            if len(ends) == 1 and ends[0][0] == 0:
+                s.rect("Metal2", x - 0.1, 0.005, x + 0.1, ys[0] + 0.36)
+                continue
+            for y in ys:
+                via2(s, x, y)
+            s.rect("Metal3", x - 0.1, 0.05, x + 0.1, max(ys) + 0.1)
+            via2(s, x, 0.15)
+            s.rect("Metal2", x - 0.1, 0.005, x + 0.1, 0.72)
+
+        buses = [self.ry(r, -0.25) for r in range(0, len(self.rows), 2)]
+        s.rect("Metal4", self.spine - 0.1, min(buses) - 0.145, self.spine + 0.1, self.height)
+
+    def nets(self, dac):
+        """Exit x positions in the block's own coordinates by net."""
+        found = {}
+        for (kind, leg), (x, _) in self.exits.items():
+            if leg == "B":
+                net = f"VC{dac}" if kind == "G" else f"{dac}.NB"
+            else:
+                net = f"{dac}.{kind}{leg}"
+            found[net] = x
+        return found
 
 
 # rows of small devices between channels
@@ -718,68 +669,14 @@ class BigDevice:
 def draw(layout):
     s = Sheet("trim_array", layout)
     plan = Plan(s)
-    names = ("pins", "gn", "gp", "p", "c", "mid_low", "mid_high", "top")
+    names = ("pins", "gn", "gp", "p", "c", "mid", "top")
     ch = {name: Channel(name) for name in names}
 
     legs = LegArray(s, leg_array_plan(), 0.0)
-    cascode_plan, collect = cascode_array_plan()
-    cascodes = CascodeArray(s, cascode_plan, collect, 0.0)
+    block = CascodeBlock(layout)
 
-    # switches, path B's code slices first so that T0..T5 and CAL reach the edge in order
-    nrow, prow = DeviceRow(s, "nmos", True), DeviceRow(s, "pmos", False)
-    slices = [("B", leg, f"T{leg}") for leg in LEGS[:6]] + [("A", "H", "CAL")]
-    slices += [("A", leg, TIED_CODE[leg]) for leg in LEGS[:6]] + [("B", "H", "VSS")]
-    switch_x0 = 16.0
-    lanes = [cascodes.reserved(c)[0] for c in range(cascodes.columns)]
-    feeds = []
-    for dac, leg, code in slices:
-        slice_devices(nrow, prow, dac, leg, code)
-        lane = min(x for x in lanes if x - switch_x0 >= nrow.cursor + 1.4)
-        feeds.append((dac, leg, code, nrow.cursor, lane))
-        nrow.cursor = prow.cursor = lane + 0.9 - switch_x0
-    switch_end = switch_x0 + nrow.cursor
-
-    legs.plan_tracks(plan, ch["mid_high"], ch["top"])
-    cascodes.plan_tracks(plan, ch["c"], ch["mid_low"])
-    nrow.plan(plan, switch_x0, ch["pins"], ch["gn"])
-    prow.plan(plan, switch_x0, ch["p"], ch["gp"])
-    pins = []
-    for i, net in enumerate(["VSS", "VDD", "SA", "KA", "VCA", "SB", "KB", "VCB"]):
-        x = 1.0 + 1.8 * i
-        plan.span(x, [ch["pins"]], net, end=0.0)
-        pins.append((net, x))
-    for dac, leg, code, x, lane in feeds:
-        fx = switch_x0 + x + 0.45
-        p = f"{dac}."
-        plan.span(fx, [ch["pins"], ch["gn"], ch["gp"], ch["p"]], f"{p}T{leg}B")
-        if code not in ("VDD", "VSS"):
-            plan.span(fx + 0.5, [ch["gn"], ch["gp"]], code, end=0.0)
-            pins.append((code, fx + 0.5))
-
-        # the gate and node wires of a slice rise on lanes that the cascode array keeps free
-        plan.span(lane, [ch["pins"], ch["p"], ch["mid_low"]], f"{p}N{leg}")
-        plan.span(lane + 0.42, [ch["pins"], ch["p"], ch["c"]], f"{p}G{leg}")
-
-    # joiners between the two halves of the middle channel, on columns of the leg array kept free
-    free = [x for c in range(legs.columns) for x in legs.reserved(c) if x > cascodes.x0 + cascodes.width + 1.0]
-    nodes = [f"{d}.N{g}" for d in "AB" for g in LEGS + ["B"]]
-    if len(free) < len(nodes):
-        raise RuntimeError(f"{len(free)} free columns for {len(nodes)} joiners")
-    for net, x in zip(nodes, free):
-        plan.span(x, [ch["mid_low"], ch["mid_high"]], net)
-
-    # joiners left of the arrays; the VSS one runs to the top and takes the metal1 rails
-    joiners = {"VSS": names, "VDD": ("pins", "gn", "gp", "p"), "VCA": ("pins", "p", "c", "top"),
-               "VCB": ("pins", "p", "c", "top"), "KA": ("pins", "mid_high"), "KB": ("pins", "mid_high"),
-               "SA": ("pins", "c"), "SB": ("pins", "c")}
-    joiner_x = {}
-    summit = Mark()
-    for i, (net, channels) in enumerate(joiners.items()):
-        joiner_x[net] = -1.0 - 0.5 * i
-        plan.span(joiner_x[net], [ch[n] for n in channels], net, end=(summit, 0.0) if net == "VSS" else None)
-
-    # decoupling and the cascode bias above the leg array
-    top_row = []
+    # decoupling and the cascode bias between the switches and the leg array
+    decaps = []
     for dac in "AB":
         # XMCC, XMDC and XMC; fingers of 10 um keep each row of them 10 um tall
         kinds = [(40.0, "40u", 4, f"VC{dac}", "VSS", False), (20.0, "20u", 2, f"{dac}.VBS", "VSS", False),
@@ -790,15 +687,71 @@ def draw(layout):
         for w, l, ng, gate, strips, diode in kinds:
             devices.append(BigDevice(s, x, w, l, ng, gate, strips, diode))
             x += devices[-1].width + 1.5
-        top_row.append(devices)
+        decaps.append(devices)
     spots = [legs.reserved(c)[0] for c in range(legs.columns)]
     taken = set()
-    for devices in top_row:
+    for devices in decaps:
         for device in devices:
             options = [x for x in spots if device.x + 0.6 < x < device.x + device.width - 0.8 and x not in taken]
             spot = options[0] if device.diode else options[len(options) // 2]
             taken.add(spot)
-            device.plan(plan, ch["top"], spot)
+            device.plan(plan, ch["c"], spot)
+
+    # switches, path B's code slices first so that T0..T5 and CAL reach the edge in order; the
+    # node and gate wires of a slice rise to the cascode blocks on lanes that the leg array and
+    # the decoupling keep free
+    nrow, prow = DeviceRow(s, "nmos", True), DeviceRow(s, "pmos", False)
+    slices = [("B", leg, f"T{leg}") for leg in LEGS[:6]] + [("A", "H", "CAL")]
+    slices += [("A", leg, TIED_CODE[leg]) for leg in LEGS[:6]] + [("B", "H", "VSS")]
+    switch_x0 = 16.0
+    axis = legs.x0 + legs.width / 2
+    block_x = {"A": axis - 1.0 - block.spine, "B": axis + 1.0 + block.spine}
+    spine_x = {"A": axis - 1.0, "B": axis + 1.0}
+    exits = {dac: {net: block_x[dac] + (x if dac == "A" else -x) for net, x in block.nets(dac).items()} for dac in "AB"}
+    clear = [x for found in exits.values() for x in found.values()]
+    lanes = [legs.reserved(c)[1] for c in range(legs.columns) if legs.reserved(c)[0] not in taken
+             and all(abs(legs.reserved(c)[1] + k * 0.42 - x) > 0.45 for x in clear for k in (0, 1))]
+    feeds = []
+    for dac, leg, code in slices:
+        slice_devices(nrow, prow, dac, leg, code)
+        lane = min(x for x in lanes if x - switch_x0 >= nrow.cursor + 1.4)
+        feeds.append((dac, leg, code, nrow.cursor, lane))
+        nrow.cursor = prow.cursor = lane + 0.9 - switch_x0
+    switch_end = switch_x0 + nrow.cursor
+
+    legs.plan_tracks(plan, ch["mid"], ch["top"])
+    nrow.plan(plan, switch_x0, ch["pins"], ch["gn"])
+    prow.plan(plan, switch_x0, ch["p"], ch["gp"])
+    pins = []
+    for i, net in enumerate(["VSS", "VDD", "KA", "VCA", "KB", "VCB"]):
+        x = 1.0 + 1.8 * i
+        plan.span(x, [ch["pins"]], net, end=0.0)
+        pins.append((net, x))
+    for dac, leg, code, x, lane in feeds:
+        fx = switch_x0 + x + 0.45
+        p = f"{dac}."
+        plan.span(fx, [ch["pins"], ch["gn"], ch["gp"], ch["p"]], f"{p}T{leg}B")
+        if code not in ("VDD", "VSS"):
+            plan.span(fx + 0.5, [ch["gn"], ch["gp"]], code, end=0.0)
+            pins.append((code, fx + 0.5))
+        plan.span(lane, [ch["pins"], ch["p"], ch["top"]], f"{p}N{leg}")
+        plan.span(lane + 0.42, [ch["pins"], ch["p"], ch["top"]], f"{p}G{leg}")
+
+    # cascode blocks above the leg array, mirrored about its centre, their spines together
+    blocks = Mark()
+    for dac in "AB":
+        for net, x in exits[dac].items():
+            plan.drop(x, (blocks, 0.15), ch["top"], net)
+
+    # joiners left of the arrays; the VSS one runs to the top and takes the metal1 rails
+    joiners = {"VSS": names, "VDD": ("pins", "gn", "gp", "p"), "VCA": ("pins", "p", "c", "top"),
+               "VCB": ("pins", "p", "c", "top"), "KA": ("pins", "mid"), "KB": ("pins", "mid"),
+               "A.VBS": ("c", "top"), "B.VBS": ("c", "top")}
+    joiner_x = {}
+    summit = Mark()
+    for i, (net, channels) in enumerate(joiners.items()):
+        joiner_x[net] = -1.0 - 0.5 * i
+        plan.span(joiner_x[net], [ch[n] for n in channels], net, end=(summit, 0.0) if net == "VSS" else None)
 
     # heights, bottom up
     for channel in ch.values():
@@ -821,32 +774,32 @@ def draw(layout):
     ch["p"].y0 = y
     y += ch["p"].height
     ch["c"].y0 = y
-    y += ch["c"].height
-    cascodes_y = y
-    y += cascodes.height
-    ch["mid_low"].y0 = y
-    y += ch["mid_low"].height
-    ch["mid_high"].y0 = y
-    y += ch["mid_high"].height
+    y += ch["c"].height + 0.6
+    rows_y = []
+    for devices in decaps:
+        rows_y.append(y)
+        y += max(d.height for d in devices) + 1.6
+    ch["mid"].y0 = y
+    y += ch["mid"].height
     legs_y = y
     y += legs.height
     ch["top"].y0 = y
     y += ch["top"].height + 0.6
-    rows_y = []
-    for devices in top_row:
-        rows_y.append(y)
-        y += max(d.height for d in devices) + 1.6
-    height = y
-    summit.y0 = height - 1.0
+    blocks.y0 = y
+    y += block.height + 0.4
+    ptap_top = y
+    height = y + 0.9
+    summit.y0 = ptap_top + 0.25
 
     # drawing
     nrow.draw(nrow_y)
     prow.draw(prow_y)
-    cascodes.draw(cascodes_y)
     legs.draw(legs_y)
-    for devices, ry in zip(top_row, rows_y):
+    for devices, ry in zip(decaps, rows_y):
         for device in devices:
             device.draw(ry + 0.8)
+    s.place(block.s, block_x["A"], blocks.y0)
+    s.place(block.s, block_x["B"], blocks.y0, rot=2, mirror=True)
     for channel in ch.values():
         channel.draw(s)
     plan.draw()
@@ -861,11 +814,11 @@ def draw(layout):
     s.rect("Metal1", vdd_x - 0.15, ntap_y + 0.35, switch_end - 0.5, ntap_y + 0.65)
     via1(s, vdd_x, ntap_y + 0.5)
     s.rect("NWell", switch_x0 - 1.0, prow_y - 0.75, switch_end + 0.2, ntap_y + 1.25)
-    for bar in (legs.vss_bar, cascodes.vss_bar):
-        s.rect("Metal1", vss_x - 0.15, bar[1], bar[2], bar[3])
-        for k in range(int((bar[3] - bar[1] - 0.6) / 2.0)):
-            via1(s, vss_x, bar[1] + 0.4 + 2.0 * k, "v")
-    for devices, ry in zip(top_row, rows_y):
+    bar = legs.vss_bar
+    s.rect("Metal1", vss_x - 0.15, bar[1], bar[2], bar[3])
+    for k in range(int((bar[3] - bar[1] - 0.6) / 2.0)):
+        via1(s, vss_x, bar[1] + 0.4 + 2.0 * k, "v")
+    for devices, ry in zip(decaps, rows_y):
         for device in devices:
             if device.vss:
                 box = device.vss
@@ -877,15 +830,26 @@ def draw(layout):
             if device.vss:
                 s.rect("Metal1", device.vss[0], device.vss[3] - 0.1, device.vss[0] + 0.3, top + 0.4)
         via1(s, vss_x, next(d for d in devices if d.vss).vss[1] + 0.15)
+    s.pcell("ptap1", 0.5, ptap_top, w=f"{width - 1.0:.2f}u", l="0.5u")
+    s.rect("Metal1", vss_x - 0.15, ptap_top - 0.05, width - 0.5, ptap_top + 0.55)
+    via1(s, vss_x, ptap_top + 0.25)
 
-    # pins on metal2 at the lower edge, then the cell moved to the origin
+    # pins on metal2 at the lower edge, the spines of the starved nodes at the upper edge, then
+    # the cell moved to the origin
     for net, x in pins:
         s.pin("Metal2", net, x - 0.1, -0.145, x + 0.1, 0.8)
+    for dac in "AB":
+        x = spine_x[dac]
+        s.rect("Metal4", x - 0.1, blocks.y0 + block.height - 0.5, x + 0.1, height)
+        s.pin("Metal4", f"S{dac}", x - 0.1, height - 0.8, x + 0.1, height)
     box = s.cell.bbox()
     dx, dy = -box.left / 1000, -box.bottom / 1000
     s.cell.transform(db.Trans(db.Vector(um(dx), um(dy))))
     landing = {net: [("Metal2", x - 0.1 + dx, 0.0, x + 0.1 + dx, 0.8 + dy)] for net, x in pins}
     landing["VSS"].append(("Metal2", vss_x - 0.1 + dx, dy, vss_x + 0.1 + dx, summit.y0 + dy))
+    for dac in "AB":
+        x = spine_x[dac] + dx
+        landing[f"S{dac}"] = [("Metal4", x - 0.1, height - 0.8 + dy, x + 0.1, height + dy)]
     return s, landing
 
 

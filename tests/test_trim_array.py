@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 import klayout.db as db  # noqa: E402
 import trim_array  # noqa: E402
 
-PORT_ORDER = ["SA", "KA", "VCA", "SB", "KB", "VCB", "T0", "T1", "T2", "T3", "T4", "T5", "CAL"]
+PORT_ORDER = ["KA", "VCA", "KB", "VCB", "T0", "T1", "T2", "T3", "T4", "T5", "CAL"]
 
 
 def schematic_units():
@@ -48,8 +48,22 @@ def test_units_match_the_schematic():
 
 def test_plans_hold_every_unit_of_both_dacs():
     trim_array.verify(trim_array.leg_grid(trim_array.leg_array_plan()), cascodes=False)
-    plan, _ = trim_array.cascode_array_plan()
-    trim_array.verify(trim_array.cascode_grid(plan), cascodes=True)
+    assert trim_array.block_units(trim_array.cascode_rows()) == trim_array.expected_units(cascodes=True)
+
+
+def test_cascode_rows_alternate_source_and_drain():
+    for _, strips in trim_array.cascode_rows():
+        kinds = ["D" if s == "D" else "S" for s in strips]
+        assert all(a != b for a, b in zip(kinds, kinds[1:]))
+
+
+def test_a_garbled_cascode_row_fails(monkeypatch):
+    rows = trim_array.cascode_rows()
+    shift, strips = rows[1]
+    rows[1] = (shift, [s if s != "3" else "4" for s in strips])
+    monkeypatch.setattr(trim_array, "cascode_rows", lambda: rows)
+    with pytest.raises(ValueError):
+        trim_array.CascodeBlock(db.Layout())
 
 
 @pytest.mark.parametrize("change", ["drop", "swap", "extra"])
@@ -67,8 +81,7 @@ def test_a_garbled_plan_fails(change):
 
 
 def test_both_dacs_share_the_centroid_of_every_leg():
-    arrays = [(trim_array.leg_grid(trim_array.leg_array_plan()), trim_array.LegArray),
-              (trim_array.cascode_grid(trim_array.cascode_array_plan()[0]), trim_array.CascodeArray)]
+    arrays = [(trim_array.leg_grid(trim_array.leg_array_plan()), trim_array.LegArray)]
     for grid, kind in arrays:
         found = centroids(grid, kind.PITCH, kind.ROW)
         columns = 1 + max(c for _, c in grid)
@@ -85,8 +98,14 @@ def test_both_dacs_share_the_centroid_of_every_leg():
 
 def test_pins_sit_in_order_on_the_lower_edge():
     sheet, pins = trim_array.draw(db.Layout())
-    assert set(pins) == set(PORT_ORDER) | {"VDD", "VSS"}
-    firsts = {net: places[0] for net, places in pins.items()}
+    assert set(pins) == set(PORT_ORDER) | {"VDD", "VSS", "SA", "SB"}
+    box = sheet.cell.dbbox()
+    spines = [pins[net][0] for net in ("SA", "SB")]
+    for layer, x1, y1, x2, y2 in spines:
+        assert layer == "Metal4"
+        assert y2 == pytest.approx(box.top, abs=1e-3)
+    assert spines[0][1] < spines[1][1]
+    firsts = {net: places[0] for net, places in pins.items() if net not in ("SA", "SB")}
     for net, (layer, x1, y1, x2, y2) in firsts.items():
         assert layer == "Metal2"
         assert y1 == pytest.approx(0.0, abs=1e-3)
