@@ -52,10 +52,10 @@ layout: build/gds/comp_core.gds build/pex/comp_core.spice
 docs/figures/comp_core_layout.png: build/gds/comp_core.gds layout/plot.py
 	$(KPYTHON) layout/plot.py build/gds/comp_core.gds $@
 
-adc-tt: setup cosim
+adc-tt: setup cosim layout
 	signoff sim $(CONFIG) adc --corner tt --samples 2 --seed $(SEED)
 
-trim-tt comp-tt offset-tt:
+trim-tt comp-tt offset-tt: layout
 	signoff sim $(CONFIG) $(@:-tt=) --corner tt
 
 test: setup cosim
@@ -68,7 +68,7 @@ signoff: setup cosim layout layout-rules
 seed-scan: setup
 	$(PYTHON) tools/seed_scan.py > build/seed.txt && cp build/seed.txt signoff/seed
 
-offset-stats:
+offset-stats: layout
 	signoff sim $(CONFIG) offset --corner tt --samples $(SAMPLES) --seed $(SEED) --out build/offset-stats -j $(JOBS)
 	$(PYTHON) tools/offset_stats.py build/offset-stats --samples $(SAMPLES) --reach-mv $(REACH_MV) --seed $(SEED) --jobs $(JOBS) --commit $(COMMIT) --record docs/offset-stats.md
 
