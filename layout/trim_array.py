@@ -710,7 +710,7 @@ def draw(layout):
     exits = {dac: {net: block_x[dac] + (x if dac == "A" else -x) for net, x in block.nets(dac).items()} for dac in "AB"}
     clear = [x for found in exits.values() for x in found.values()]
     lanes = [legs.reserved(c)[1] for c in range(legs.columns) if legs.reserved(c)[0] not in taken
-             and all(abs(legs.reserved(c)[1] + k * 0.42 - x) > 0.45 for x in clear for k in (0, 1))]
+             and all(abs(legs.reserved(c)[1] + k * 0.42 - x) > 0.45 for x in clear for k in (-1, 1))]
     feeds = []
     for dac, leg, code in slices:
         slice_devices(nrow, prow, dac, leg, code)
@@ -734,7 +734,9 @@ def draw(layout):
         if code not in ("VDD", "VSS"):
             plan.span(fx + 0.5, [ch["gn"], ch["gp"]], code, end=0.0)
             pins.append((code, fx + 0.5))
-        plan.span(lane, [ch["pins"], ch["p"], ch["top"]], f"{p}N{leg}")
+        # the node and the gate line of a slice keep a free lane between them, because their
+        # coupling over the height of the arrays was half of the node's wiring capacitance
+        plan.span(lane - 0.42, [ch["pins"], ch["p"], ch["top"]], f"{p}N{leg}")
         plan.span(lane + 0.42, [ch["pins"], ch["p"], ch["top"]], f"{p}G{leg}")
 
     # cascode blocks above the leg array, mirrored about its centre, their spines together
