@@ -55,10 +55,11 @@ def first_deltas(start=0.032, steps=11, settle=SETTLE):
 
 
 def comp_deltas(first=False):
-    """A comp case: 6 cycles to settle after the code and common-mode change (at ss_hot 2 were too
-    few: the threshold was still moving when the steps came, design notes), the wide search, then
-    a fine pass from 2 mV that follows what is left of the settling."""
-    return first_deltas(settle=SETTLE if first else 6) + [0.002 / 2 ** n for n in range(6)]
+    """A comp case: 40 cycles to settle after the code and common-mode change (on the extracted
+    core the threshold was still moving after 6 and after 14 cycles when the steps came, design
+    notes), the wide search, then a fine pass from 2 mV that follows what is left of the
+    settling."""
+    return first_deltas(settle=SETTLE if first else 40) + [0.002 / 2 ** n for n in range(6)]
 
 
 def next_deltas(start=0.002, steps=8, settle=2):
