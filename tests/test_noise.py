@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES_NOISE = ROOT / "tests" / "cases" / "noise"
 sys.path.insert(0, str(ROOT / "tools"))
 import meas  # noqa: E402
 import noise_bench  # noqa: E402
@@ -134,9 +135,19 @@ def test_contributors_whole_devices_only(tmp_path, monkeypatch):
         noise_bench.contributors("skew")
 
 
+def test_inner_nets_follow_the_netlist(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES_NOISE / "schematic.spice"))
+    assert noise_bench.inner("xdt.outp") == "xdut.xdt.outp"
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES_NOISE / "extracted.spice"))
+    assert noise_bench.inner("xdt.outp") == "xdut.xdt_outp"
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES_NOISE / "missing.spice"))
+    with pytest.raises(FileNotFoundError):
+        noise_bench.inner("xdt.x")
+
+
 def test_timing_known_answer(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES_NOISE / "schematic.spice"))
     segments, schedule, _ = noise_bench.transient_deck(1.2)
     values = {}
     for code, deltas, (first, last) in segments:

@@ -20,6 +20,7 @@ threshold, so no node crossing marks the end of integration (t_latch_ns is print
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -28,6 +29,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import comp_bench  # noqa: E402
 import meas  # noqa: E402
+
+
+def inner(path):
+    """A net inside comp_dt as the netlist names it: hierarchical in the schematic, flattened
+    (xdt_outp) in the extracted core."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
+    flat = re.search(r"^xdt\s", text, re.MULTILINE) is None
+    return "xdut." + (path.replace(".", "_") if flat else path)
 
 TRACK_CODES = (24, 27, 30)
 NOISE_CODE_B = 0
@@ -68,8 +77,8 @@ def transient_deck(vdd):
         # the latch outputs at the neutral code's last cycle only: only one of them rises in a
         # cycle, and later segments give the other one a rise to find
         if code == CODE_A:
-            lines += [f".meas tran op{code} when v(xdut.xdt.outp)={half} rise=1 td={rise:.4f}n",
-                      f".meas tran on{code} when v(xdut.xdt.outn)={half} rise=1 td={rise:.4f}n"]
+            lines += [f".meas tran op{code} when v({inner('xdt.outp')})={half} rise=1 td={rise:.4f}n",
+                      f".meas tran on{code} when v({inner('xdt.outn')})={half} rise=1 td={rise:.4f}n"]
     return segments, schedule, comp_bench.deck(schedule, lines, vdd, "noise timing")
 
 
@@ -165,12 +174,12 @@ def preamp_deck(vdd, f_high):
     # transient), so the integration spends its time near VDD, not at mid-rail
     held = vdd - 0.1
     holds = ["vsa xdut.sa 0 0.2", "vsb xdut.sb 0 0.2",
-             f"vhx xdut.xdt.x 0 {held:.4f}", f"vhy xdut.xdt.y 0 {held:.4f}",
+             f"vhx {inner('xdt.x')} 0 {held:.4f}", f"vhy {inner('xdt.y')} 0 {held:.4f}",
              "hx nx 0 vhx 1", "hy ny 0 vhy 1",
              "* input of flat gain for the device totals",
-             "iinx xdut.xdt.x 0 dc 0 ac 1"]
+             f"iinx {inner('xdt.x')} 0 dc 0 ac 1"]
     operating = ["let ix0 = i(vhx)", "let iy0 = i(vhy)", "print ix0 iy0",
-                 "let pchx = v(xdut.pchx)", "let pchy = v(xdut.pchy)", "let vcs = v(xdut.xdt.cs)",
+                 "let pchx = v(xdut.pchx)", "let pchy = v(xdut.pchy)", f"let vcs = v({inner('xdt.cs')})",
                  "print pchx pchy vcs"]
     analyses = [([], ("v(nx,ny)", "vin", "preamp", f_high)), ([], ("v(nx,ny)", "iinx", "preamp_x", f_high))]
     return noise_deck("noise preamp", vdd, CODE_A, holds, operating, analyses)
