@@ -4,7 +4,7 @@
 #   make setup       installs the pinned Python packages (requirements.txt) where one is missing
 #   make adc-tt      the main job: the whole converter on transistors at the typical corner
 #   make test        the project's tests (measurements, logic, co-simulation)
-#   make signoff     signoff run on every configuration in signoff/, with the fixed seed
+#   make signoff     signoff run on every configuration in signoff/ at once, with the fixed seed
 #   make seed-scan   choose the run seed anew (after any change of the netlist's devices)
 #   make trim-tt comp-tt offset-tt   one comparator bench at the typical corner
 #   make offset-stats  comparator offset over 200 mismatch samples at tt (outside CI)
@@ -62,8 +62,7 @@ test: setup cosim
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup cosim layout layout-rules
-	@set -e; for config in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '/corners\.toml$$'); do \
-	  echo "== signoff run $$config --seed $(SEED)"; signoff run $$config --seed $(SEED); done
+	tools/signoff_all.sh $(SEED)
 
 seed-scan: setup
 	$(PYTHON) tools/seed_scan.py > build/seed.txt && cp build/seed.txt signoff/seed
