@@ -4,9 +4,10 @@ Design review
 Each finding of the reviews of arnica-sar stands here with its failing case, its severity, the fix
 or the reason for none, the test or run that covers it, and its state. R1-R10 come from the review
 of the plan, C1 from a later reading of the plan, D1-D5 from the review of the first cut on
-transistors. Every figure is from the schematic (nothing is drawn yet). "CI" is
-``signoff run signoff/arnica.toml --seed S`` with the seed of ``signoff/seed``, as ``.ci/run``
-makes it; its figures are in the README. Severity is high where a row of the specification fails,
+transistors. "CI" is ``make signoff`` (``signoff run`` on signoff/arnica.toml and
+signoff/comp_core.toml with the seed of ``signoff/seed``), as ``.ci/run`` makes it, with
+comp_core simulated from its extracted layout; its figures, and those of the schematic from the
+run before the layout, are in the README. Severity is high where a row of the specification fails,
 medium where a budget line fails or a row could fail at another corner or sample, low where only
 margin is lost.
 
@@ -33,7 +34,8 @@ margin is lost.
      - Starving current from a weak-inversion ratio over rppd, NMOS-gate starved node, MIM on X
        and Y, cascoded drain nodes under the trip (design notes 20-25).
      - trim bench, trim_step at every corner (CI); s and t0 per corner printed
-     - see README (met in attempt 3 of the design notes on the netlist before the faster PRE)
+     - open: schematic 2.00 mV at ss_hot (attempts 1-5, design notes 20-28); no figure on the
+       extracted core (signoff/pending)
    * - R3
      - A tail chain timed just before the release comes after both releases at ss_hot.
      - high
@@ -45,13 +47,13 @@ margin is lost.
      - high
      - Foot at ground; the steered legs keep every drain node near VBS or VDD, none at 0 V.
      - trim bench, monotonic offset table at every corner (CI)
-     - met where trim_step is met
+     - met on the schematic (monotonic at every corner)
    * - R5
      - 4 fF at 1 uA gives 2 mV rms of release jitter.
      - medium
      - Q_s above 0.12 pC a path; the path's own bias devices are quiet (see D1).
      - noise bench, noise.jitter_mv at every corner (CI, estimate)
-     - met: 0.18-0.29 mV (estimates, noise bench on the netlist of design note 25)
+     - met: 0.18-0.29 mV on the schematic, 0.26 mV at tt on the extracted core (estimates)
    * - R6
      - The SNDR budget added up to 56.9 dB.
      - medium
@@ -63,7 +65,8 @@ margin is lost.
      - high
      - Bootstrapped NMOS with a small PMOS; one timing chain a pair (sample_pair).
      - function and function_typ at every corner (CI); samp bench
-     - see README; the switch's cascode exceeds VDD at turn-off (signoff/pending)
+     - function met at every corner on the schematic; on the extracted core function_typ is
+       open (README); the switch's cascode exceeds VDD at turn-off (signoff/pending)
    * - R8
      - Leakage at 125 C builds a differential on the floating plates during calibration.
      - medium
@@ -75,13 +78,15 @@ margin is lost.
      - medium
      - comp_core first in every deck; ``make seed-scan`` after every change of devices.
      - cal_seed (CI); docs/seed-scan.md
-     - met (seed scanned on this netlist)
+     - met with seed 5 on the extracted core too (sample 50001 before calibration: -18.6 mV at
+       tt, CI); the scan itself ran on the schematic and has not been repeated on the extracted
+       core, whose devices are renumbered (signoff/pending)
    * - R10
      - At ss_cold and 0.70 V the tail source sags and the trim gain with it.
      - medium
      - Input pair VGS within 0.5 V at ss_cold; comparator CM 0.70 and 0.80 V in the comp bench.
      - comp bench, decision_time at both CMs, every corner (CI)
-     - see README
+     - met on the schematic (5.47-6.52 ns); open on the extracted core (8.81 ns at tt)
    * - C1
      - A 1 mV step about 0 V meets a threshold that the trim moved by 30 mV.
      - high
@@ -94,33 +99,36 @@ margin is lost.
      - Each path's bias is heavily decoupled (5 pF on VBS, 20 pF on VC) and its mirror is long;
        Q_s above 0.12 pC.
      - noise bench: noise.jitter_mv, noise.comp_mv at every corner (CI, estimates)
-     - jitter met (0.18-0.29 mV); the preamp's own estimate is 0.52 mV at ss_hot, over the
-       0.35 mV line (open)
+     - jitter met (0.18-0.29 mV, rows noise_jitter and noise_total of the project); the
+       preamp's own estimate is 0.52 mV at ss_hot, over the 0.35 mV line, so noise_total is
+       open there
    * - D2
      - Every-corner converter rows ran at tt alone.
      - high
      - The lock lists their corners; the converter decks run in about 3 minutes (a step that
        follows the clock, one timing chain a sampling pair).
      - cal_offset, cal_cycles, function at 4 corners x 2 samples (CI)
-     - see README
+     - converter rows run at 4 corners x 2 samples (CI): met on the schematic, open on the
+       extracted core (signoff/pending)
    * - D3
      - The first calibration after power-up samples an unsettled VCM (tau 1.5 us).
      - medium
      - vcm_gen is a compensated divider (decoupling split between VREF and VSS): VCM follows
        VREF/2 during the ramp.
      - powerup bench: vcm_settle_us at every corner (CI)
-     - met: 0 us at all four corners (powerup bench)
+     - met: 0 us at all four corners (rows vcm_settle and cal_common_mode, CI)
    * - D4
      - Trim units in weak inversion: 7.8 % unit spread, largest step up to 2.2 mV over 40 seeds.
      - high
      - Units of 0.15/5 um in moderate to strong inversion (gm/I 8-11 /V).
-     - trim bench at every corner (CI); the step of each mismatch sample at tt is not yet
-       printed
-     - nominal steps: see README; the per-sample step is open (signoff/pending)
+     - trim bench at every corner (CI); row trim_step_samples, the step of each mismatch
+       sample at tt (CI); make offset-stats (200 samples, docs/offset-stats.md)
+     - open: on the extracted core the trim bench gives no figure (signoff/pending)
    * - D5
      - The calibration's residual is one-sided, up to a whole step.
      - medium
-     - Path A adds one unit while the calibration decides (a half unit did not work, design note
-       26), so the residual lies between about -0.2 and +0.8 of a step, not within half a step.
+     - Path A adds one unit while the calibration decides; a half unit, a 0.15/10 um unit and a
+       unit split by two cascodes did not shift it (design notes 26 and 29), so the residual lies
+       between about -0.2 and +0.8 of a step, not within half a step.
      - trim bench: cal_shift_steps (CI)
      - open (signoff/pending)
