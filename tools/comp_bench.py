@@ -62,8 +62,9 @@ def comp_deltas(first=False):
     return first_deltas(settle=SETTLE if first else 40) + [0.002 / 2 ** n for n in range(6)]
 
 
-def next_deltas(start=0.002, steps=8, settle=2):
-    """After a code change: two cycles to settle, then a fine pass from the last threshold."""
+def next_deltas(start=0.002, steps=7, settle=2):
+    """After a code change: two cycles to settle, then a fine pass from the last threshold, down
+    to 31 uV."""
     return [0.0] * settle + [start / 2 ** n for n in range(steps)]
 
 
@@ -181,14 +182,21 @@ def window_end(n):
 
 
 def trim_deck(vdd):
-    """Codes 0..63 in turn in one run, and after code 27 the same code with CAL set (path A's half
-    unit), whose threshold lies within a step of it."""
+    """Codes 0..63 in turn in one run, and after code 27 the same code with CAL set (path A's
+    unit H). The carries of three bits or more, H and the code after it start their fine pass
+    from 8 mV: on the extracted core a carry step at ss_hot and the shift of H passed the 4 mV
+    that a pass from 2 mV reaches."""
     schedule, segments = Schedule(), []
     for code in range(64):
-        deltas = first_deltas() if code == 0 else next_deltas()
+        if code == 0:
+            deltas = first_deltas()
+        elif code % 8 == 0 or code == 28:
+            deltas = next_deltas(start=0.008, steps=9)
+        else:
+            deltas = next_deltas()
         segments.append((f"k{code}", deltas, schedule.add(deltas, code, 0.75)))
         if code == 27:
-            deltas = next_deltas()
+            deltas = next_deltas(start=0.008, steps=9)
             segments.append(("h27", deltas, schedule.add(deltas, 27, 0.75, cal=1)))
     half, lines = vdd / 2, []
     for tag, deltas, (first, last) in segments:
