@@ -252,25 +252,6 @@ and step as the trim rows read them.
 
 Spread of s x t0: 676 / 370 = 1.83 (plan: at most 1.45).
 
-## Second-stage run time and power-up
-
-33. **A converter run at 4 corners x 2 samples did not fit the CI budget** (each deck 10-15
-   minutes at a 0.1 ns step throughout). Fix: tools/ngstep.py holds the step to 0.1 ns while CLK
-   is high and lets it grow to 0.5 ns in the rest of the low half, the decks keep trtol 7, the two
-   gates of one sampling enable share one timing chain (sample_pair, 44 fewer transistors), and
-   RST_N and the trim inputs enter the logic without kit inverters (16 fewer). A deck then took
-   2.3-2.8 minutes alone, and an adc run 5.1-5.8 minutes in the clean-clone run (two decks side by
-   side, eight runs sharing the cores).
-34. **The calibration sampled VCM 44 mV low**, a comparator common mode of 0.700 V at tt (samp
-   bench), and after power-up VCM charged with a 1.5 us time constant. Cause: the plates' charge
-   shared onto VCM, and the divider's 75 kohm against its decoupling. Fix: vcm_gen became a
-   compensated divider with its 210 pF split between VREF and VSS, so VCM follows VREF/2 through
-   the ramp (powerup bench: settled at the end of the ramp at every corner), and the calibration's
-   common mode is 0.741 V at tt against 0.743 V for conversions.
-35. **The noise bench's skew read 1-10 ps apart from run to run** when taken as the difference of
-   two release times printed separately. Fix: the skew is one trig/targ measure, and the .noise
-   decks hold X and Y 0.1 V below VDD, where the preamp integrates.
-
 ## Calibration centring
 
 29. **A half unit for the calibration's shift cannot be had from longer or split units.** Path A's
@@ -303,4 +284,51 @@ Spread of s x t0: 676 / 370 = 1.83 (plan: at most 1.45).
    bench, tt, nominal devices). Cause: wiring capacitance from Magic's extraction of 320 fF on each
    starved node, whose device capacitance is about 170 fF, so the release came much later, and A/B
    differences of 30 % on the base leg's node (587 / 758 fF), 10 % on VC and 7 % on VBS, which
-   shift the neutral code.
+   shift the neutral code. Fix, in part: each path's cascodes in one compact block beside the
+   other's, mirrored, so that S carries 34 fF of wiring on either side and the offset at the
+   neutral code is +1.2 mV (offset bench, tt). Not fixed: the leg nodes N0..N5 still carry 42-211
+   fF of wiring, nearly all of it coupling to the gate lines and other nodes in the channels
+   between the switch rows, the leg array and the cascode blocks. A leg delivers its current to S
+   only once its node has moved by the cascode's change of VGS, with a time constant of C(N) over
+   the cascode's gm (about 8 uS a unit), so the one-unit leg takes some 10 ns where the 32-unit
+   leg takes under 1 ns: the trim's reach shrinks and the releases come later. The reset devices
+   of the small legs must sit beside their units (signoff/pending, leg_node_wiring).
+
+## Second-stage run time and power-up
+
+33. **A converter run at 4 corners x 2 samples did not fit the CI budget** (each deck 10-15
+   minutes at a 0.1 ns step throughout). Fix: tools/ngstep.py holds the step to 0.1 ns while CLK
+   is high and lets it grow to 0.5 ns in the rest of the low half, the decks keep trtol 7, the two
+   gates of one sampling enable share one timing chain (sample_pair, 44 fewer transistors), and
+   RST_N and the trim inputs enter the logic without kit inverters (16 fewer). A deck then took
+   2.3-2.8 minutes alone, and an adc run 5.1-5.8 minutes in the clean-clone run (two decks side by
+   side, eight runs sharing the cores).
+34. **The calibration sampled VCM 44 mV low**, a comparator common mode of 0.700 V at tt (samp
+   bench), and after power-up VCM charged with a 1.5 us time constant. Cause: the plates' charge
+   shared onto VCM, and the divider's 75 kohm against its decoupling. Fix: vcm_gen became a
+   compensated divider with its 210 pF split between VREF and VSS, so VCM follows VREF/2 through
+   the ramp (powerup bench: settled at the end of the ramp at every corner), and the calibration's
+   common mode is 0.741 V at tt against 0.743 V for conversions.
+35. **The noise bench's skew read 1-10 ps apart from run to run** when taken as the difference of
+   two release times printed separately. Fix: the skew is one trig/targ measure, and the .noise
+   decks hold X and Y 0.1 V below VDD, where the preamp integrates.
+## Benches on the extracted core
+
+36. **The comp and trim benches lost the threshold on the extracted core.** The comp bench found
+   DEC = 1 at 1 mV below the tracked threshold at code 63 (tt), and the trim bench's fine pass
+   from 2 mV did not reach the threshold at H (code 27 with CAL) at tt, ff_cold and ss_cold and at
+   the carry 31 to 32 at ss_hot. Cause: after a code or common-mode change the extracted core's
+   threshold keeps moving for longer than the schematic's (still moving after 14 cycles; settled
+   after 40 at tt), and H's shift and that carry step exceed 4 mV there. Fix in the benches: 40
+   cycles of settling in each comp case, and fine passes from 8 mV at the carries of three bits or
+   more, at H and at the code after it. The figures that follow are the extracted core's (README):
+   decision time 8.55-13.25 ns, and the converter's rows missed at tt (calibrated offset 2.5 LSB,
+   code error 9.7 LSB, 261 uW).
+37. **The clean-clone run took 37.7 minutes and 205 CPU-minutes** (every comparator and
+   converter row on the extracted core, the trim bench on both mismatch samples at tt as a row of
+   the project). The trim
+   runs take about 16 minutes each, and signoff started the two sample runs only after the
+   converter's, 18 minutes in. Fix: the per-sample trim row is out of CI (signoff/pending) while its
+   runs give no figure on the extracted core, the trim bench's ordinary fine pass ends at 31 uV in
+   seven steps instead of eight, and the two configurations run side by side, the drawn core's on
+   one core (tools/signoff_all.sh).
