@@ -3,9 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import klayout.db as db
-
-from devices import Block, Row, label, link, rail, route_channel
+from devices import Block, Row, link, rail, route_channel, two_pass, write_alone
 
 RAIL = 1.4
 PITCH = 0.5
@@ -135,17 +133,8 @@ def build(layout, track_counts):
 
 
 def draw(layout):
-    scratch = db.Layout()
-    _, _, counts = build(scratch, (14, 8))
-    block, pins, _ = build(layout, counts)
-    block.sheet.block = block
-    return block.sheet, pins
+    return two_pass(build, (14, 8), layout)
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    sheet, pins = draw(layout)
-    for problem in sheet.block.check():
-        print(problem)
-    label(sheet, pins)
-    sheet.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/comp_dt.gds")
+    write_alone(draw, sys.argv[1] if len(sys.argv) > 1 else "build/gds/comp_dt.gds")

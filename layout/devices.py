@@ -314,3 +314,20 @@ def label(sheet, pins):
     for net, places in pins.items():
         layer, x1, y1, x2, y2 = places[0]
         sheet.pin(layer, net, x1, y1, x2, y2)
+
+
+def two_pass(build, guess, layout):
+    """Build once in a scratch layout to measure channels and depths, then for real."""
+    _, _, measured = build(db.Layout(), guess)
+    block, pins, _ = build(layout, measured)
+    block.sheet.block = block
+    return block.sheet, pins
+
+
+def write_alone(draw, path):
+    """A block's own GDS, for a check on its own, after the block's short and spacing check."""
+    sheet, pins = draw(db.Layout())
+    for problem in sheet.block.check():
+        print(problem)
+    label(sheet, pins)
+    sheet.write(path)

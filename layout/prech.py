@@ -3,9 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import klayout.db as db
-
-from devices import Block, Row, label, link, rail, route_channel
+from devices import Block, Row, link, rail, route_channel, two_pass, write_alone
 
 RAIL = 1.4
 PITCH = 0.5
@@ -161,17 +159,8 @@ def build(layout, plan):
 
 
 def draw(layout):
-    scratch = db.Layout()
-    _, _, (counts, depths) = build(scratch, ((12, 14, 8), {}))
-    block, pins, _ = build(layout, (counts, depths))
-    block.sheet.block = block
-    return block.sheet, pins
+    return two_pass(build, ((12, 14, 8), {}), layout)
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    sheet, pins = draw(layout)
-    for problem in sheet.block.check():
-        print(problem)
-    label(sheet, pins)
-    sheet.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/prech.gds")
+    write_alone(draw, sys.argv[1] if len(sys.argv) > 1 else "build/gds/prech.gds")
