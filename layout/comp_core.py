@@ -9,10 +9,7 @@ import comp_dt
 import prech
 from devices import Block
 
-try:
-    import trim_array
-except ImportError:
-    trim_array = None
+import trim_array
 
 PORTS = ["VDD", "VSS", "IBIAS", "CLK", "INP", "INN", "T0", "T1", "T2", "T3", "T4", "T5", "CAL", "DEC"]
 COLUMN = 0.6
@@ -36,7 +33,7 @@ def edge_x(place):
     return place[1] if place[1] < 0 else place[3]
 
 
-def draw(layout, with_trim=True):
+def draw(layout):
     top = Block("comp_core", layout)
 
     bias_sheet, bias_pins = prech.draw(layout)
@@ -55,8 +52,7 @@ def draw(layout, with_trim=True):
     inner = bias_box.right + 0.8
     path_a = ["KA", "VCA"]
     path_b = ["KB", "VCB"]
-    has_trim = trim_array is not None and with_trim
-    left_nets = ["PCHY", "CLK", "IBIAS"] + path_a + (path_b if has_trim else [])
+    left_nets = ["PCHY", "CLK", "IBIAS"] + path_a + path_b
     right_nets = ["PCHX"] + path_b
     left = {net: -(inner + k * COLUMN) for k, net in enumerate(left_nets)}
     right = {net: inner + k * COLUMN for k, net in enumerate(right_nets)}
@@ -67,21 +63,16 @@ def draw(layout, with_trim=True):
 
     # trim array below, its cascode blocks centred under the precharge paths, its other pins on
     # its lower edge
-    trim_pins = {}
-    gap = {}
-    if has_trim:
-        trim_sheet, trim_pins = trim_array.draw(layout)
-        trim_box = trim_sheet.cell.dbbox()
-        trim_x = -(trim_pins["SA"][0][1] + trim_pins["SB"][0][3]) / 2
-        trim_y = bias_box.bottom - 4.4 - trim_box.top
-        top.sheet.place(trim_sheet, trim_x, trim_y)
-        trim_pins = {net: moved(places, trim_x, trim_y) for net, places in trim_pins.items()}
-        gap = {net: bias_box.bottom - 0.6 - 0.6 * k for k, net in enumerate(path_b)}
-        channel_nets = ["VSS", "VDD"] + path_a + path_b
-        channel = {net: trim_y + trim_box.bottom - 0.8 - 0.6 * k for k, net in enumerate(channel_nets)}
-        low = min(channel.values()) - 1.6
-    else:
-        low = bias_box.bottom - 1.0
+    trim_sheet, trim_pins = trim_array.draw(layout)
+    trim_box = trim_sheet.cell.dbbox()
+    trim_x = -(trim_pins["SA"][0][1] + trim_pins["SB"][0][3]) / 2
+    trim_y = bias_box.bottom - 4.4 - trim_box.top
+    top.sheet.place(trim_sheet, trim_x, trim_y)
+    trim_pins = {net: moved(places, trim_x, trim_y) for net, places in trim_pins.items()}
+    gap = {net: bias_box.bottom - 0.6 - 0.6 * k for k, net in enumerate(path_b)}
+    channel_nets = ["VSS", "VDD"] + path_a + path_b
+    channel = {net: trim_y + trim_box.bottom - 0.8 - 0.6 * k for k, net in enumerate(channel_nets)}
+    low = min(channel.values()) - 1.6
 
     pins = {}
     spans = {}
@@ -120,45 +111,39 @@ def draw(layout, with_trim=True):
     for net in path_b:
         land(net, bias_pins[net][0], right[net])
 
-    if has_trim:
-        # path B comes over to the left in the gap above the trim array
-        for net in path_b:
-            cross(net, gap[net], right[net], left[net])
+    # path B comes over to the left in the gap above the trim array
+    for net in path_b:
+        cross(net, gap[net], right[net], left[net])
 
-        # each starved node rises from its cascode block's spine on Metal5 straight to its drain
-        # stub in the precharge path, clear of the columns and channels
-        for net in ("SA", "SB"):
-            layer, x1, y1, x2, y2 = trim_pins[net][0]
-            x = (x1 + x2) / 2
-            target = bias_pins[net][0]
-            tx, ty = (target[1] + target[3]) / 2, centre_y(target)
-            top.via("Metal4", "Metal5", x, y2 - 0.3, net)
-            top.rect("Metal5", x - 0.1, y2 - 0.45, x + 0.1, ty + 0.1, net)
-            top.rect("Metal5", min(x, tx) - 0.1, ty - 0.1, max(x, tx) + 0.1, ty + 0.1, net)
-            top.via("Metal3", "Metal4", tx, ty, net)
-            top.via("Metal4", "Metal5", tx, ty, net)
+    # each starved node rises from its cascode block's spine on Metal5 straight to its drain
+    # stub in the precharge path, clear of the columns and channels
+    for net in ("SA", "SB"):
+        layer, x1, y1, x2, y2 = trim_pins[net][0]
+        x = (x1 + x2) / 2
+        target = bias_pins[net][0]
+        tx, ty = (target[1] + target[3]) / 2, centre_y(target)
+        top.via("Metal4", "Metal5", x, y2 - 0.3, net)
+        top.rect("Metal5", x - 0.1, y2 - 0.45, x + 0.1, ty + 0.1, net)
+        top.rect("Metal5", min(x, tx) - 0.1, ty - 0.1, max(x, tx) + 0.1, ty + 0.1, net)
+        top.via("Metal3", "Metal4", tx, ty, net)
+        top.via("Metal4", "Metal5", tx, ty, net)
 
-        # the trim array's pins go down on Metal2 to a channel below it
-        for net, y in channel.items():
-            layer, x1, y1, x2, y2 = trim_pins[net][0]
-            x = (x1 + x2) / 2
-            top.rect("Metal2", x - 0.1, y - 0.1, x + 0.1, y1 + 0.4, net)
-            top.via("Metal2", "Metal3", x, y, net)
-            target = -power[net] if net in power else left[net]
-            top.rect("Metal3", target - 0.1, y - 0.1, x + 0.1, y + 0.1, net)
-            top.via("Metal3", "Metal4", target, y, net)
-            if net not in power:
-                column(net, target, y)
-        for net in ("T0", "T1", "T2", "T3", "T4", "T5", "CAL"):
-            layer, x1, y1, x2, y2 = trim_pins[net][0]
-            x = (x1 + x2) / 2
-            top.rect("Metal2", x - 0.1, low, x + 0.1, y1 + 0.4, net)
-            pins[net] = [("Metal2", x - 0.1, low, x + 0.1, low + 0.8)]
-    else:
-        for net, x in list(left.items()) + list(right.items()):
-            if net in path_a + path_b:
-                column(net, x, low + 0.5)
-                pins[net] = [("Metal4", x - 0.1, low + 0.1, x + 0.1, low + 0.9)]
+    # the trim array's pins go down on Metal2 to a channel below it
+    for net, y in channel.items():
+        layer, x1, y1, x2, y2 = trim_pins[net][0]
+        x = (x1 + x2) / 2
+        top.rect("Metal2", x - 0.1, y - 0.1, x + 0.1, y1 + 0.4, net)
+        top.via("Metal2", "Metal3", x, y, net)
+        target = -power[net] if net in power else left[net]
+        top.rect("Metal3", target - 0.1, y - 0.1, x + 0.1, y + 0.1, net)
+        top.via("Metal3", "Metal4", target, y, net)
+        if net not in power:
+            column(net, target, y)
+    for net in ("T0", "T1", "T2", "T3", "T4", "T5", "CAL"):
+        layer, x1, y1, x2, y2 = trim_pins[net][0]
+        x = (x1 + x2) / 2
+        top.rect("Metal2", x - 0.1, low, x + 0.1, y1 + 0.4, net)
+        pins[net] = [("Metal2", x - 0.1, low, x + 0.1, low + 0.8)]
     for (net, x), ys in spans.items():
         top.rect("Metal4", x - 0.1, min(ys) - 0.1, x + 0.1, max(ys) + 0.1, net)
 
@@ -177,7 +162,7 @@ def draw(layout, with_trim=True):
     for net in ("VSS", "VDD"):
         for side in (-1, 1):
             x = side * power[net]
-            bottom = low if side < 0 or not has_trim else bias_box.bottom - 0.5
+            bottom = low if side < 0 else bias_box.bottom - 0.5
             top.rect("Metal4", x - POWER / 2, bottom, x + POWER / 2, high, net)
         for layer, x1, y1, x2, y2 in bias_pins[net] + dt_pins[net]:
             for side in (-1, 1):
@@ -196,9 +181,7 @@ def draw(layout, with_trim=True):
 
 if __name__ == "__main__":
     layout = db.Layout()
-    with_trim = "--no-trim" not in sys.argv
-    args = [a for a in sys.argv[1:] if not a.startswith("--")]
-    top, pins = draw(layout, with_trim)
+    top, pins = draw(layout)
     for problem in top.check():
         print(problem)
-    top.sheet.write(args[0] if args else "build/gds/comp_core.gds")
+    top.sheet.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/comp_core.gds")
