@@ -27,15 +27,16 @@ margin is lost.
      - high
      - Path A's fixed code at the harmonic centre of path B's end currents (27, the neutral code).
      - trim bench, trim_range_neg and trim_range_pos at every corner (CI); zero_code printed
-     - met
+     - met on the schematic (zero code 27 at every corner); open on the extracted core, where
+       the zero code moved to 32-38 and the positive reach is 16.8 mV at tt
    * - R2
      - The trim gain moves 1.8x between ss_hot and ff_cold, so the step misses 1.5 mV.
      - high
      - Starving current from a weak-inversion ratio over rppd, NMOS-gate starved node, MIM on X
        and Y, cascoded drain nodes under the trip (design notes 20-25).
      - trim bench, trim_step at every corner (CI); s and t0 per corner printed
-     - open: schematic 2.00 mV at ss_hot (attempts 1-5, design notes 20-28); no figure on the
-       extracted core (signoff/pending)
+     - open: schematic 2.00 mV at ss_hot (attempts 1-5, design notes 20-28); extracted core
+       4.0-6.0 mV (signoff/pending)
    * - R3
      - A tail chain timed just before the release comes after both releases at ss_hot.
      - high
@@ -47,13 +48,14 @@ margin is lost.
      - high
      - Foot at ground; the steered legs keep every drain node near VBS or VDD, none at 0 V.
      - trim bench, monotonic offset table at every corner (CI)
-     - met on the schematic (monotonic at every corner)
+     - met on the schematic (monotonic at every corner); the extracted core is not monotonic,
+       from its leg nodes' wiring (design notes 32)
    * - R5
      - 4 fF at 1 uA gives 2 mV rms of release jitter.
      - medium
      - Q_s above 0.12 pC a path; the path's own bias devices are quiet (see D1).
      - noise bench, noise.jitter_mv at every corner (CI, estimate)
-     - met: 0.18-0.29 mV on the schematic, 0.26 mV at tt on the extracted core (estimates)
+     - met: 0.04-0.34 mV on the extracted core, 0.25 mV at tt on the schematic (estimates)
    * - R6
      - The SNDR budget added up to 56.9 dB.
      - medium
@@ -78,7 +80,7 @@ margin is lost.
      - medium
      - comp_core first in every deck; ``make seed-scan`` after every change of devices.
      - cal_seed (CI); docs/seed-scan.md
-     - met with seed 5 on the extracted core too (sample 50001 before calibration: -18.6 mV at
+     - met with seed 5 on the extracted core too (sample 50001 before calibration: -16.6 mV at
        tt, CI); the scan itself ran on the schematic and has not been repeated on the extracted
        core, whose devices are renumbered (signoff/pending)
    * - R10
@@ -86,7 +88,7 @@ margin is lost.
      - medium
      - Input pair VGS within 0.5 V at ss_cold; comparator CM 0.70 and 0.80 V in the comp bench.
      - comp bench, decision_time at both CMs, every corner (CI)
-     - met on the schematic (5.47-6.52 ns); open on the extracted core (8.81 ns at tt)
+     - met on the schematic (5.47-6.52 ns); open on the extracted core (8.55-13.25 ns)
    * - C1
      - A 1 mV step about 0 V meets a threshold that the trim moved by 30 mV.
      - high
@@ -99,9 +101,9 @@ margin is lost.
      - Each path's bias is heavily decoupled (5 pF on VBS, 20 pF on VC) and its mirror is long;
        Q_s above 0.12 pC.
      - noise bench: noise.jitter_mv, noise.comp_mv at every corner (CI, estimates)
-     - jitter met (0.18-0.29 mV, rows noise_jitter and noise_total of the project); the
-       preamp's own estimate is 0.52 mV at ss_hot, over the 0.35 mV line, so noise_total is
-       open there
+     - met on the extracted core: jitter 0.04-0.34 mV, total 0.19-0.48 mV (rows noise_jitter
+       and noise_total of the project, estimates); the ss_hot figures are far below the other
+       corners' and not yet explained
    * - D2
      - Every-corner converter rows ran at tt alone.
      - high
@@ -123,7 +125,8 @@ margin is lost.
      - Units of 0.15/5 um in moderate to strong inversion (gm/I 8-11 /V).
      - trim bench at every corner (CI); row trim_step_samples, the step of each mismatch
        sample at tt (CI); make offset-stats (200 samples, docs/offset-stats.md)
-     - open: on the extracted core the trim bench gives no figure (signoff/pending)
+     - open: the nominal step on the extracted core is 4.0-6.0 mV; the per-sample row is out of
+       CI for its run time (signoff/pending)
    * - D5
      - The calibration's residual is one-sided, up to a whole step.
      - medium
