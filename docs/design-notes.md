@@ -322,8 +322,9 @@ Spread of s x t0: 676 / 370 = 1.83 (plan: at most 1.45).
    after 40 at tt), and H's shift and that carry step exceed 4 mV there. Fix in the benches: 40
    cycles of settling in each comp case, and fine passes from 8 mV at the carries of three bits or
    more, at H and at the code after it. The figures that follow are the extracted core's (README):
-   decision time 8.55-13.25 ns, and the converter's rows missed at tt (calibrated offset 2.5 LSB,
-   code error 9.7 LSB, 261 uW).
+   trim reach +16.8 / -25.2 mV at tt with the zero code at 36 and steps of up to 4.0 mV (6.0 mV at
+   ff_cold, not monotonic), decision time 8.55-13.25 ns, and the converter's rows missed at tt
+   (calibrated offset 2.5 LSB, code error 9.7 LSB, 261 uW).
 37. **The clean-clone run took 37.7 minutes and 205 CPU-minutes** (every comparator and
    converter row on the extracted core, the trim bench on both mismatch samples at tt as a row of
    the project). The trim
