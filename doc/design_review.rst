@@ -102,8 +102,8 @@ margin is lost.
        Q_s above 0.12 pC.
      - noise bench: noise.jitter_mv, noise.comp_mv at every corner (CI, estimates)
      - met on the extracted core: jitter 0.04-0.34 mV, total 0.19-0.48 mV (rows noise_jitter
-       and noise_total of the project, estimates); the ss_hot figures are far below the other
-       corners' and not yet explained
+       and noise_total of the project, estimates); at ss_hot the bench's own trim gain reads
+       0.018 mV/ps against the trim bench's 0.109, so the ss_hot figures there are too low
    * - D2
      - Every-corner converter rows ran at tt alone.
      - high

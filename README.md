@@ -78,8 +78,9 @@ comparator rows run nominal devices at the four locked corners: tt 1.2 V 27 C, s
 The noise rows are .noise estimates (tools/noise_bench.py): the preamp's and latch's noise
 referred to the input over the integration, and the skew noise of both precharge paths from
 100 kHz up times the trim gain measured in a short transient. Their extracted ss_hot figures
-(jitter 0.044 mV) are far below the other corners' and the schematic's, and the cause has not been
-looked into. At ff_cold the extracted core draws 350-365 uW (schematic 270-276 uW); the power
+(jitter 0.044 mV) are not reliable: there the noise bench's short transient reads a trim gain of
+0.018 mV/ps where the trim bench reads 0.109 mV/ps (the extracted trim is not monotonic), and with
+the trim bench's gain the release jitter (2.43 ps rms) would be 0.27 mV. At ff_cold the extracted core draws 350-365 uW (schematic 270-276 uW); the power
 row holds at tt alone.
 
 Drawn core (signoff/comp_core.toml, extracted): DRC 0 errors in the kit's KLayout deck, LVS match
