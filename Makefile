@@ -71,7 +71,7 @@ offset-stats: layout
 	signoff sim $(CONFIG) offset --corner tt --samples $(SAMPLES) --seed $(SEED) --out build/offset-stats -j $(JOBS)
 	$(PYTHON) tools/offset_stats.py build/offset-stats --samples $(SAMPLES) --reach-mv $(REACH_MV) --seed $(SEED) --jobs $(JOBS) --commit $(COMMIT) --record docs/offset-stats.md
 
-crossings:
+crossings: layout
 	signoff sim tools/crossings.toml offset comp samp powerup --corner $(CROSSINGS) --out build/crossings -j $(JOBS)
 
 layout-rules: build/gds/comp_core.gds
