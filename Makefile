@@ -64,7 +64,7 @@ test: setup cosim
 signoff: setup cosim layout layout-rules
 	tools/signoff_all.sh $(SEED)
 
-seed-scan: setup
+seed-scan: setup layout
 	$(PYTHON) tools/seed_scan.py > build/seed.txt && cp build/seed.txt signoff/seed
 
 offset-stats: layout
