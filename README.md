@@ -142,19 +142,19 @@ signoff bench, the logic flow). The two planted faults are caught: an input-pair
 and vcm_gen's upper MOS capacitor with gate and channel swapped (vcm_settle at every corner).
 
 The clean-clone run of .ci/run (tests, the layout and its extraction, then both configurations
-side by side) took 36.1 minutes and 242 CPU-minutes on 8 cores (`time`), over the aim of 30
-minutes and about 200 CPU-minutes (signoff/pending, ci_length). Each run of a bench in it, as
-the shared cores let it run:
+side by side) at commit 2c3ae0f took 32.3 minutes and 220 CPU-minutes on 8 cores (`time`), over
+the aim of 30 minutes and about 200 CPU-minutes (signoff/pending, ci_length). Each run of a bench
+in it, as the shared cores let it run:
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| trim (arnica) | 4 corners | 25-27 |
-| adc (arnica) | 4 corners x 2 samples, two decks side by side | 8-10 |
-| comp (arnica) | 4 corners | 6-7 |
-| comp (comp_core, one core) | 4 corners | 6-13 |
-| noise (arnica) | 4 corners | 1.5 |
-| powerup (arnica) | 4 corners, and 4 more under the planted vcm_gen fault | 1.3 |
-| make test | 166 tests | 0.7 |
+| trim (arnica) | 4 corners | 22-25 |
+| adc (arnica) | 4 corners x 2 samples, two decks side by side | 6.7-8.2 |
+| comp (arnica) | 4 corners | 5.6-6.8 |
+| comp (comp_core, one core) | 4 corners | 5.9-12.9 |
+| noise (arnica) | 4 corners | 1.4-1.7 |
+| powerup (arnica) | 4 corners, and 4 more under the planted vcm_gen fault | 1.1-1.2 |
+| make test | 166 tests | 0.9 |
 | DRC, LVS and extraction of comp_core | | under 1 |
 
 The run's fixed mismatch seed is in signoff/seed (chosen by `make seed-scan` on the schematic,
