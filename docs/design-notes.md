@@ -332,4 +332,5 @@ Spread of s x t0: 676 / 370 = 1.83 (plan: at most 1.45).
    converter's, 18 minutes in. Fix: the per-sample trim row is out of CI (signoff/pending) while its
    runs give no figure on the extracted core, the trim bench's ordinary fine pass ends at 31 uV in
    seven steps instead of eight, and the two configurations run side by side, the drawn core's on
-   one core (tools/signoff_all.sh).
+   one core (tools/signoff_all.sh). The closing clean-clone run took 32.3 minutes and 220
+   CPU-minutes, still over the aim (signoff/pending, ci_length).
