@@ -23,15 +23,16 @@ XMPB VCB VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=8
 XTC VDD VSS CLK TAILB TAIL tail_clk
 
 * precharge release, shared by both paths so that its jitter is common to them: PREB falls on
-* about 2 uA of the starving current's law into 3 fF, so PRE rises about 1 ns after CLK, and
+* about 20 uA of the starving current's law into 30 fF, so PRE rises about 1 ns after CLK, and
 * later where the legs settle later; three inverters give it a sharp edge, because while PRE rises
 * slowly the path with more current starts to fall first
 XPE1 VBE VBP VDD VDD sg13_lv_pmos w=4u l=4u ng=2
 XPE2 VBE VBE VSS VSS sg13_lv_nmos w=1u l=2u
 XPD1P PREB CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XPD1N PREB CLK PS VSS sg13_lv_nmos w=0.5u l=0.13u
-XPD1S PS VBE VSS VSS sg13_lv_nmos w=1u l=2u
-XPDC VSS PREB VSS VSS sg13_lv_nmos w=0.3u l=0.3u
+XPD1S PS VBE VSS VSS sg13_lv_nmos w=10u l=2u ng=5
+* the timing capacitor ten times the node's wiring: with 3 fF the drawn node's 9 fF put PRE 2.7 ns late
+XPDC VSS PREB VSS VSS sg13_lv_nmos w=1.9u l=1.9u
 XPD2P PR2 PREB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XPD2N PR2 PREB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPD3P PR3 PR2 VDD VDD sg13_lv_pmos w=1.5u l=0.13u

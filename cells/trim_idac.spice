@@ -20,59 +20,53 @@ XSB D VC NB VSS sg13_lv_nmos w=31.5u l=1u ng=210
 * centred residual (a half unit, made as a split or as a series pair, did not reach D during the
 * release). A set bit puts VC on the leg's cascode through a transmission gate (a PMOS alone
 * passed VC to the 32-unit cascode in some 10 ns at ff_cold), and the cascode carries the leg from
-* D. A clear bit grounds the cascode's gate and hands the leg to VDD, so its drain node never pulls
-* on D. Leg gates stay on VBS, because switching the gates of long-L units drew up to 0.5 pC from
-* VBS at each code change. Each leg with its switches is 2^k fingers of one unit, and the
-* junctions are given a unit at a time, as the array of unit devices has them.
+* D. A clear bit grounds the cascode's gate and hands the leg to VDD through an NMOS, so its drain
+* node never pulls on D. No PMOS clamp: its well kept the reset away from the leg's node, whose
+* wiring then slowed the small legs. Leg gates stay on VBS, because switching the gates of long-L
+* units drew up to 0.5 pC from VBS at each code change. Each leg with its switches is 2^k fingers
+* of one unit, and the junctions are given a unit at a time, as the array of unit devices has them.
 XL0 N0 VBS K VSS sg13_lv_nmos w=0.15u l=5u ng=1 as=0.0285p ad=0.0285p ps=0.53u pd=0.53u
 XS0 D G0 N0 VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.0285p ad=0.0285p ps=0.53u pd=0.53u
 XGN0 G0 T0 VC VSS sg13_lv_nmos w=0.15u l=0.13u
 XGP0 G0 T0B VC VDD sg13_lv_pmos w=0.15u l=0.13u
 XGD0 G0 T0B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XR0 VDD T0B N0 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0285p ad=0.0285p ps=0.53u pd=0.53u
-XRP0 VDD T0 N0 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0285p ad=0.0285p ps=0.53u pd=0.53u
 XL1 N1 VBS K VSS sg13_lv_nmos w=0.3u l=5u ng=2 as=0.057p ad=0.057p ps=1.06u pd=1.06u
 XS1 D G1 N1 VSS sg13_lv_nmos w=0.3u l=1u ng=2 as=0.057p ad=0.057p ps=1.06u pd=1.06u
 XGN1 G1 T1 VC VSS sg13_lv_nmos w=0.15u l=0.13u
 XGP1 G1 T1B VC VDD sg13_lv_pmos w=0.15u l=0.13u
 XGD1 G1 T1B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XR1 VDD T1B N1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.057p ad=0.057p ps=1.06u pd=1.06u
-XRP1 VDD T1 N1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.057p ad=0.057p ps=1.06u pd=1.06u
 XL2 N2 VBS K VSS sg13_lv_nmos w=0.6u l=5u ng=4 as=0.114p ad=0.114p ps=2.12u pd=2.12u
 XS2 D G2 N2 VSS sg13_lv_nmos w=0.6u l=1u ng=4 as=0.114p ad=0.114p ps=2.12u pd=2.12u
 XGN2 G2 T2 VC VSS sg13_lv_nmos w=0.15u l=0.13u
 XGP2 G2 T2B VC VDD sg13_lv_pmos w=0.15u l=0.13u
 XGD2 G2 T2B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XR2 VDD T2B N2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.114p ad=0.114p ps=2.12u pd=2.12u
-XRP2 VDD T2 N2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.114p ad=0.114p ps=2.12u pd=2.12u
 XL3 N3 VBS K VSS sg13_lv_nmos w=1.2u l=5u ng=8 as=0.228p ad=0.228p ps=4.24u pd=4.24u
 XS3 D G3 N3 VSS sg13_lv_nmos w=1.2u l=1u ng=8 as=0.228p ad=0.228p ps=4.24u pd=4.24u
 XGN3 G3 T3 VC VSS sg13_lv_nmos w=0.3u l=0.13u
 XGP3 G3 T3B VC VDD sg13_lv_pmos w=0.3u l=0.13u
 XGD3 G3 T3B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XR3 VDD T3B N3 VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.228p ad=0.228p ps=4.24u pd=4.24u
-XRP3 VDD T3 N3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.228p ad=0.228p ps=4.24u pd=4.24u
 XL4 N4 VBS K VSS sg13_lv_nmos w=2.4u l=5u ng=16 as=0.456p ad=0.456p ps=8.48u pd=8.48u
 XS4 D G4 N4 VSS sg13_lv_nmos w=2.4u l=1u ng=16 as=0.456p ad=0.456p ps=8.48u pd=8.48u
 XGN4 G4 T4 VC VSS sg13_lv_nmos w=0.6u l=0.13u
 XGP4 G4 T4B VC VDD sg13_lv_pmos w=0.6u l=0.13u
 XGD4 G4 T4B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XR4 VDD T4B N4 VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.456p ad=0.456p ps=8.48u pd=8.48u
-XRP4 VDD T4 N4 VDD sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.456p ad=0.456p ps=8.48u pd=8.48u
 XL5 N5 VBS K VSS sg13_lv_nmos w=4.8u l=5u ng=32 as=0.912p ad=0.912p ps=16.96u pd=16.96u
 XS5 D G5 N5 VSS sg13_lv_nmos w=4.8u l=1u ng=32 as=0.912p ad=0.912p ps=16.96u pd=16.96u
 XGN5 G5 T5 VC VSS sg13_lv_nmos w=1.2u l=0.13u
 XGP5 G5 T5B VC VDD sg13_lv_pmos w=1.2u l=0.13u
 XGD5 G5 T5B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XR5 VDD T5B N5 VSS sg13_lv_nmos w=4.8u l=0.13u ng=32 as=0.912p ad=0.912p ps=16.96u pd=16.96u
-XRP5 VDD T5 N5 VDD sg13_lv_pmos w=4.8u l=0.13u ng=32 as=0.912p ad=0.912p ps=16.96u pd=16.96u
 XLH NH VBS K VSS sg13_lv_nmos w=0.15u l=5u ng=1 as=0.0285p ad=0.0285p ps=0.53u pd=0.53u
 XSH D GH NH VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.0285p ad=0.0285p ps=0.53u pd=0.53u
 XGNH GH H VC VSS sg13_lv_nmos w=0.15u l=0.13u
 XGPH GH HB VC VDD sg13_lv_pmos w=0.15u l=0.13u
 XGDH GH HB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XRH VDD HB NH VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0285p ad=0.0285p ps=0.53u pd=0.53u
-XRPH VDD H NH VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0285p ad=0.0285p ps=0.53u pd=0.53u
 
 * code inverters
 XI0P T0B T0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u

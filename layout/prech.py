@@ -15,8 +15,8 @@ def paths_n(row):
     row.pair(2, 0.13, 1, ("PCHY", "SA", "VSS"), ("PCHX", "SB", "VSS"))
     row.pair(10, 0.13, 5, ("KA", "CLK", "VSS"), ("KB", "CLK", "VSS"))
     x = row.cursor
-    for w, l, ng, nets in ((1, 2, 1, ("VBE", "VBE", "VSS")), (1, 2, 1, ("PS", "VBE", "VSS")),
-                           (0.5, 0.13, 1, ("PREB", "CLK", "PS")), (0.3, 0.3, 1, ("VSS", "PREB", "VSS")),
+    for w, l, ng, nets in ((1, 2, 1, ("VBE", "VBE", "VSS")), (10, 2, 5, ("PS", "VBE", "VSS")),
+                           (0.5, 0.13, 1, ("PREB", "CLK", "PS")), (1.9, 1.9, 1, ("VSS", "PREB", "VSS")),
                            (0.3, 0.13, 1, ("PR2", "PREB", "VSS")), (0.8, 0.13, 1, ("PR3", "PR2", "VSS")),
                            (3, 0.13, 2, ("PRE", "PR3", "VSS"))):
         mos = row.single(x, w, l, ng, nets)

@@ -396,10 +396,12 @@ def via3(s, x, y):
 def cascode_rows():
     """Strips of each row of one DAC's cascode block, bottom up: a leg name for a source strip,
     D for a drain strip. A finger lies between two strips and belongs to the leg of its source
-    strip; each row starts at strip position shift, in finger pitches."""
-    rows = [(1, ["0", "D"] + ["5", "D"] * 16 + ["H"]),
-            (0, ["D"] + ["4", "D"] * 8 + ["3", "D"] * 4 + ["2", "D"] * 2 + ["1", "D"] + ["B", "D"] * 3)]
-    rows += [(0, ["D"] + ["B", "D"] * 17)] * 6
+    strip; each row starts at strip position shift, in finger pitches. The one- and two-unit legs
+    end their rows beside the spine, which faces the array's centre."""
+    rows = [(0, ["D"] + ["5", "D"] * 16 + ["H"]),
+            (0, ["D"] + ["4", "D"] * 8 + ["3", "D"] * 4 + ["2", "D"] * 2 + ["1", "D"] + ["B", "D"] * 2 + ["0"]),
+            (0, ["D"] + ["B", "D"] * 18)]
+    rows += [(0, ["D"] + ["B", "D"] * 17)] * 5
     return rows
 
 
@@ -423,9 +425,13 @@ class CascodeBlock:
     FIRST = 1.3
     # (row, leg): source strip and finger of the exit wires; the base leg shares one pair of
     # wires through all its rows
-    EXITS = {(0, "0"): (0, 0), (0, "5"): (16, 16), (0, "H"): (34, 33), (1, "4"): (7, 7),
-             (1, "3"): (19, 19), (1, "2"): (25, 25), (1, "1"): (29, 28)}
-    BASE_EXIT = (33, 32)
+    EXITS = {(0, "5"): (11, 11), (0, "H"): (33, 32), (1, "4"): (7, 7), (1, "3"): (19, 19),
+             (1, "2"): (25, 25), (1, "1"): (29, 29), (1, "0"): (35, 34)}
+    BASE_EXIT = (31, 30)
+    # reset of each leg above the rows: width, fingers, and the source strip that its node rises
+    # from; its gate line rises from the lower edge at the nearest x clear of the other wires
+    RESETS = {"4": (2.4, 2, (1, 7)), "5": (4.8, 4, (0, 11)), "3": (1.2, 1, (1, 19)), "2": (0.6, 1, (1, 25)),
+              "1": (0.3, 1, (1, 29)), "H": (0.15, 1, (0, 33)), "0": (0.15, 1, (1, 35))}
 
     def __init__(self, layout):
         self.s = Sheet("cascode_block", layout)
@@ -434,7 +440,7 @@ class CascodeBlock:
         want = {leg: n for leg, n in expected_units(cascodes=True).items()}
         if units != want:
             raise ValueError(f"cascode rows hold {units}, trim_idac has {want}")
-        self.exits = {}
+        self.exits, self.exits_extra = {}, {}
         for r, (shift, strips) in enumerate(self.rows):
             for leg in set(strips) - {"D"}:
                 strip, finger = self.EXITS.get((r, leg), self.BASE_EXIT if leg == "B" else (None, None))
@@ -446,8 +452,10 @@ class CascodeBlock:
         length = max(shift * self.PITCH + (len(strips) - 1) * self.PITCH + 0.3 for shift, strips in self.rows)
         self.spine = length + 1.0
         self.width = self.spine + 0.3
-        self.height = self.FIRST + (len(self.rows) // 2 - 1) * self.PAIR + 0.8 + 1.2 + 0.4
+        self.band = self.FIRST + (len(self.rows) // 2 - 1) * self.PAIR + 0.8 + 1.2 + 0.4
+        self.height = self.band + 0.85 + 1.2 + 1.05 + 0.4
         self.draw()
+        self.draw_resets()
 
     def row_y(self, r):
         return self.FIRST + (r // 2) * self.PAIR + (0.8 if r % 2 else 0.0)
@@ -517,9 +525,89 @@ class CascodeBlock:
         buses = [self.ry(r, -0.25) for r in range(0, len(self.rows), 2)]
         s.rect("Metal4", self.spine - 0.1, min(buses) - 0.145, self.spine + 0.1, self.height)
 
+    def draw_resets(self):
+        """One NMOS a leg from VDD to the leg's node, gate down, node strips up on Metal3 to the
+        node's source strip, VDD strips up to a Metal1 rail."""
+        s = self.s
+        y0 = self.band + 0.85
+        cy = y0 - 0.4
+        rail = y0 + 1.95
+        taken = [x for x, _ in self.exits.values()]
+        nodes = {}
+        for leg, (w, ng, (r, strip)) in self.RESETS.items():
+            shift, strips = self.rows[r]
+            if strips[strip] != leg:
+                raise ValueError(f"reset of leg {leg} rises from a strip of leg {strips[strip]}")
+            nodes[leg] = shift * self.PITCH + 0.15 + self.PITCH * strip
+        taken += list(nodes.values())
+
+        def clear(x):
+            return all(abs(x - other) > 0.7 for other in taken)
+
+        for leg, (w, ng, (r, strip)) in self.RESETS.items():
+            x_node = nodes[leg]
+            x_tb = next(x for k in range(1, 40) for x in (x_node + 0.72 * k, x_node - 0.72 * k) if clear(x))
+            taken.append(x_tb)
+            g = Geometry(s, "nmos", w, "0.13u", ng)
+            x = x_node - (g.strips[1][0] + g.strips[1][1]) / 2
+            s.pcell("nmos", x, y0, **g.params)
+
+            # gate bar below, its line on metal2 to the rising metal3
+            fx1, fx2 = x + g.fingers[0][0], x + g.fingers[-1][1]
+            gx = (fx1 + fx2) / 2
+            for f in g.fingers:
+                s.rect("GatPoly", x + f[0], y0 - 0.55, x + f[1], y0)
+            s.rect("GatPoly", min(fx1, gx - 0.15), y0 - 0.55, max(fx2, gx + 0.15), y0 - 0.25)
+            poly_contact(s, gx, cy)
+            s.rect("Metal1", gx - 0.2, cy - 0.15, gx + 0.2, cy + 0.15)
+            via1(s, gx, cy)
+            s.rect("Metal2", min(gx, x_tb) - 0.1, cy - 0.1, max(gx, x_tb) + 0.1, cy + 0.1)
+            via2(s, x_tb, cy)
+            s.rect("Metal3", x_tb - 0.1, 0.05, x_tb + 0.1, cy + 0.1)
+            via2(s, x_tb, 0.15)
+            s.rect("Metal2", x_tb - 0.1, 0.005, x_tb + 0.1, 0.72)
+
+            # node strips joined on metal2, VDD strips to the rail
+            strips_up = []
+            for i, strip_box in enumerate(g.strips):
+                sx = x + (strip_box[0] + strip_box[1]) / 2
+                top = y0 + strip_box[3]
+                if i % 2:
+                    vy = top + 0.2
+                    s.rect("Metal1", sx - 0.105, top - 0.1, sx + 0.105, vy + 0.145)
+                    via1(s, sx, vy, "v")
+                    strips_up.append((sx, vy))
+                else:
+                    s.rect("Metal1", sx - 0.08, top - 0.1, sx + 0.08, rail + 0.3)
+            vy = strips_up[0][1]
+            if len(strips_up) > 1:
+                s.rect("Metal2", strips_up[0][0] - 0.1, vy - 0.1, strips_up[-1][0] + 0.1, vy + 0.1)
+            via2(s, x_node, vy)
+            s.rect("Metal2", x_node - 0.1, vy - 0.4, x_node + 0.1, vy + 0.4)
+            bus = self.ry(r, 1.1)
+            if r == 0 and strip != self.EXITS[(0, leg)][0]:
+                via1(s, x_node, bus)
+                s.rect("Metal2", x_node - 0.1, bus - 0.4, x_node + 0.1, bus + 0.4)
+            if r == 0:
+                via2(s, x_node, bus)
+            s.rect("Metal3", x_node - 0.1, bus - 0.1, x_node + 0.1, vy + 0.1)
+            self.exits_extra[f"T{leg}B"] = x_tb
+
+        xs = list(nodes.values())
+        s.rect("Metal1", min(xs) - 1.0, rail, max(xs) + 0.2, rail + 0.3)
+        middle = (min(xs) + max(xs)) / 2
+        x = next(x for k in range(0, 80) for x in (middle + 0.36 * k, middle - 0.36 * k) if clear(x))
+        via1(s, x, rail + 0.15)
+        via2(s, x, rail + 0.15)
+        s.rect("Metal2", x - 0.1, rail - 0.25, x + 0.1, rail + 0.55)
+        s.rect("Metal3", x - 0.1, 0.05, x + 0.1, rail + 0.25)
+        via2(s, x, 0.15)
+        s.rect("Metal2", x - 0.1, 0.005, x + 0.1, 0.72)
+        self.exits_extra["VDD"] = x
+
     def nets(self, dac):
         """Exit x positions in the block's own coordinates by net."""
-        found = {}
+        found = {net if net == "VDD" else f"{dac}.{net}": x for net, x in self.exits_extra.items()}
         for (kind, leg), (x, _) in self.exits.items():
             if leg == "B":
                 net = f"VC{dac}" if kind == "G" else f"{dac}.NB"
@@ -592,18 +680,13 @@ class DeviceRow:
 
 def slice_devices(nrow, prow, dac, leg, code):
     p = f"{dac}."
-    t, tb, g, n, vc = code, f"{p}T{leg}B", f"{p}G{leg}", f"{p}N{leg}", f"VC{dac}"
-    reset = 0.15 * units_of(leg)
-    # the 4.8 um reset pair of the 32-unit leg in four fingers, as tall as the largest switch
-    ng = 4 if reset > 1.2 else 1
+    t, tb, g, vc = code, f"{p}T{leg}B", f"{p}G{leg}", f"VC{dac}"
     start = max(nrow.cursor, prow.cursor)
     nrow.cursor = prow.cursor = start
     nrow.add(switch_width(leg), 1, g, t, vc)
     nrow.add(0.15, 1, g, tb, "VSS")
-    nrow.add(reset, ng, "VDD", tb, n)
     nrow.add(0.15, 1, tb, t, "VSS")
     prow.add(switch_width(leg), 1, g, tb, vc)
-    prow.add(reset, ng, "VDD", t, n)
     prow.add(0.3, 1, tb, t, "VDD")
     end = max(nrow.cursor, prow.cursor)
     nrow.cursor = prow.cursor = end
@@ -669,7 +752,7 @@ class BigDevice:
 def draw(layout):
     s = Sheet("trim_array", layout)
     plan = Plan(s)
-    names = ("pins", "gn", "gp", "p", "c", "mid", "top")
+    names = ("pins", "gn", "gp", "p", "c", "mid", "top", "blocks")
     ch = {name: Channel(name) for name in names}
 
     legs = LegArray(s, leg_array_plan(), 0.0)
@@ -709,8 +792,7 @@ def draw(layout):
     spine_x = {"A": axis - 1.0, "B": axis + 1.0}
     exits = {dac: {net: block_x[dac] + (x if dac == "A" else -x) for net, x in block.nets(dac).items()} for dac in "AB"}
     clear = [x for found in exits.values() for x in found.values()]
-    lanes = [legs.reserved(c)[1] for c in range(legs.columns) if legs.reserved(c)[0] not in taken
-             and all(abs(legs.reserved(c)[1] + k * 0.42 - x) > 0.45 for x in clear for k in (-1, 1))]
+    lanes = [legs.reserved(c)[1] for c in range(legs.columns) if legs.reserved(c)[0] not in taken]
     feeds = []
     for dac, leg, code in slices:
         slice_devices(nrow, prow, dac, leg, code)
@@ -734,20 +816,40 @@ def draw(layout):
         if code not in ("VDD", "VSS"):
             plan.span(fx + 0.5, [ch["gn"], ch["gp"]], code, end=0.0)
             pins.append((code, fx + 0.5))
-        # the node and the gate line of a slice keep a free lane between them, because their
-        # coupling over the height of the arrays was half of the node's wiring capacitance
-        plan.span(lane - 0.42, [ch["pins"], ch["p"], ch["top"]], f"{p}N{leg}")
+        # the reset's gate line and the cascode's gate line rise to the cascode block
+        plan.span(lane - 0.42, [ch["p"], ch["top"]], f"{p}T{leg}B")
         plan.span(lane + 0.42, [ch["pins"], ch["p"], ch["top"]], f"{p}G{leg}")
 
     # cascode blocks above the leg array, mirrored about its centre, their spines together
+    # the blocks' exits drop into a channel of their own; each net comes up to it from the array's
+    # channel on a lane that no column uses, so that no drop from a block meets a rise
     blocks = Mark()
     for dac in "AB":
         for net, x in exits[dac].items():
-            plan.drop(x, (blocks, 0.15), ch["top"], net)
+            plan.drop(x, (blocks, 0.15), ch["blocks"], net)
+    used = [x + k * 0.42 for *_, x in feeds for k in (-1, 0, 1)] + list(taken)
+    free = [x for c in range(legs.columns) for x in legs.reserved(c)
+            if all(abs(x - other) > 0.01 for other in used) and all(abs(x - other) > 0.45 for other in clear)]
+    def added_length(net, x, spot):
+        taps = ch["top"].taps[net]
+        return abs(spot - x) + max(0.0, min(taps) - spot) + max(0.0, spot - max(taps))
+
+    # the one-unit legs first, each leg's twin of the other DAC next to it
+    order = ["N0", "NH", "N1", "N2", "N3", "N4", "N5", "NB"]
+    names_by_rank = sorted(exits["A"], key=lambda n: order.index(n[2:]) if n[2:] in order else len(order))
+    for name in names_by_rank:
+        for dac in "AB":
+            net = name if dac == "A" else "B" + name[1:] if name.startswith("A.") else name
+            if net not in exits[dac] or net not in ch["top"].taps:
+                continue
+            x = exits[dac][net]
+            lane = min(free, key=lambda spot: added_length(net, x, spot))
+            free.remove(lane)
+            plan.span(lane, [ch["top"], ch["blocks"]], net)
 
     # joiners left of the arrays; the VSS one runs to the top and takes the metal1 rails
-    joiners = {"VSS": names, "VDD": ("pins", "gn", "gp", "p"), "VCA": ("pins", "p", "c", "top"),
-               "VCB": ("pins", "p", "c", "top"), "KA": ("pins", "mid"), "KB": ("pins", "mid"),
+    joiners = {"VSS": names[:-1], "VDD": ("pins", "gn", "gp", "p", "blocks"), "VCA": ("pins", "p", "c", "blocks"),
+               "VCB": ("pins", "p", "c", "blocks"), "KA": ("pins", "mid"), "KB": ("pins", "mid"),
                "A.VBS": ("c", "top"), "B.VBS": ("c", "top")}
     joiner_x = {}
     summit = Mark()
@@ -786,7 +888,9 @@ def draw(layout):
     legs_y = y
     y += legs.height
     ch["top"].y0 = y
-    y += ch["top"].height + 0.6
+    y += ch["top"].height
+    ch["blocks"].y0 = y
+    y += ch["blocks"].height + 0.6
     blocks.y0 = y
     y += block.height + 0.4
     ptap_top = y
