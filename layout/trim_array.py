@@ -199,12 +199,12 @@ def leg_array_plan():
         plan[centre + d] = list(reversed(legs))
 
     plan[centre] = ["2", "1", "2", "0", "H", "2", "1", "2"]
-    for d in (2, 6, 10, 14):
-        both(d, ["5", "B", "5", "B", "B", "5", "B", "5"])
-    for d in (4, 12):
+    both(1, ["3", "B", "3", "B", "B", "3", "B", "3"])
+    for d in (2, 3):
         both(d, ["4", "B", "4", "B", "B", "4", "B", "4"])
-    both(8, ["3", "B", "3", "B", "B", "3", "B", "3"])
-    for d in (1, 3, 5, 9, 11):
+    for d in (4, 5):
+        both(d, ["5"] * 8)
+    for d in (6, 7, 8, 9, 10):
         both(d, ["B", "B", "B", "D", "D", "B", "B", "B"])
     plan[0][0] = "D"
     plan[columns - 1][7] = None
@@ -399,7 +399,7 @@ def cascode_rows():
     strip; each row starts at strip position shift, in finger pitches. The one- and two-unit legs
     end their rows beside the spine, which faces the array's centre."""
     rows = [(0, ["D"] + ["5", "D"] * 16 + ["H"]),
-            (0, ["D"] + ["4", "D"] * 8 + ["3", "D"] * 4 + ["2", "D"] * 2 + ["1", "D"] + ["B", "D"] * 2 + ["0"]),
+            (0, ["D"] + ["B", "D"] * 2 + ["4", "D"] * 8 + ["3", "D"] * 4 + ["1", "D"] + ["2", "D"] * 2 + ["0"]),
             (0, ["D"] + ["B", "D"] * 18)]
     rows += [(0, ["D"] + ["B", "D"] * 17)] * 5
     return rows
@@ -425,13 +425,13 @@ class CascodeBlock:
     FIRST = 1.3
     # (row, leg): source strip and finger of the exit wires; the base leg shares one pair of
     # wires through all its rows
-    EXITS = {(0, "5"): (11, 11), (0, "H"): (33, 32), (1, "4"): (7, 7), (1, "3"): (19, 19),
-             (1, "2"): (25, 25), (1, "1"): (29, 29), (1, "0"): (35, 34)}
-    BASE_EXIT = (31, 30)
+    EXITS = {(0, "5"): (25, 25), (0, "H"): (33, 32), (1, "4"): (19, 19), (1, "3"): (27, 27),
+             (1, "2"): (31, 31), (1, "1"): (29, 29), (1, "0"): (35, 34)}
+    BASE_EXIT = (3, 2)
     # reset of each leg above the rows: width, fingers, and the source strip that its node rises
     # from; its gate line rises from the lower edge at the nearest x clear of the other wires
-    RESETS = {"4": (2.4, 2, (1, 7)), "5": (4.8, 4, (0, 11)), "3": (1.2, 1, (1, 19)), "2": (0.6, 1, (1, 25)),
-              "1": (0.3, 1, (1, 29)), "H": (0.15, 1, (0, 33)), "0": (0.15, 1, (1, 35))}
+    RESETS = {"4": (2.4, 2, (1, 19)), "5": (4.8, 4, (0, 25)), "3": (1.2, 1, (1, 27)), "1": (0.3, 1, (1, 29)),
+              "2": (0.6, 1, (1, 31)), "H": (0.15, 1, (0, 33)), "0": (0.15, 1, (1, 35))}
 
     def __init__(self, layout):
         self.s = Sheet("cascode_block", layout)
