@@ -8,10 +8,10 @@ periodic operation. A bench instrument (ideal, outside the IP) tracks the thresh
 decision it moves the differential input by -delta if DEC = 1 and by +delta if DEC = 0, with delta
 halving every cycle (a successive approximation on the comparator's own decisions).
 
-  trim  codes 0..63 in turn at a comparator common mode of 0.75 V, in 8 runs of 8 codes side by
-        side: 2 + 11 cycles for the first code of a run (delta from 32 mV), then 3 + 6 cycles a
-        code (3 to settle after the code change, then delta from 2 mV, starting at the last
-        threshold). Prints reach_neg_mv, reach_pos_mv, step_max_mv, monotonic, zero_code,
+  trim  codes 0..63 in turn at a comparator common mode of 0.75 V, in one run: 14 + 11 cycles
+        for code 0 (delta from 32 mV), then 2 + 8 cycles a code (2 to settle after the code
+        change, then delta from 4 mV, starting at the last threshold; 2 + 9 from 8 mV at the
+        carries of three bits or more and at H). Prints reach_neg_mv, reach_pos_mv, step_max_mv, monotonic, zero_code,
         t0_ns, s_mv_per_ps and s_t0_mv; writes the offset-versus-code table trim_table.csv.
   comp  codes 0 and 63 at comparator common modes 0.70 and 0.80 V: 6 + 11 + 6 tracking cycles
         (settling, delta from 32 mV, then a fine pass from 2 mV), then three cycles at
@@ -62,9 +62,9 @@ def comp_deltas(first=False):
     return first_deltas(settle=SETTLE if first else 40) + [0.002 / 2 ** n for n in range(6)]
 
 
-def next_deltas(start=0.002, steps=7, settle=2):
+def next_deltas(start=0.004, steps=8, settle=2):
     """After a code change: two cycles to settle, then a fine pass from the last threshold, down
-    to 31 uV."""
+    to 31 uV. It starts from 4 mV, because the drawn core's steps reached 4 mV (design notes)."""
     return [0.0] * settle + [start / 2 ** n for n in range(steps)]
 
 
