@@ -200,6 +200,7 @@ tt,ss_hot,ff_cold,ss_cold` (schematic, nominal devices):
 | 3 | note 25 | 1.25 / 1.34 / 1.25 / 1.50 (met) | 29.1 (tt) |
 | 4 | PRE about 1 ns after CLK on the starving law (kept) | 1.25 / 2.00 / 1.25 / 1.50 | 29.1 (tt) |
 | 5 | PRE on a copy of IBIAS, 2.26 ns at ss_hot (note 28) | 1.18 / 1.59 / 1.31 / 1.50 | 29.1 (tt) |
+| 6 | no PMOS clamp on the leg nodes, PRE's timing capacitor 30 fF (notes 38-39) | 1.17 / 1.42 / 1.23 / 1.48 (met) | 29.4 (tt) |
 
 Attempt 3 ran with PRE about 2.5 ns after CLK, which took the decision time to 8.09 ns at ss_hot
 (comp bench, all four corners). PRE now rises about 1 ns after CLK on a current of the starving
@@ -334,3 +335,52 @@ Spread of s x t0: 676 / 370 = 1.83 (plan: at most 1.45).
    seven steps instead of eight, and the two configurations run side by side, the drawn core's on
    one core (tools/signoff_all.sh). The closing clean-clone run took 32.3 minutes and 220
    CPU-minutes, still over the aim (signoff/pending, ci_length).
+
+## Drawn trim DAC, second try
+
+38. **Attempt 6 at trim_step: no PMOS clamp on the leg nodes.** Each leg's node had an NMOS reset
+   and a PMOS clamp to VDD, and the clamp's well kept both far from the leg's units in the drawn
+   core. With the NMOS reset alone a clear leg's node sits a threshold below VDD. On the schematic
+   the largest step then fell at ss_hot from 2.00 to 1.42 mV, and trim_step is met at every corner
+   (`signoff sim signoff/arnica.toml trim --corner tt,ss_hot,ff_cold,ss_cold --schematic` at commit
+   5b23479, nominal devices):
+
+   | Corner | t0 (ns) | s (mV/ps) | s x t0 (mV) | reach - / + (mV) | largest step (mV) | monotonic | zero code |
+   |---|---|---|---|---|---|---|---|
+   | tt | 4.590 | 0.1032 | 474 | 29.4 / 30.5 | 1.17 | yes | 27 |
+   | ss_hot | 4.889 | 0.1459 | 714 | 36.0 / 37.7 | 1.42 | yes | 27 |
+   | ff_cold | 4.743 | 0.0894 | 424 | 29.6 / 30.5 | 1.23 | yes | 27 |
+   | ss_cold | 5.747 | 0.0944 | 542 | 32.9 / 33.6 | 1.48 | yes | 27 |
+
+39. **PRE rose 2.7 ns late on the drawn core.** A comp_core transient at tt (code 27, inputs 1 mV
+   apart, 20 cycles, on the schematic and on the extraction) put PRE 3.75 ns after CLK, against
+   1.03 ns on the schematic: PREB's 9 fF of wiring, 2.4 fF of it to CLK, came on top of the 3 fF
+   that the starving current was sized for. Fix: a 30 fF timing capacitor (a 1.9 x 1.9 um gate)
+   and ten times the current (XPD1S 10/2 um). PRE then rises 1.07 ns after CLK on the schematic and
+   1.66 ns on the drawn core, and the comp bench's decision time on the drawn core at tt fell from
+   8.81 to 7.24 ns.
+40. **The drawn trim DAC is not monotonic: its leg nodes settle too slowly.** A leg's node must
+   fall by the cascode's change of gate-source voltage, about 0.2 V, on the leg's own current (0.3
+   uA a unit) before that current reaches the starved node. While the node is still high, a set
+   leg's cascode goes into triode as S falls, and the node's capacitance joins S: in the trim
+   bench at tt on the drawn core, setting the one- and two-unit legs delayed the release (code 0
+   to 1 by 10 ps, 2 to 3 by 12 ps) where each step should advance it by 13 ps. The nodes settle in
+   time under about 1.5 fF a unit plus 5 fF, which the schematic has. The trim bench, run by hand
+   at tt on copies of the extraction of commit ae2f7f0 with capacitors deleted, showed where the
+   loss lies: without the wiring of the leg nodes the trim was still not monotonic (largest step
+   1.48 mV, a step of -0.54 mV; PRE was still late, note 39), and without any wiring of the trim
+   array it was monotonic (largest step 0.92 mV). Three layouts of the trim array have been tried:
+
+   | Layout | Leg nodes N0..N5, path A / path B (fF) | Trim bench at tt |
+   |---|---|---|
+   | 1, compact cascode blocks (note 32) | 61 / 67 / 65 / 84 / 113 / 147, and 99 / 80 / 81 / 82 / 143 / 211 | reach +16.8 / -25.2 mV, largest step 4.0 mV, not monotonic |
+   | 2, resets in the cascode blocks, the blocks' exits in a channel of their own | 19 / 30 / 31 / 58 / 99 / 129, and 22 / 38 / 41 / 78 / 130 / 196 | threshold lost at code 14 (fine passes from 2 mV) |
+   | 3, as 2 with the binary legs' units in the middle eleven columns | 19 / 35 / 33 / 41 / 57 / 68, and 22 / 37 / 36 / 51 / 94 / 84 | reach +15.9 / -32.2 mV, largest step 3.0 mV, not monotonic, zero code 42; at ss_cold threshold lost at code 13 |
+
+   Layout 3 is kept (commit 9d96ca4); its base leg's node carries 332 / 435 fF. The trim bench's fine passes now start from 4 mV, so that they bracket the drawn core's
+   steps. What would meet the budget is each leg's cascode and reset beside its units: a strip of
+   them above the middle columns, which the column wires and the lanes of the gate lines now
+   cross, or a cascode for every unit, which needs a schematic of one device a unit (some 1,100
+   devices, about five times the simulation time of every bench). The trim rows stay open on the
+   drawn core (signoff/pending, leg_node_wiring).
+
