@@ -28,15 +28,15 @@ margin is lost.
      - Path A's fixed code at the harmonic centre of path B's end currents (27, the neutral code).
      - trim bench, trim_range_neg and trim_range_pos at every corner (CI); zero_code printed
      - met on the schematic (zero code 27 at every corner); open on the extracted core, where
-       the zero code moved to 32-38 and the positive reach is 16.8 mV at tt
+       the zero code moved to 38-52 and the positive reach is 11.1-18.5 mV (design notes 40)
    * - R2
      - The trim gain moves 1.8x between ss_hot and ff_cold, so the step misses 1.5 mV.
      - high
      - Starving current from a weak-inversion ratio over rppd, NMOS-gate starved node, MIM on X
        and Y, cascoded drain nodes under the trip (design notes 20-25).
      - trim bench, trim_step at every corner (CI); s and t0 per corner printed
-     - open: schematic 2.00 mV at ss_hot (attempts 1-5, design notes 20-28); extracted core
-       4.0-6.0 mV (signoff/pending)
+     - met on the schematic at every corner since attempt 6 (1.48 mV at ss_cold, design notes
+       38); open on the extracted core, 4.0-6.0 mV (signoff/pending)
    * - R3
      - A tail chain timed just before the release comes after both releases at ss_hot.
      - high
@@ -49,13 +49,13 @@ margin is lost.
      - Foot at ground; the steered legs keep every drain node near VBS or VDD, none at 0 V.
      - trim bench, monotonic offset table at every corner (CI)
      - met on the schematic (monotonic at every corner); the extracted core is not monotonic,
-       from its leg nodes' wiring (design notes 32)
+       from its leg nodes' wiring (design notes 32 and 40)
    * - R5
      - 4 fF at 1 uA gives 2 mV rms of release jitter.
      - medium
      - Q_s above 0.12 pC a path; the path's own bias devices are quiet (see D1).
      - noise bench, noise.jitter_mv at every corner (CI, estimate)
-     - met: 0.04-0.34 mV on the extracted core, 0.25 mV at tt on the schematic (estimates)
+     - met: 0.19-0.32 mV on the extracted core, 0.25 mV at tt on the schematic (estimates)
    * - R6
      - The SNDR budget added up to 56.9 dB.
      - medium
@@ -80,15 +80,15 @@ margin is lost.
      - medium
      - comp_core first in every deck; ``make seed-scan`` after every change of devices.
      - cal_seed (CI); docs/seed-scan.md
-     - met with seed 5 on the extracted core too (sample 50001 before calibration: -16.6 mV at
-       tt, CI); the scan itself ran on the schematic and has not been repeated on the extracted
-       core, whose devices are renumbered (signoff/pending)
+     - met: the scan ran again on the extracted core and chose seed 4 (sample 40001 before
+       calibration: -24.4 mV at tt, CI)
    * - R10
      - At ss_cold and 0.70 V the tail source sags and the trim gain with it.
      - medium
      - Input pair VGS within 0.5 V at ss_cold; comparator CM 0.70 and 0.80 V in the comp bench.
      - comp bench, decision_time at both CMs, every corner (CI)
-     - met on the schematic (5.47-6.52 ns); open on the extracted core (8.55-13.25 ns)
+     - met on the schematic (5.46-6.50 ns); open on the extracted core (6.93-9.50 ns, design
+       notes 39)
    * - C1
      - A 1 mV step about 0 V meets a threshold that the trim moved by 30 mV.
      - high
@@ -101,9 +101,9 @@ margin is lost.
      - Each path's bias is heavily decoupled (5 pF on VBS, 20 pF on VC) and its mirror is long;
        Q_s above 0.12 pC.
      - noise bench: noise.jitter_mv, noise.comp_mv at every corner (CI, estimates)
-     - met on the extracted core: jitter 0.04-0.34 mV, total 0.19-0.48 mV (rows noise_jitter
-       and noise_total of the project, estimates); at ss_hot the bench's own trim gain reads
-       0.018 mV/ps against the trim bench's 0.109, so the ss_hot figures there are too low
+     - jitter met on the extracted core (0.19-0.32 mV, row noise_jitter of the project,
+       estimates); the total is 0.35-0.49 mV, and 0.57 mV at ss_hot, where the drawn core's
+       trim gain shortens the estimated integration (row noise_total, signoff/pending)
    * - D2
      - Every-corner converter rows ran at tt alone.
      - high
@@ -125,8 +125,8 @@ margin is lost.
      - Units of 0.15/5 um in moderate to strong inversion (gm/I 8-11 /V).
      - trim bench at every corner (CI); row trim_step_samples, the step of each mismatch
        sample at tt (CI); make offset-stats (200 samples, docs/offset-stats.md)
-     - open: the nominal step on the extracted core is 4.0-6.0 mV; the per-sample row is out of
-       CI for its run time (signoff/pending)
+     - open: the nominal step on the extracted core is 4.0-6.0 mV (design notes 40); the
+       per-sample row is out of CI for its run time (signoff/pending)
    * - D5
      - The calibration's residual is one-sided, up to a whole step.
      - medium
@@ -134,4 +134,4 @@ margin is lost.
        unit split by two cascodes did not shift it (design notes 26 and 29), so the residual lies
        between about -0.2 and +0.8 of a step, not within half a step.
      - trim bench: cal_shift_steps (CI)
-     - open (signoff/pending)
+     - open: 0.84 step on the schematic, 2.7-3.9 steps on the extracted core (signoff/pending)

@@ -187,8 +187,10 @@ def leg_array_plan():
     """Legs of path A by column (rows in the order of A's rows); path B takes the same legs.
 
     Columns left and right of the centre mirror each other with their rows reversed, so every
-    binary leg and the base leg has its centroid at the centre of the array. The odd unit of XMD
-    and the one spare position sit at opposite ends of the array, the spare as a dummy.
+    binary leg and the base leg has its centroid at the centre of the array. The binary legs keep
+    to the middle eleven columns, because their nodes' wiring delays their currents (design
+    notes 40). The odd unit of XMD and the one spare position sit at opposite ends of the array,
+    the spare as a dummy.
     """
     columns = 37
     centre = 18
@@ -396,8 +398,8 @@ def via3(s, x, y):
 def cascode_rows():
     """Strips of each row of one DAC's cascode block, bottom up: a leg name for a source strip,
     D for a drain strip. A finger lies between two strips and belongs to the leg of its source
-    strip; each row starts at strip position shift, in finger pitches. The one- and two-unit legs
-    end their rows beside the spine, which faces the array's centre."""
+    strip; each row starts at strip position shift, in finger pitches. The small legs lie toward
+    the spine, which faces the array's centre."""
     rows = [(0, ["D"] + ["5", "D"] * 16 + ["H"]),
             (0, ["D"] + ["B", "D"] * 2 + ["4", "D"] * 8 + ["3", "D"] * 4 + ["1", "D"] + ["2", "D"] * 2 + ["0"]),
             (0, ["D"] + ["B", "D"] * 18)]
@@ -830,6 +832,7 @@ def draw(layout):
     used = [x + k * 0.42 for *_, x in feeds for k in (-1, 0, 1)] + list(taken)
     free = [x for c in range(legs.columns) for x in legs.reserved(c)
             if all(abs(x - other) > 0.01 for other in used) and all(abs(x - other) > 0.45 for other in clear)]
+
     def added_length(net, x, spot):
         taps = ch["top"].taps[net]
         return abs(spot - x) + max(0.0, min(taps) - spot) + max(0.0, spot - max(taps))

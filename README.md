@@ -44,32 +44,34 @@ converter runs on its extraction. The other blocks are not drawn.
 
 ## Results
 
-The figures in the "extracted core" column come from the clean-clone run of .ci/run that closes
-this stage (`make signoff`, seed 5, at commit 2c3ae0f), with comp_core simulated from its
-extracted layout. Those in the "schematic" column come from the first clean-clone run of this stage, on the same
-circuit before it was drawn (seed 5), and for ss_cold's converter runs from `signoff sim
-signoff/arnica.toml adc --corner ss_cold --samples 2 --seed 5` once the decks had their shunt
-(design notes 30); its noise and power-up figures at tt come from `signoff sim` of those benches
-on the schematic. Converter rows run both mismatch samples at the corners that each row names;
-comparator rows run nominal devices at the four locked corners: tt 1.2 V 27 C, ss_hot 1.08 V
-125 C, ff_cold 1.32 V -40 C, ss_cold 1.08 V -40 C.
+The figures in the "extracted core" column come from `make signoff` at commit a4f9d3e (seed 4),
+with comp_core simulated from its extracted layout; the closing clean-clone run of .ci/run repeats
+that run. In the "schematic" column, the trim and decision-time figures come from `signoff sim
+signoff/arnica.toml trim --corner tt,ss_hot,ff_cold,ss_cold --schematic` (and the same with
+`comp`) on the present circuit (commit 5b23479). The converter, noise and power-up figures there
+come from the first clean-clone run of this stage (seed 5), on the circuit before design notes
+38-39 (the PMOS clamps of the leg nodes, PRE's timing capacitor), with ss_cold's converter runs
+from `signoff sim signoff/arnica.toml adc --corner ss_cold --samples 2 --seed 5` (design notes
+30). Converter rows run both mismatch samples at the corners that each row names; comparator rows
+run nominal devices at the four locked corners: tt 1.2 V 27 C, ss_hot 1.08 V 125 C, ff_cold 1.32 V
+-40 C, ss_cold 1.08 V -40 C.
 
 | Row | Limit | Extracted core | Schematic | State |
 |---|---|---|---|---|
-| trim_range_neg | >= 24 mV, every corner | 25.2 / 26.5 / 26.9 / 28.0 mV (tt / ss_hot / ff_cold / ss_cold) | 29.1 / 39.9 / 29.4 / 32.4 mV | met |
-| trim_range_pos | >= 24 mV, every corner | 16.8 / 20.5 / 17.2 / 17.6 mV | 30.4 / 42.4 / 30.5 / 33.5 mV | **not met** (extracted) |
-| trim_step | <= 1.5 mV, every corner | 4.01 / 4.01 / 6.03 / 4.99 mV, not monotonic, zero code 32-38 | 1.25 / **2.00** / 1.25 / 1.50 mV, monotonic, zero code 27 | **not met** |
-| decision_time | <= 8 ns at 1 mV about the trimmed threshold, codes 0 and 63, CM 0.70 and 0.80 V, every corner | 8.81 / 9.40 / 8.55 / 13.25 ns (tt / ss_hot / ff_cold / ss_cold) | 5.47 / 5.88 / 5.52 / 6.52 ns | **not met** (extracted) |
+| trim_range_neg | >= 24 mV, every corner | 32.0 / 34.6 / 32.0 / 37.8 mV (tt / ss_hot / ff_cold / ss_cold) | 29.4 / 36.0 / 29.6 / 32.9 mV | met |
+| trim_range_pos | >= 24 mV, every corner | 16.5 / 17.3 / 18.5 / 11.1 mV | 30.5 / 37.7 / 30.5 / 33.6 mV | **not met** (extracted) |
+| trim_step | <= 1.5 mV, every corner | 5.02 / 4.01 / 6.03 / 6.03 mV, not monotonic, zero code 38-52 | 1.17 / 1.42 / 1.23 / 1.48 mV, monotonic, zero code 27 | **not met** (extracted) |
+| decision_time | <= 8 ns at 1 mV about the trimmed threshold, codes 0 and 63, CM 0.70 and 0.80 V, every corner | 7.22 / 8.16 / 6.93 / 9.50 ns | 5.46 / 5.85 / 5.52 / 6.50 ns | **not met** (extracted, ss_hot and ss_cold) |
 | decision_time_stretch | <= 4 ns (stretch) | as above | as above | missed (stretch, gates nothing) |
-| cal_offset_typ | <= 1 LSB at tt | 1.5 and 2.5 LSB (codes 513 and 514 at 0 V) | 0.5 LSB in both samples | **not met** (extracted) |
-| cal_offset | <= 2 LSB, every corner | 3.5 LSB at ff_cold (3 of 8 runs over 2) | 0.5 LSB, 1.5 LSB at ss_cold (sample 50002) | **not met** (extracted) |
-| cal_seed | one sample >= 15 mV before calibration | -16.6 mV (sample 50001, code 503 at 0 V before calibration) | +18.6 mV (code 521) | met |
+| cal_offset_typ | <= 1 LSB at tt | 1.5 LSB in both samples | 0.5 LSB in both samples | **not met** (extracted) |
+| cal_offset | <= 2 LSB, every corner | 2.5 LSB at ff_cold (1 of 8 runs over 2) | 0.5 LSB, 1.5 LSB at ss_cold (sample 50002) | **not met** (extracted) |
+| cal_seed | one sample >= 15 mV before calibration | -24.4 mV (sample 40001, code 499 at 0 V before calibration) | +18.6 mV (code 521) | met |
 | cal_cycles | <= 64 clock cycles, every corner | 55 | 55 | met |
-| function_typ | code error at 0 V and +-0.9 V <= 8 LSB at tt | 8.7 and 9.7 LSB | 6.7 LSB in both samples | **not met** (extracted) |
-| function | <= 10 LSB, every corner | 11.7 LSB at ff_cold (2 of 8 runs over 10) | 7.7 LSB (ff_cold) at most | **not met** (extracted) |
-| power | <= 250 uW at tt, 2 MS/s, VDD + VREF + IBIAS | 254 and 261 uW | 202 and 206 uW | **not met** (extracted) |
-| noise_jitter (project) | <= 0.35 mV rms, estimate | 0.262 / 0.044 / 0.213 / 0.339 mV | 0.245 mV at tt | met |
-| noise_total (project) | <= 0.5 mV rms, estimate | 0.469 / 0.193 / 0.376 / 0.481 mV | 0.453 mV at tt | met |
+| function_typ | code error at 0 V and +-0.9 V <= 8 LSB at tt | 9.7 and 8.7 LSB | 6.7 LSB in both samples | **not met** (extracted) |
+| function | <= 10 LSB, every corner | 10.7 LSB at ff_cold (2 of 8 runs over 10) | 7.7 LSB (ff_cold) at most | **not met** (extracted) |
+| power | <= 250 uW at tt, 2 MS/s, VDD + VREF + IBIAS | 233.7 and 232.2 uW | 202 and 206 uW | met |
+| noise_jitter (project) | <= 0.35 mV rms, estimate | 0.285 / 0.316 / 0.193 / 0.286 mV | 0.245 mV at tt | met |
+| noise_total (project) | <= 0.5 mV rms, estimate | 0.487 / 0.567 / 0.348 / 0.422 mV | 0.453 mV at tt | **not met** (extracted, ss_hot) |
 | vcm_settle (project) | VCM within 50 mV of VREF/2 by the earliest RST_N release | 0 us at every corner | 0 us at tt | met |
 | cal_common_mode (project) | 0.70-0.80 V during the first calibration | 0.732-0.744 V | 0.741 V at tt | met |
 | model_agreement, sndr, sndr_stretch | model | none: the model is not built | | pending |
@@ -77,22 +79,23 @@ comparator rows run nominal devices at the four locked corners: tt 1.2 V 27 C, s
 
 The noise rows are .noise estimates (tools/noise_bench.py): the preamp's and latch's noise
 referred to the input over the integration, and the skew noise of both precharge paths from
-100 kHz up times the trim gain measured in a short transient. Their extracted ss_hot figures
-(jitter 0.044 mV) are not reliable: there the noise bench's short transient reads a trim gain of
-0.018 mV/ps where the trim bench reads 0.109 mV/ps (the extracted trim is not monotonic), and with
-the trim bench's gain the release jitter (2.43 ps rms) would be 0.27 mV. At ff_cold the extracted core draws 350-365 uW (schematic 270-276 uW); the power
-row holds at tt alone.
+100 kHz up, times the trim gain measured in a short transient. On the drawn core that gain is the
+one of a trim that is not monotonic (0.123 mV/ps at ss_hot), and the integration time that follows
+from it puts noise_total at ss_hot over its row. At ff_cold the extracted core draws 309 uW; the
+power row holds at tt alone.
 
-Drawn core (signoff/comp_core.toml and `make layout-rules` in the same clean-clone run): DRC 0 errors in the kit's KLayout deck, LVS match
-against the schematic, 44,675 um2 (237 x 189 um), layout rules of the project met (LU.b: largest
-distance from N+ to a substrate tie 15.75 um; wide-metal spacing: no violation). Its one row,
-decision_time, is missed as in the converter's configuration. The starved nodes carry 34 fF of
-wiring each, the leg nodes 42-211 fF, which is what moves the extracted figures away from the
-schematic's (design notes 32 and 36).
+Drawn core (signoff/comp_core.toml and `make layout-rules` in the same run): DRC 0 errors in the
+kit's KLayout deck, LVS match against the schematic, 46,741 um2 (237 x 197 um), layout rules of
+the project met (LU.b: largest distance from N+ to a substrate tie 15.9 um; wide-metal spacing: no
+violation). Its one row, decision_time, is missed as in the converter's configuration. The trim
+DAC's leg nodes carry 19-94 fF of wiring, where a leg's node settles within the release only under
+about 1.5 fF a unit plus 5 fF. This, not the circuit, moves the extracted trim and converter
+figures away from the schematic's (design notes 40, three layouts tried). The starved nodes carry
+36 fF each.
 
 ![comp_core as drawn (generated by layout/plot.py from build/gds/comp_core.gds)](docs/figures/comp_core_layout.png)
 
-Trim gain on the schematic, s x t0: 425 mV (ff_cold) to 714 mV (ss_hot); s and t0 at each corner
+Trim gain on the schematic, s x t0: 424 mV (ff_cold) to 714 mV (ss_hot); s and t0 at each corner
 are in docs/design-notes.md. The 200-sample offset statistics (docs/offset-stats.md: sigma 10.3
 mV, 97.5 % within 24 mV) and the corner crossings (docs/crossings.md) were run on the schematic
 before the second stage's comparator changes, each naming its run. No feedback amplifier and no
@@ -135,30 +138,31 @@ off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, t
 not met or not built yet, each with its figure or reason.
 
 Today the run ends **SIGNOFF OPEN** on both configurations: it is not signed off. What fails is
-listed in signoff/pending: on the extracted core the trim's positive reach and step, the
-decision time and the converter's calibrated offset, code error and power; on the schematic
-already the trim step at ss_hot; and the rows of the parts not built yet (the model, the logic's
-signoff bench, the logic flow). The two planted faults are caught: an input-pair finger drawn on INN (lvs of comp_core)
-and vcm_gen's upper MOS capacitor with gate and channel swapped (vcm_settle at every corner).
+listed in signoff/pending: on the extracted core the trim's positive reach and step, the decision
+time at ss_hot and ss_cold, the converter's calibrated offset and code error, and the noise
+estimate at ss_hot; and the rows of the parts not built yet (the model, the logic's signoff bench,
+the logic flow). The two planted faults are caught: an input-pair finger drawn on INN (lvs of
+comp_core) and vcm_gen's upper MOS capacitor with gate and channel swapped (vcm_settle at every
+corner).
 
-The clean-clone run of .ci/run (tests, the layout and its extraction, then both configurations
-side by side) at commit 2c3ae0f took 32.3 minutes and 220 CPU-minutes on 8 cores (`time`), over
-the aim of 30 minutes and about 200 CPU-minutes (signoff/pending, ci_length). Each run of a bench
-in it, as the shared cores let it run:
+`make signoff` at commit a4f9d3e (the layout and its extraction, then both configurations side by
+side) took 28.1 minutes and 198 CPU-minutes on 8 cores (`time`), against the aim of 30 minutes
+and about 200 CPU-minutes for the whole of .ci/run. Each run of a bench in it, as the shared cores
+let it run:
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| trim (arnica) | 4 corners | 22-25 |
-| adc (arnica) | 4 corners x 2 samples, two decks side by side | 6.7-8.2 |
-| comp (arnica) | 4 corners | 5.6-6.8 |
-| comp (comp_core, one core) | 4 corners | 5.9-12.9 |
-| noise (arnica) | 4 corners | 1.4-1.7 |
-| powerup (arnica) | 4 corners, and 4 more under the planted vcm_gen fault | 1.1-1.2 |
-| make test | 166 tests | 0.9 |
+| trim (arnica) | 4 corners | 24.2-26.4 |
+| adc (arnica) | 4 corners x 2 samples, two decks side by side | 5.9-6.8 |
+| comp (arnica) | 4 corners | 5.0-5.5 |
+| comp (comp_core, one core) | 4 corners | 5.4-11.2 |
+| noise (arnica) | 4 corners | 1.3-1.7 |
+| powerup (arnica) | 4 corners, and 4 more under the planted vcm_gen fault | 1.1-1.4 |
+| make test | 166 tests | 0.6 |
 | DRC, LVS and extraction of comp_core | | under 1 |
 
-The run's fixed mismatch seed is in signoff/seed (chosen by `make seed-scan` on the schematic,
-docs/seed-scan.md; not yet repeated on the extracted core).
+The run's fixed mismatch seed is in signoff/seed, chosen by `make seed-scan` on the extracted
+core (docs/seed-scan.md).
 
 ## Use
 
