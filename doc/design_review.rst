@@ -28,7 +28,7 @@ margin is lost.
      - Path A's fixed code at the harmonic centre of path B's end currents (27, the neutral code).
      - trim bench, trim_range_neg and trim_range_pos at every corner (CI); zero_code printed
      - met on the schematic (zero code 27 at every corner); open on the extracted core, where
-       the zero code moved to 38-52 and the positive reach is 11.1-18.5 mV (design notes 40)
+       the zero code moved to 40-52 and the positive reach is 9.8-18.5 mV (design notes 40)
    * - R2
      - The trim gain moves 1.8x between ss_hot and ff_cold, so the step misses 1.5 mV.
      - high
@@ -102,8 +102,9 @@ margin is lost.
        Q_s above 0.12 pC.
      - noise bench: noise.jitter_mv, noise.comp_mv at every corner (CI, estimates)
      - jitter met on the extracted core (0.19-0.32 mV, row noise_jitter of the project,
-       estimates); the total is 0.35-0.49 mV, and 0.57 mV at ss_hot, where the drawn core's
-       trim gain shortens the estimated integration (row noise_total, signoff/pending)
+       estimates); the total is 0.35-0.49 mV, and was 0.57 mV at ss_hot in one of two runs,
+       where the drawn core's trim gain shortened the estimated integration (row noise_total,
+       signoff/pending)
    * - D2
      - Every-corner converter rows ran at tt alone.
      - high
@@ -134,4 +135,4 @@ margin is lost.
        unit split by two cascodes did not shift it (design notes 26 and 29), so the residual lies
        between about -0.2 and +0.8 of a step, not within half a step.
      - trim bench: cal_shift_steps (CI)
-     - open: 0.84 step on the schematic, 2.7-3.9 steps on the extracted core (signoff/pending)
+     - open: 0.84 step on the schematic, 1.4-3.9 steps on the extracted core (signoff/pending)
