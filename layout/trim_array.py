@@ -430,10 +430,6 @@ class CascodeBlock:
     EXITS = {(0, "5"): (25, 25), (0, "H"): (33, 32), (1, "4"): (19, 19), (1, "3"): (27, 27),
              (1, "2"): (31, 31), (1, "1"): (29, 29), (1, "0"): (35, 34)}
     BASE_EXIT = (3, 2)
-    # reset of each leg above the rows: width, fingers, and the source strip that its node rises
-    # from; its gate line rises from the lower edge at the nearest x clear of the other wires
-    RESETS = {"4": (2.4, 2, (1, 19)), "5": (4.8, 4, (0, 25)), "3": (1.2, 1, (1, 27)), "1": (0.3, 1, (1, 29)),
-              "2": (0.6, 1, (1, 31)), "H": (0.15, 1, (0, 33)), "0": (0.15, 1, (1, 35))}
 
     def __init__(self, layout):
         self.s = Sheet("cascode_block", layout)
@@ -444,7 +440,7 @@ class CascodeBlock:
             raise ValueError(f"cascode rows hold {units}, trim_idac has {want}")
         self.exits, self.exits_extra = {}, {}
         for r, (shift, strips) in enumerate(self.rows):
-            for leg in set(strips) - {"D"}:
+            for leg in sorted(set(strips) - {"D"}):
                 strip, finger = self.EXITS.get((r, leg), self.BASE_EXIT if leg == "B" else (None, None))
                 if strip is None or strips[strip] != leg:
                     raise ValueError(f"no exit for leg {leg} in cascode row {r}")
@@ -528,26 +524,24 @@ class CascodeBlock:
         s.rect("Metal4", self.spine - 0.1, min(buses) - 0.145, self.spine + 0.1, self.height)
 
     def draw_resets(self):
-        """One NMOS a leg from VDD to the leg's node, gate down, node strips up on Metal3 to the
-        node's source strip, VDD strips up to a Metal1 rail."""
+        """One NMOS a leg from VDD to the leg's node above the rows, gate down, its node strip up
+        on Metal3 from the node's exit strip, VDD strips up to a Metal1 rail; each gate line rises
+        from the lower edge at the nearest x clear of the other wires."""
         s = self.s
         y0 = self.band + 0.85
         cy = y0 - 0.4
         rail = y0 + 1.95
         taken = [x for x, _ in self.exits.values()]
-        nodes = {}
-        for leg, (w, ng, (r, strip)) in self.RESETS.items():
-            shift, strips = self.rows[r]
-            if strips[strip] != leg:
-                raise ValueError(f"reset of leg {leg} rises from a strip of leg {strips[strip]}")
-            nodes[leg] = shift * self.PITCH + 0.15 + self.PITCH * strip
-        taken += list(nodes.values())
+        nodes = {leg: (r, strip, self.rows[r][0] * self.PITCH + 0.15 + self.PITCH * strip)
+                 for (r, leg), (strip, _) in sorted(self.EXITS.items(), key=lambda item: item[0][1])}
 
         def clear(x):
             return all(abs(x - other) > 0.7 for other in taken)
 
-        for leg, (w, ng, (r, strip)) in self.RESETS.items():
-            x_node = nodes[leg]
+        for leg, (r, strip, x_node) in nodes.items():
+            # as wide as the leg's units, in fingers of up to 1.2 um
+            w = 0.15 * units_of(leg)
+            ng = max(1, round(w / 1.2))
             x_tb = next(x for k in range(1, 40) for x in (x_node + 0.72 * k, x_node - 0.72 * k) if clear(x))
             taken.append(x_tb)
             g = Geometry(s, "nmos", w, "0.13u", ng)
@@ -587,15 +581,12 @@ class CascodeBlock:
             via2(s, x_node, vy)
             s.rect("Metal2", x_node - 0.1, vy - 0.4, x_node + 0.1, vy + 0.4)
             bus = self.ry(r, 1.1)
-            if r == 0 and strip != self.EXITS[(0, leg)][0]:
-                via1(s, x_node, bus)
-                s.rect("Metal2", x_node - 0.1, bus - 0.4, x_node + 0.1, bus + 0.4)
             if r == 0:
                 via2(s, x_node, bus)
             s.rect("Metal3", x_node - 0.1, bus - 0.1, x_node + 0.1, vy + 0.1)
             self.exits_extra[f"T{leg}B"] = x_tb
 
-        xs = list(nodes.values())
+        xs = [x for _, _, x in nodes.values()]
         s.rect("Metal1", min(xs) - 1.0, rail, max(xs) + 0.2, rail + 0.3)
         middle = (min(xs) + max(xs)) / 2
         x = next(x for k in range(0, 80) for x in (middle + 0.36 * k, middle - 0.36 * k) if clear(x))
@@ -839,19 +830,19 @@ def draw(layout):
 
     # the one-unit legs first, each leg's twin of the other DAC next to it
     order = ["N0", "NH", "N1", "N2", "N3", "N4", "N5", "NB"]
-    names_by_rank = sorted(exits["A"], key=lambda n: order.index(n[2:]) if n[2:] in order else len(order))
-    for name in names_by_rank:
-        for dac in "AB":
-            net = name if dac == "A" else "B" + name[1:] if name.startswith("A.") else name
-            if net not in exits[dac] or net not in ch["top"].taps:
-                continue
-            x = exits[dac][net]
-            lane = min(free, key=lambda spot: added_length(net, x, spot))
-            free.remove(lane)
-            plan.span(lane, [ch["top"], ch["blocks"]], net)
+
+    def rank(net):
+        name = net.split(".")[-1]
+        return (order.index(name) if name in order else len(order), name, net)
+
+    rising = [(net, x) for found in exits.values() for net, x in found.items() if net in ch["top"].taps]
+    for net, x in sorted(rising, key=lambda item: rank(item[0])):
+        lane = min(free, key=lambda spot: added_length(net, x, spot))
+        free.remove(lane)
+        plan.span(lane, [ch["top"], ch["blocks"]], net)
 
     # joiners left of the arrays; the VSS one runs to the top and takes the metal1 rails
-    joiners = {"VSS": names[:-1], "VDD": ("pins", "gn", "gp", "p", "blocks"), "VCA": ("pins", "p", "c", "blocks"),
+    joiners = {"VSS": ("pins", "gn", "gp", "p", "c", "mid", "top"), "VDD": ("pins", "gn", "gp", "p", "blocks"), "VCA": ("pins", "p", "c", "blocks"),
                "VCB": ("pins", "p", "c", "blocks"), "KA": ("pins", "mid"), "KB": ("pins", "mid"),
                "A.VBS": ("c", "top"), "B.VBS": ("c", "top")}
     joiner_x = {}

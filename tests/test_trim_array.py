@@ -1,6 +1,8 @@
 """Unit plans and pins of the trim array layout (layout/trim_array.py)."""
 
+import os
 import re
+import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -113,3 +115,21 @@ def test_pins_sit_in_order_on_the_lower_edge():
     assert xs == sorted(xs)
     box = sheet.cell.bbox()
     assert box.left == 0 and box.bottom == 0
+
+
+def test_the_drawing_does_not_follow_the_string_hash(tmp_path):
+    shapes, layouts = [], []
+    for seed in ("1", "2"):
+        out = tmp_path / f"trim_{seed}.gds"
+        env = dict(os.environ, PYTHONHASHSEED=seed)
+        code = ("import sys; sys.path.insert(0, 'layout'); import klayout.db as db, trim_array; "
+                f"sheet, _ = trim_array.draw(db.Layout()); sheet.write({str(out)!r})")
+        subprocess.run([sys.executable, "-c", code], cwd=ROOT, env=env, check=True)
+        layout = db.Layout()
+        layout.read(str(out))
+        layouts.append(layout)
+        top = layout.top_cell()
+        shapes.append({str(layout.get_info(li)): db.Region(top.begin_shapes_rec(li)) for li in layout.layer_indexes()})
+    assert shapes[0].keys() == shapes[1].keys()
+    for name, region in shapes[0].items():
+        assert (region ^ shapes[1][name]).is_empty(), name

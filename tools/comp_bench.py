@@ -11,8 +11,9 @@ halving every cycle (a successive approximation on the comparator's own decision
   trim  codes 0..63 in turn at a comparator common mode of 0.75 V, in one run: 14 + 11 cycles
         for code 0 (delta from 32 mV), then 2 + 8 cycles a code (2 to settle after the code
         change, then delta from 4 mV, starting at the last threshold; 2 + 9 from 8 mV at the
-        carries of three bits or more and at H). Prints reach_neg_mv, reach_pos_mv, step_max_mv, monotonic, zero_code,
-        t0_ns, s_mv_per_ps and s_t0_mv; writes the offset-versus-code table trim_table.csv.
+        carries of three bits or more and at H). Prints reach_neg_mv, reach_pos_mv, step_max_mv,
+        monotonic, zero_code, t0_ns, s_mv_per_ps and s_t0_mv; writes the offset-versus-code table
+        trim_table.csv.
   comp  codes 0 and 63 at comparator common modes 0.70 and 0.80 V: 6 + 11 + 6 tracking cycles
         (settling, delta from 32 mV, then a fine pass from 2 mV), then three cycles at
         threshold - 5 mV, + 1 mV and - 1 mV. Prints each decision time (CLK rise to DEC at the

@@ -384,10 +384,13 @@ Spread of s x t0: 676 / 370 = 1.83 (plan: at most 1.45).
    devices, about five times the simulation time of every bench). The trim rows stay open on the
    drawn core (signoff/pending, leg_node_wiring).
 
-41. **The drawn core's figures moved between two runs of the same netlist and seed.** Magic's
-   capacitances in the closing clean clone differed from those of the working checkout by about
-   0.05 % (the cause was not looked into), and the trim, which is not monotonic, turned that into
-   a positive reach of 9.8 against 11.1 mV at ss_cold, a largest step of 4.99 against 6.03 mV, and
-   a trim gain in the noise bench at ss_hot of 0.080 against 0.123 mV/ps (noise_total 0.433
-   against 0.567 mV). Not fixed: it follows from note 40. A row that failed in either run stays in
-   signoff/pending.
+41. **The drawn core's figures moved between two runs of the same netlist and seed**: a positive
+   reach of 9.8 against 11.1 mV at ss_cold, a largest step of 4.99 against 6.03 mV, and noise_total
+   0.433 against 0.567 mV at ss_hot (the closing clean clone of commit 6debac1 and `make signoff`
+   in the working checkout at a4f9d3e). Cause: the two GDS files differed in Metal2, Via2 and
+   Metal3. layout/trim_array.py took the cascode blocks' legs from a Python set, whose order
+   follows the string hash that changes with each process, and the lanes from the array's channel
+   to the blocks' channel went to the nets in that order. The trim, which is not monotonic, turned
+   the small differences of wiring into different figures. Fix: the legs are sorted and the lanes
+   go to the nets in a fixed order; tests/test_trim_array.py draws the array under two hash seeds
+   and compares every layer.
