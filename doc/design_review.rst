@@ -28,7 +28,7 @@ margin is lost.
      - Path A's fixed code at the harmonic centre of path B's end currents (27, the neutral code).
      - trim bench, trim_range_neg and trim_range_pos at every corner (CI); zero_code printed
      - met on the schematic (zero code 27 at every corner); open on the extracted core, where
-       the zero code moved to 40-52 and the positive reach is 9.8-18.5 mV (design notes 40)
+       the zero code moved to 37-48 and the positive reach is 10.8-17.8 mV (design notes 40)
    * - R2
      - The trim gain moves 1.8x between ss_hot and ff_cold, so the step misses 1.5 mV.
      - high
@@ -55,7 +55,8 @@ margin is lost.
      - medium
      - Q_s above 0.12 pC a path; the path's own bias devices are quiet (see D1).
      - noise bench, noise.jitter_mv at every corner (CI, estimate)
-     - met: 0.19-0.32 mV on the extracted core, 0.25 mV at tt on the schematic (estimates)
+     - met at tt on the schematic (0.25 mV, estimate); on the extracted core 0.24-0.33 mV and
+       0.41 mV at ss_hot, with the gain of a trim that is not monotonic (signoff/pending)
    * - R6
      - The SNDR budget added up to 56.9 dB.
      - medium
@@ -80,14 +81,14 @@ margin is lost.
      - medium
      - comp_core first in every deck; ``make seed-scan`` after every change of devices.
      - cal_seed (CI); docs/seed-scan.md
-     - met: the scan ran again on the extracted core and chose seed 4 (sample 40001 before
-       calibration: -24.4 mV at tt, CI)
+     - met: the scan ran again on the extracted core and chose seed 4 (sample 40002 before
+       calibration: -16.6 mV at tt, CI)
    * - R10
      - At ss_cold and 0.70 V the tail source sags and the trim gain with it.
      - medium
      - Input pair VGS within 0.5 V at ss_cold; comparator CM 0.70 and 0.80 V in the comp bench.
      - comp bench, decision_time at both CMs, every corner (CI)
-     - met on the schematic (5.46-6.50 ns); open on the extracted core (6.93-9.50 ns, design
+     - met on the schematic (5.46-6.50 ns); open on the extracted core (6.95-9.51 ns, design
        notes 39)
    * - C1
      - A 1 mV step about 0 V meets a threshold that the trim moved by 30 mV.
@@ -101,10 +102,9 @@ margin is lost.
      - Each path's bias is heavily decoupled (5 pF on VBS, 20 pF on VC) and its mirror is long;
        Q_s above 0.12 pC.
      - noise bench: noise.jitter_mv, noise.comp_mv at every corner (CI, estimates)
-     - jitter met on the extracted core (0.19-0.32 mV, row noise_jitter of the project,
-       estimates); the total is 0.35-0.49 mV, and was 0.57 mV at ss_hot in one of two runs,
-       where the drawn core's trim gain shortened the estimated integration (row noise_total,
-       signoff/pending)
+     - open on the extracted core at ss_hot: jitter 0.41 mV and total 0.68 mV (rows noise_jitter
+       and noise_total of the project, estimates), with the 0.160 mV/ps gain of a trim that is not
+       monotonic; 0.24-0.33 and 0.40-0.49 mV at the other corners (signoff/pending)
    * - D2
      - Every-corner converter rows ran at tt alone.
      - high
@@ -135,4 +135,4 @@ margin is lost.
        unit split by two cascodes did not shift it (design notes 26 and 29), so the residual lies
        between about -0.2 and +0.8 of a step, not within half a step.
      - trim bench: cal_shift_steps (CI)
-     - open: 0.84 step on the schematic, 1.4-3.9 steps on the extracted core (signoff/pending)
+     - open: 0.84 step on the schematic, 1.7-2.7 steps on the extracted core (signoff/pending)

@@ -45,11 +45,9 @@ converter runs on its extraction. The other blocks are not drawn.
 ## Results
 
 The figures in the "extracted core" column come from the clean-clone run of .ci/run that closes
-this stage (`make signoff`, seed 4, at commit 6debac1), with comp_core simulated from its
-extracted layout. Magic's capacitances differed by about 0.05 % between that clone and the working
-checkout, and the drawn trim, which is not monotonic, turns that into different figures: `make
-signoff` at commit a4f9d3e gave a positive reach of 11.1 mV at ss_cold, steps up to 6.03 mV, 1.5
-LSB at tt in both samples and noise_total 0.567 mV at ss_hot. In the "schematic" column, the trim and decision-time figures come from `signoff sim
+this stage (`make signoff`, seed 4, at commit d59b1da), with comp_core simulated from its
+extracted layout. Runs before that commit drew the trim array's wiring in an order that changed
+from run to run (design notes 41), so their extracted figures differ from these. In the "schematic" column, the trim and decision-time figures come from `signoff sim
 signoff/arnica.toml trim --corner tt,ss_hot,ff_cold,ss_cold --schematic` (and the same with
 `comp`) on the present circuit (commit 5b23479). The converter, noise and power-up figures there
 come from the first clean-clone run of this stage (seed 5), on the circuit before design notes
@@ -61,20 +59,20 @@ run nominal devices at the four locked corners: tt 1.2 V 27 C, ss_hot 1.08 V 125
 
 | Row | Limit | Extracted core | Schematic | State |
 |---|---|---|---|---|
-| trim_range_neg | >= 24 mV, every corner | 31.1 / 34.2 / 32.4 / 35.9 mV (tt / ss_hot / ff_cold / ss_cold) | 29.4 / 36.0 / 29.6 / 32.9 mV | met |
-| trim_range_pos | >= 24 mV, every corner | 16.0 / 18.4 / 16.3 / 9.8 mV | 30.5 / 37.7 / 30.5 / 33.6 mV | **not met** (extracted) |
-| trim_step | <= 1.5 mV, every corner | 4.92 / 4.01 / 4.99 / 4.48 mV, not monotonic, zero code 40-50 | 1.17 / 1.42 / 1.23 / 1.48 mV, monotonic, zero code 27 | **not met** (extracted) |
-| decision_time | <= 8 ns at 1 mV about the trimmed threshold, codes 0 and 63, CM 0.70 and 0.80 V, every corner | 7.22 / 8.16 / 6.94 / 9.49 ns | 5.46 / 5.85 / 5.52 / 6.50 ns | **not met** (extracted, ss_hot and ss_cold) |
+| trim_range_neg | >= 24 mV, every corner | 30.0 / 33.4 / 31.9 / 34.8 mV (tt / ss_hot / ff_cold / ss_cold) | 29.4 / 36.0 / 29.6 / 32.9 mV | met |
+| trim_range_pos | >= 24 mV, every corner | 15.7 / 17.8 / 16.8 / 10.8 mV | 30.5 / 37.7 / 30.5 / 33.6 mV | **not met** (extracted) |
+| trim_step | <= 1.5 mV, every corner | 4.01 / 4.01 / 4.01 / 6.00 mV, not monotonic, zero code 37-48 | 1.17 / 1.42 / 1.23 / 1.48 mV, monotonic, zero code 27 | **not met** (extracted) |
+| decision_time | <= 8 ns at 1 mV about the trimmed threshold, codes 0 and 63, CM 0.70 and 0.80 V, every corner | 7.23 / 8.17 / 6.95 / 9.51 ns | 5.46 / 5.85 / 5.52 / 6.50 ns | **not met** (extracted, ss_hot and ss_cold) |
 | decision_time_stretch | <= 4 ns (stretch) | as above | as above | missed (stretch, gates nothing) |
-| cal_offset_typ | <= 1 LSB at tt | 1.5 and 2.5 LSB | 0.5 LSB in both samples | **not met** (extracted) |
-| cal_offset | <= 2 LSB, every corner | 2.5 LSB at tt and ff_cold, sample 40002 (2 of 8 runs over 2) | 0.5 LSB, 1.5 LSB at ss_cold (sample 50002) | **not met** (extracted) |
-| cal_seed | one sample >= 15 mV before calibration | -24.4 mV (sample 40001, code 499 at 0 V before calibration) | +18.6 mV (code 521) | met |
+| cal_offset_typ | <= 1 LSB at tt | 2.5 LSB in both samples | 0.5 LSB in both samples | **not met** (extracted) |
+| cal_offset | <= 2 LSB, every corner | 2.5 LSB at tt and ff_cold, both samples (4 of 8 runs over 2) | 0.5 LSB, 1.5 LSB at ss_cold (sample 50002) | **not met** (extracted) |
+| cal_seed | one sample >= 15 mV before calibration | -16.6 mV (sample 40002, code 503 at 0 V before calibration) | +18.6 mV (code 521) | met |
 | cal_cycles | <= 64 clock cycles, every corner | 55 | 55 | met |
 | function_typ | code error at 0 V and +-0.9 V <= 8 LSB at tt | 9.7 LSB in both samples | 6.7 LSB in both samples | **not met** (extracted) |
 | function | <= 10 LSB, every corner | 10.7 LSB at ff_cold (2 of 8 runs over 10) | 7.7 LSB (ff_cold) at most | **not met** (extracted) |
-| power | <= 250 uW at tt, 2 MS/s, VDD + VREF + IBIAS | 233.6 and 231.2 uW | 202 and 206 uW | met |
-| noise_jitter (project) | <= 0.35 mV rms, estimate | 0.280 / 0.206 / 0.197 / 0.280 mV | 0.245 mV at tt | met |
-| noise_total (project) | <= 0.5 mV rms, estimate | 0.480 / 0.433 / 0.352 / 0.416 mV | 0.453 mV at tt | met in this run; 0.567 mV at ss_hot in the run at a4f9d3e, so listed (signoff/pending) |
+| power | <= 250 uW at tt, 2 MS/s, VDD + VREF + IBIAS | 236.9 and 233.1 uW | 202 and 206 uW | met |
+| noise_jitter (project) | <= 0.35 mV rms, estimate | 0.292 / 0.414 / 0.235 / 0.332 mV | 0.245 mV at tt | **not met** (extracted, ss_hot) |
+| noise_total (project) | <= 0.5 mV rms, estimate | 0.494 / 0.679 / 0.396 / 0.471 mV | 0.453 mV at tt | **not met** (extracted, ss_hot) |
 | vcm_settle (project) | VCM within 50 mV of VREF/2 by the earliest RST_N release | 0 us at every corner | 0 us at tt | met |
 | cal_common_mode (project) | 0.70-0.80 V during the first calibration | 0.732-0.744 V | 0.741 V at tt | met |
 | model_agreement, sndr, sndr_stretch | model | none: the model is not built | | pending |
@@ -83,15 +81,15 @@ run nominal devices at the four locked corners: tt 1.2 V 27 C, ss_hot 1.08 V 125
 The noise rows are .noise estimates (tools/noise_bench.py): the preamp's and latch's noise
 referred to the input over the integration, and the skew noise of both precharge paths from
 100 kHz up, times the trim gain measured in a short transient. On the drawn core that gain is the
-one of a trim that is not monotonic: 0.080 mV/ps at ss_hot in this run and 0.123 mV/ps in the run
-at a4f9d3e, where the integration time that follows from it put noise_total at ss_hot over its
-row. At ff_cold the extracted core draws 309 uW; the power row holds at tt alone.
+one of a trim that is not monotonic: 0.160 mV/ps at ss_hot, which puts both noise rows at ss_hot
+over their limits. At ff_cold the extracted core draws 311-320 uW; the power row holds at tt
+alone.
 
 Drawn core (signoff/comp_core.toml and `make layout-rules` in the same run): DRC 0 errors in the
 kit's KLayout deck, LVS match against the schematic, 46,741 um2 (237 x 197 um), layout rules of
 the project met (LU.b: largest distance from N+ to a substrate tie 15.9 um; wide-metal spacing: no
 violation). Its one row, decision_time, is missed as in the converter's configuration. The trim
-DAC's leg nodes carry 19-94 fF of wiring, where a leg's node settles within the release only under
+DAC's leg nodes carry 19-92 fF of wiring, where a leg's node settles within the release only under
 about 1.5 fF a unit plus 5 fF. This, not the circuit, moves the extracted trim and converter
 figures away from the schematic's (design notes 40, three layouts tried). The starved nodes carry
 36 fF each.
@@ -142,30 +140,30 @@ not met or not built yet, each with its figure or reason.
 
 Today the run ends **SIGNOFF OPEN** on both configurations: it is not signed off. What fails is
 listed in signoff/pending: on the extracted core the trim's positive reach and step, the decision
-time at ss_hot and ss_cold, and the converter's calibrated offset and code error (the noise
-estimate at ss_hot, met in the closing run, failed in another and stays listed); and the rows of the parts not built yet (the model, the logic's signoff bench,
+time at ss_hot and ss_cold, the converter's calibrated offset and code error, and both noise
+estimates at ss_hot; and the rows of the parts not built yet (the model, the logic's signoff bench,
 the logic flow). The two planted faults are caught: an input-pair finger drawn on INN (lvs of
 comp_core) and vcm_gen's upper MOS capacitor with gate and channel swapped (vcm_settle at every
 corner).
 
 The clean-clone run of .ci/run (tests, the layout and its extraction, then both configurations
-side by side) at commit 6debac1 took 26.2 minutes and 192 CPU-minutes on 8 cores (`time`), within
+side by side) at commit d59b1da took 28.3 minutes and 203 CPU-minutes on 8 cores (`time`), against
 the aim of 30 minutes and about 200 CPU-minutes. Each run of a bench in it, as the shared cores
 let it run:
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| trim (arnica) | 4 corners | 21.0-22.8 |
-| adc (arnica) | 4 corners x 2 samples, two decks side by side | 5.5-6.6 |
-| comp (arnica) | 4 corners | 5.1-6.2 |
-| comp (comp_core, one core) | 4 corners | 5.7-16.3 |
-| noise (arnica) | 4 corners | 1.2-1.3 |
-| powerup (arnica) | 4 corners, and 4 more under the planted vcm_gen fault | 0.9 |
-| make test | 166 tests | 0.6 |
+| trim (arnica) | 4 corners | 21.6-23.7 |
+| adc (arnica) | 4 corners x 2 samples, two decks side by side | 6.1-6.7 |
+| comp (arnica) | 4 corners | 5.5-6.6 |
+| comp (comp_core, one core) | 4 corners | 6.0-17.7 |
+| noise (arnica) | 4 corners | 1.3-1.5 |
+| powerup (arnica) | 4 corners, and 4 more under the planted vcm_gen fault | 1.1 |
+| make test | 167 tests | 0.7 |
 | DRC, LVS and extraction of comp_core | | under 1 |
 
 The run's fixed mismatch seed is in signoff/seed, chosen by `make seed-scan` on the extracted
-core (docs/seed-scan.md).
+core (docs/seed-scan.md), on a drawing of the trim array from before commit d59b1da.
 
 ## Use
 
