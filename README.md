@@ -46,7 +46,8 @@ converter runs on its extraction. The other blocks are not drawn.
 
 The figures in the "extracted core" column come from the clean-clone run of .ci/run that closes
 this stage (`make signoff`, seed 4, at commit d59b1da), with comp_core simulated from its
-extracted layout. Runs before that commit drew the trim array's wiring in an order that changed
+extracted layout; the clean-clone run at commit 4e89354 drew the same GDS and printed the same
+figures. Runs before that commit drew the trim array's wiring in an order that changed
 from run to run (design notes 41), so their extracted figures differ from these. In the "schematic" column, the trim and decision-time figures come from `signoff sim
 signoff/arnica.toml trim --corner tt,ss_hot,ff_cold,ss_cold --schematic` (and the same with
 `comp`) on the present circuit (commit 5b23479). The converter, noise and power-up figures there
