@@ -35,6 +35,7 @@ build/pex/comp_core.spice: build/gds/comp_core.gds tools/merge_fingers.py $(wild
 	$(PYTHON) tools/merge_fingers.py build/extracted/comp_core.spice $@
 
 layout: build/gds/comp_core.gds build/pex/comp_core.spice
+	$(PYTHON) tools/trim_budget.py build/pex/comp_core.spice build/gds/comp_core.gds --schematic cells/prech_drv.spice --sized-um2 12.25
 
 docs/figures/comp_core_layout.png: build/gds/comp_core.gds layout/plot.py
 	$(KPYTHON) layout/plot.py build/gds/comp_core.gds $@

@@ -12,8 +12,10 @@ XMGA VGA VGA VSS VSS sg13_lv_nmos w=8u l=1u ng=8
 XMGB VBP VGA GS VSS sg13_lv_nmos w=64u l=1u ng=64
 XRG GS VSS VSS rppd w=0.5u l=20u
 XMPD VBP VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=8
-XMPA VCA VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=8
-XMPB VCB VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=8
+* one cascode bias for both paths, so that the gate charge that a code change draws from it
+* delays both releases alike; apart, the skew took some 20 cycles to settle after a carry
+XMPA VC VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=8
+XMPB VC VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=8
 
 * tail clock
 XTC VDD VSS CLK TAILB TAIL tail_clk
@@ -35,11 +37,11 @@ XPD4P PRE PR3 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 XPD4N PRE PR3 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 
 * path A, neutral code 27, releases Y
-XIA VDD VSS SA KA VCA VDD VDD VSS VDD VDD VSS CAL trim_idac
+XIA VDD VSS SA KA VC VDD VDD VSS VDD VDD VSS CAL trim_idac
 XPA VDD VSS CLK PRE SA KA PCHY prech_drv
 
 * path B, trimmed, releases X
-XIB VDD VSS SB KB VCB T0 T1 T2 T3 T4 T5 VSS trim_idac
+XIB VDD VSS SB KB VC T0 T1 T2 T3 T4 T5 VSS trim_idac
 XPB VDD VSS CLK PRE SB KB PCHX prech_drv
 
 * comparator

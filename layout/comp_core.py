@@ -50,10 +50,8 @@ def draw(layout):
 
     # side columns on Metal4: signal columns next to the blocks, power outside them
     inner = bias_box.right + 0.8
-    path_a = ["KA", "VCA"]
-    path_b = ["KB", "VCB"]
-    left_nets = ["PCHY", "CLK", "IBIAS"] + path_a + path_b
-    right_nets = ["PCHX"] + path_b
+    left_nets = ["PCHY", "CLK", "IBIAS", "KA", "VCA"]
+    right_nets = ["PCHX", "KB", "VCB"]
     left = {net: -(inner + k * COLUMN) for k, net in enumerate(left_nets)}
     right = {net: inner + k * COLUMN for k, net in enumerate(right_nets)}
     power_x = inner + len(left_nets) * COLUMN + 0.6
@@ -61,18 +59,13 @@ def draw(layout):
     boundary = power["VDD"] + POWER / 2 + 0.5
     high = dt_y + dt_box.top + 0.5
 
-    # trim array below, its cascode blocks centred under the precharge paths, its other pins on
-    # its lower edge
+    # trim array below, its spines at the axis
     trim_sheet, trim_pins = trim_array.draw(layout)
     trim_box = trim_sheet.cell.dbbox()
-    trim_x = -(trim_pins["SA"][0][1] + trim_pins["SB"][0][3]) / 2
-    trim_y = bias_box.bottom - 4.4 - trim_box.top
-    top.sheet.place(trim_sheet, trim_x, trim_y)
-    trim_pins = {net: moved(places, trim_x, trim_y) for net, places in trim_pins.items()}
-    gap = {net: bias_box.bottom - 0.6 - 0.6 * k for k, net in enumerate(path_b)}
-    channel_nets = ["VSS", "VDD"] + path_a + path_b
-    channel = {net: trim_y + trim_box.bottom - 0.8 - 0.6 * k for k, net in enumerate(channel_nets)}
-    low = min(channel.values()) - 1.6
+    trim_y = bias_box.bottom - 3.6 - trim_box.top
+    top.sheet.place(trim_sheet, 0, trim_y)
+    trim_pins = {net: moved(places, 0, trim_y) for net, places in trim_pins.items()}
+    low = trim_y + trim_box.top + 0.5
 
     pins = {}
     spans = {}
@@ -87,13 +80,6 @@ def draw(layout):
         top.via("Metal3", "Metal4", x, y, net)
         column(net, x, y)
 
-    def cross(net, y, x1, x2):
-        """Metal3 at y between two columns."""
-        top.rect("Metal3", min(x1, x2) - 0.1, y - 0.1, max(x1, x2) + 0.1, y + 0.1, net)
-        for x in (x1, x2):
-            top.via("Metal3", "Metal4", x, y, net)
-            column(net, x, y)
-
     land("PCHY", bias_pins["PCHY"][0], left["PCHY"])
     land("PCHY", dt_pins["PCHY"][0], left["PCHY"])
     land("PCHX", bias_pins["PCHX"][0], right["PCHX"])
@@ -106,44 +92,66 @@ def draw(layout):
         top.via("Metal3", "Metal4", left[net], y, net)
         column(net, left[net], y)
         pins[net] = [("Metal3", -boundary, y - 0.1, -boundary + 0.6, y + 0.1)]
-    for net in path_a:
+    for net in ("KA", "VCA"):
         land(net, bias_pins[net][0], left[net])
-    for net in path_b:
+    for net in ("KB", "VCB"):
         land(net, bias_pins[net][0], right[net])
 
-    # path B comes over to the left in the gap above the trim array
-    for net in path_b:
-        cross(net, gap[net], right[net], left[net])
-
-    # each starved node rises from its cascode block's spine on Metal5 straight to its drain
-    # stub in the precharge path, clear of the columns and channels
+    # each starved node rises from its spine on Metal5 straight to its drain stub in the
+    # precharge path
     for net in ("SA", "SB"):
         layer, x1, y1, x2, y2 = trim_pins[net][0]
         x = (x1 + x2) / 2
         target = bias_pins[net][0]
         tx, ty = (target[1] + target[3]) / 2, centre_y(target)
-        top.via("Metal4", "Metal5", x, y2 - 0.3, net)
-        top.rect("Metal5", x - 0.1, y2 - 0.45, x + 0.1, ty + 0.1, net)
+        top.rect("Metal5", x - 0.1, y2 - 0.35, x + 0.1, ty + 0.1, net)
         top.rect("Metal5", min(x, tx) - 0.1, ty - 0.1, max(x, tx) + 0.1, ty + 0.1, net)
-        top.via("Metal3", "Metal4", tx, ty, net)
-        top.via("Metal4", "Metal5", tx, ty, net)
+        top.via("Metal3", "Metal5", tx, ty, net)
 
-    # the trim array's pins go down on Metal2 to a channel below it
-    for net, y in channel.items():
-        layer, x1, y1, x2, y2 = trim_pins[net][0]
-        x = (x1 + x2) / 2
-        top.rect("Metal2", x - 0.1, y - 0.1, x + 0.1, y1 + 0.4, net)
-        top.via("Metal2", "Metal3", x, y, net)
-        target = -power[net] if net in power else left[net]
-        top.rect("Metal3", target - 0.1, y - 0.1, x + 0.1, y + 0.1, net)
-        top.via("Metal3", "Metal4", target, y, net)
-        if net not in power:
-            column(net, target, y)
+    # the devices beside the comparator, path A's mirrored on the left
+    side_x, side_y = power["VDD"] + POWER / 2 + 0.25, -1.5
+    side_pins = {}
+    for name, sign in (("A", -1), ("B", 1)):
+        path = trim_sheet.sides[name]
+        top.sheet.place(path.s, sign * side_x, side_y, rot=2 if sign < 0 else 0, mirror=sign < 0)
+        for net, (layer, x1, y1, x2, y2) in path.pins.items():
+            xs = sorted((sign * (side_x + x1), sign * (side_x + x2)))
+            side_pins[(name, net)] = (xs[0], y1 + side_y, xs[1], y2 + side_y)
+
+    # the other spines end on Metal3 lines above the array, the outermost on the lowest, out to
+    # their columns; the bias of the unit fingers goes on to the devices beside the comparator
+    for name, side, nets in (("A", -1, ("VCA", "VSS", "VBSA", "VDD", "KA")),
+                             ("B", 1, ("VCB", "VSS", "VBSB", "VDD", "KB"))):
+        for k, net in enumerate(nets):
+            y = trim_y + trim_box.top + 0.5 + 0.6 * k
+            place = next(p for p in trim_pins[net] if (p[1] + p[3]) * side > 0)
+            x = (place[1] + place[3]) / 2
+            top.rect("Metal3", x - 0.1, place[2], x + 0.1, y + 0.1, net)
+            if net.startswith("VBS"):
+                x1, y1, x2, y2 = side_pins[(name, "VBS")]
+                target = (x1 + x2) / 2
+                top.rect("Metal3", min(x, target) - 0.145, y - 0.1, max(x, target) + 0.145, y + 0.1, net)
+                top.sheet.rect("Via3", target - 0.095, y - 0.095, target + 0.095, y + 0.095)
+                top.rect("Metal4", target - 0.1, y - 0.145, target + 0.1, y2, net)
+                continue
+            target = side * power[net] if net in power else (left[net] if side < 0 else right[net])
+            top.rect("Metal3", min(x, target) - 0.1, y - 0.1, max(x, target) + 0.1, y + 0.1, net)
+            top.via("Metal3", "Metal4", target, y, net)
+            if net not in power:
+                column(net, target, y)
+            low = min(low, y - 0.5)
+
+        # VC and VSS reach the side devices on Metal3 from their columns
+        for net, column_x in (("VC", left["VCA"] if side < 0 else right["VCB"]), ("VSS", side * power["VSS"])):
+            x1, y1, x2, y2 = side_pins[(name, net)]
+            y = (y1 + y2) / 2
+            label = ("VCA" if side < 0 else "VCB") if net == "VC" else net
+            top.rect("Metal3", min(column_x, x1) - 0.1, y - 0.1, max(column_x, x2), y + 0.1, label)
+            top.via("Metal3", "Metal4", column_x, y, label)
+            if net == "VC":
+                column(label, column_x, y)
     for net in ("T0", "T1", "T2", "T3", "T4", "T5", "CAL"):
-        layer, x1, y1, x2, y2 = trim_pins[net][0]
-        x = (x1 + x2) / 2
-        top.rect("Metal2", x - 0.1, low, x + 0.1, y1 + 0.4, net)
-        pins[net] = [("Metal2", x - 0.1, low, x + 0.1, low + 0.8)]
+        pins[net] = trim_pins[net]
     for (net, x), ys in spans.items():
         top.rect("Metal4", x - 0.1, min(ys) - 0.1, x + 0.1, max(ys) + 0.1, net)
 
@@ -157,13 +165,11 @@ def draw(layout):
         pins[net] = [("Metal3", min(end, end + (0.6 if end < 0 else -0.6)), y - 0.1,
                       max(end, end + (0.6 if end < 0 else -0.6)), y + 0.1)]
 
-    # power: every Metal1 rail of the blocks runs out to the columns on both sides; the columns
-    # on the right stop above the trim array
+    # power: every Metal1 rail of the blocks runs out to the columns on both sides
     for net in ("VSS", "VDD"):
         for side in (-1, 1):
             x = side * power[net]
-            bottom = low if side < 0 else bias_box.bottom - 0.5
-            top.rect("Metal4", x - POWER / 2, bottom, x + POWER / 2, high, net)
+            top.rect("Metal4", x - POWER / 2, low, x + POWER / 2, high, net)
         for layer, x1, y1, x2, y2 in bias_pins[net] + dt_pins[net]:
             for side in (-1, 1):
                 x = side * power[net]

@@ -11,7 +11,7 @@ PITCH = 0.5
 
 def paths_n(row):
     # the two starved-node capacitors side by side in the middle
-    row.pair(3.5, 3.5, 1, ("VSS", "SA", "VSS"), ("VSS", "SB", "VSS"), inner=0.7)
+    row.pair(2.95, 2.95, 1, ("VSS", "SA", "VSS"), ("VSS", "SB", "VSS"), inner=0.7)
     row.pair(2, 0.13, 1, ("PCHY", "SA", "VSS"), ("PCHX", "SB", "VSS"))
     row.pair(10, 0.13, 5, ("KA", "CLK", "VSS"), ("KB", "CLK", "VSS"))
     x = row.cursor

@@ -1,958 +1,720 @@
-import itertools
 import os
 import sys
-from collections import Counter
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import klayout.db as db  # noqa: E402
+from devices import Block  # noqa: E402
 from prims import Sheet, um  # noqa: E402
 
-LEGS = ["0", "1", "2", "3", "4", "5", "H"]
-TIED_CODE = {"0": "VDD", "1": "VDD", "2": "VSS", "3": "VDD", "4": "VDD", "5": "VSS", "H": "CAL"}
+TIED = {"0": "VDD", "1": "VDD", "2": "VSS", "3": "VDD", "4": "VDD", "5": "VSS"}
 BASE_UNITS = 210
 DIODE_UNITS = 21
+
+PITCH = 1.45
+SLOTS = 37
+ROWS = 8
+PAIR = 14.06
+
+# heights in a cell, from the lower edge of the node's pad toward the unit finger
+VDD_LINE = (0.46, 0.68)
+VBS_LINE = (0.87, 1.13)
+K_LINE = (5.485, 5.695)
+D_LINE = (-1.395, -1.185)
+N_STRAP = (0.05, 0.25)
+K_EDGE = 5.74
+FIRST_TRACK = 1.5
 TRACK = 0.42
-M2_HALF = 0.1
+TRACKS = 7
+
+# the switch beyond the pad of K, in heights from the pad's outer edge
+SWITCH_N = 0.21
+VSS_LINE = (0.67, 0.83)
+WELL_EDGE = 0.82
+SWITCH_P = 1.13
+SELECT = (0.905, 1.655)
+NTAP = (1.69, 2.21)
+VC_LINE = (1.85, 2.05)
+BAND = 3.9
+OUTER = 3.2
+
+# the middle band holds a substrate strip between the pad of K of row 3 and its switches, which
+# keeps every N+ area of the array within reach of a tie
+TIE_ROW = 3
+TIE = 0.56
+
+# spines beside the axis, then the first slot
+SPINES = {"D": 0.5, "K": 1.1, "VDD": 1.7, "VBS": 2.3, "VSS": 2.9, "VC": 3.5}
+FIRST_SLOT = 4.4
+ROW_END = FIRST_SLOT + SLOTS * PITCH
+WELL_X = (FIRST_SLOT - 0.2, ROW_END + 0.25)
+TIE_END = ROW_END - 0.7
+
+# rows 0 and 1 hold the six small legs and the 32 units of N5, outermost leg first
+SMALL_ROWS = {0: ["4", "3", "2", "1", "0", "H"], 1: ["5"]}
+
+# code inverters in a row of their own beyond the array's lowest band, the capacitors above them
+INVERTER_ORDER = ["H", "0", "1", "2", "3", "4", "5"]
+INVERTER_X = WELL_X[1] + 0.8
+INVERTER_N = 0.77
+INVERTER_P = 1.77
+INVERTER_GATE = 1.42
+INVERTER_WELL = (1.38, 3.16)
+INVERTER_NTAP = 2.4
+CODE_LINE = 3.6
+EDGE = 73.5
+
+# capacitors beside the array: a finger of XMDC and one of XMCC stand upright, gate bars inward
+COLUMN_X = 62.0
+COLUMN_BOTTOM = 4.2
+COLUMN_WIDTH = 10
+
+# the cap row below the array: XMCC in a finger of 10 um, beside it XMDC
+CAP_TOP = -0.3
+CAP_X = FIRST_SLOT
+SIDE_X = CAP_X + 42.2
 
 
 def units_of(leg):
+    if leg == "B":
+        return BASE_UNITS
     return 1 if leg == "H" else 2 ** int(leg)
 
 
-def switch_width(leg):
-    return {"3": 0.3, "4": 0.6, "5": 1.2}.get(leg, 0.15)
-
-
-# shapes
-
-def via1(s, x, y, m1="h"):
-    s.rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    if m1 == "h":
-        s.rect("Metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
-    else:
-        s.rect("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    s.rect("Metal2", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
-
-
-def via2(s, x, y):
-    s.rect("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    s.rect("Metal2", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
-    s.rect("Metal3", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
-
-
-def poly_contact(s, x, y):
-    s.via("GatPoly", "Metal1", x, y)
-
-
-def master(s, kind, **params):
-    key = (kind, tuple(sorted((k, str(v)) for k, v in params.items())))
-    if key not in s._pcells:
-        s._pcells[key] = s.layout.create_cell(kind, "SG13_dev", params)
-    return s._pcells[key]
-
-
-def boxes(s, cell, layer):
-    li = s.layout.find_layer(*layer)
-    region = db.Region(cell.begin_shapes_rec(li)).merged()
-    return sorted(((b.left / 1000, b.right / 1000, b.bottom / 1000, b.top / 1000) for b in (p.bbox() for p in region.each())))
-
-
-class Geometry:
-    """Strips, fingers and active area of one MOS variant, read from the PCell."""
-
-    def __init__(self, s, kind, w, l, ng):
-        self.params = dict(w=f"{w:g}u", l=l, ng=ng)
-        cell = master(s, kind, **self.params)
-        self.strips = boxes(s, cell, (8, 0))
-        self.fingers = boxes(s, cell, (5, 0))
-        activ = boxes(s, cell, (1, 0))
-        self.width = max(b[1] for b in activ)
-        self.top = max(b[3] for b in activ)
-        self.kind = kind
-
-
-# channels and vertical wires
-
-# Every net between blocks runs on a metal3 track of a channel and reaches it on metal2. No two
-# verticals of different nets may come from opposite sides of a channel at one x, so the middle
-# channel is split in two (the tracks of the two arrays do not share a pitch) and the wires that
-# cross an array rise on lanes that its columns keep free.
-
-class Channel:
-    def __init__(self, name):
-        self.name = name
-        self.taps = {}
-        self.y0 = None
-
-    def tap(self, net, x):
-        self.taps.setdefault(net, set()).add(round(x, 3))
-
-    def pack(self):
-        spans = sorted((min(xs), max(xs), net) for net, xs in self.taps.items())
-        ends, self.track = [], {}
-        for x1, x2, net in spans:
-            for i, end in enumerate(ends):
-                if x1 - end > 0.8:
-                    ends[i] = x2
-                    self.track[net] = i
-                    break
-            else:
-                ends.append(x2)
-                self.track[net] = len(ends) - 1
-        self.count = len(ends)
-        self.height = 0.6 + self.count * TRACK
-
-    def y(self, net):
-        return self.y0 + 0.45 + self.track[net] * TRACK
-
-    def draw(self, s):
-        for net, xs in self.taps.items():
-            y = self.y(net)
-            x1, x2 = min(xs) - 0.145, max(xs) + 0.145
-            if x2 - x1 < 0.75:
-                x2 = x1 + 0.75
-            s.rect("Metal3", x1, y - 0.1, x2, y + 0.1)
-            last = None
-            for x in sorted(xs):
-                # a tap that overlaps the previous one shares its via
-                if last is None or x - last > 0.2:
-                    via2(s, x, y)
-                    last = x
-
-
-class Plan:
-    """Metal2 verticals whose ends land on channel tracks; a block end is (block, relative y)."""
-
-    def __init__(self, s):
-        self.s = s
-        self.verticals = []
-
-    def drop(self, x, end, channel, net):
-        channel.tap(net, x)
-        self.verticals.append((x, end, [channel], net))
-
-    def span(self, x, channels, net, end=None):
-        for channel in channels:
-            channel.tap(net, x)
-        self.verticals.append((x, end, channels, net))
-
-    def draw(self):
-        wires = []
-        for x, end, channels, net in self.verticals:
-            ys = [c.y(net) for c in channels]
-            if isinstance(end, tuple):
-                ys.append(end[0].y0 + end[1])
-            elif end is not None:
-                ys.append(end)
-            y1, y2 = min(ys) - 0.145, max(ys) + 0.145
-            if y2 - y1 < 0.8:
-                y2 = y1 + 0.8
-            self.s.rect("Metal2", x - M2_HALF, y1, x + M2_HALF, y2)
-            wires.append((x, y1, y2, net))
-
-        # lanes are chosen so that no two nets meet; a slip here would only show in LVS
-        wires.sort()
-        for i, (x, y1, y2, net) in enumerate(wires):
-            for other in wires[i + 1:]:
-                if other[0] - x >= 0.41:
-                    break
-                if other[3] != net and other[1] < y2 + 0.21 and y1 < other[2] + 0.21:
-                    raise RuntimeError(f"metal2 of {net} and {other[3]} meet at x = {x:.2f}")
-
-
-class Mark:
-    """A height known only once the channels are packed."""
-    y0 = 0.0
-
-
-class Tracks:
-    """Metal2 track assignment within one array column."""
-
-    def __init__(self, positions):
-        self.positions = positions
-        self.used = {p: [] for p in positions}
-
-    def take(self, net, allowed, y1, y2):
-        for p in allowed:
-            if all(y2 + 0.4 < a or y1 - 0.4 > b or n == net for a, b, n in self.used[p]):
-                self.used[p].append((y1, y2, net))
-                return p
-        raise RuntimeError(f"no track left for {net}")
-
-
-# unit arrays
-
-def leg_array_plan():
-    """Legs of path A by column, rows in the order of A's rows; path B takes the same legs.
-
-    Columns about the centre mirror each other with their rows reversed, so that every leg has its
-    centroid at the centre. The binary legs keep to the middle eleven columns, because the wiring
-    of their nodes delays their currents. The odd unit of XMD and the spare position, a dummy, sit
-    at opposite ends.
-    """
-    columns = 37
-    centre = 18
-    plan = {c: ["B"] * 8 for c in range(columns)}
-
-    def both(d, legs):
-        plan[centre - d] = list(legs)
-        plan[centre + d] = list(reversed(legs))
-
-    plan[centre] = ["2", "1", "2", "0", "H", "2", "1", "2"]
-    both(1, ["3", "B", "3", "B", "B", "3", "B", "3"])
-    for d in (2, 3):
-        both(d, ["4", "B", "4", "B", "B", "4", "B", "4"])
-    for d in (4, 5):
-        both(d, ["5"] * 8)
-    for d in (6, 7, 8, 9, 10):
-        both(d, ["B", "B", "B", "D", "D", "B", "B", "B"])
-    plan[0][0] = "D"
-    plan[columns - 1][7] = None
-    return plan
-
-
-def expected_units(cascodes):
-    """Units of each leg in one DAC: B is the base leg, D the bias diode XMD."""
-    units = {leg: units_of(leg) for leg in LEGS}
-    units["B"] = BASE_UNITS
-    if not cascodes:
-        units["D"] = DIODE_UNITS
-    return units
-
-
-def leg_grid(plan):
-    grid = {}
-    for c, legs in plan.items():
-        for i, leg in enumerate(legs):
-            grid[(LegArray.A_ROWS[i], c)] = None if leg is None else ("A", leg)
-            grid[(LegArray.B_ROWS[i], c)] = None if leg is None else ("B", leg)
-    return grid
-
-
-def verify(grid, cascodes):
-    """Raise ValueError unless the grid holds exactly the units of both DACs."""
-    want = {(dac, leg): n for dac in "AB" for leg, n in expected_units(cascodes).items()}
-    got = Counter(spec for spec in grid.values() if spec is not None)
-    wrong = sorted(key for key in set(want) | set(got) if want.get(key, 0) != got.get(key, 0))
-    if wrong:
-        raise ValueError("units differ from trim_idac for " + ", ".join(f"{d}.{leg}" for d, leg in wrong))
-
-
-class LegArray:
-    PITCH = 5.95
-    ROW = 1.95
-    A_ROWS = [0, 3, 4, 7, 8, 11, 12, 15]
-    B_ROWS = [1, 2, 5, 6, 9, 10, 13, 14]
-
-    def __init__(self, s, plan, x0):
-        self.s, self.x0 = s, x0
-        self.geometry = Geometry(s, "nmos", 0.15, "5u", 1)
-        self.columns = len(plan)
-        self.grid = leg_grid(plan)
-        verify(self.grid, cascodes=False)
-        self.rows = 16
-        self.width = (self.columns + 2) * self.PITCH + 0.2
-
-        # rows of one DAC that meet share their gate line, the upper one mirrored; rows whose
-        # dummies differ keep their own lines, so that no dummy gate joins a bias line
-        self.offset, self.flip = {}, {}
-        y, flipped = 1.3, False
-        for r in range(-1, self.rows + 1):
-            below = r - 1
-            pair = (0 < r < self.rows and self.dac(r) == self.dac(below) and not self.flip.get(below)
-                    and self._ends(r) == self._ends(below))
-            if r > -1:
-                y += 1.6 if pair else (1.75 if flipped else self.ROW)
-            self.offset[r], self.flip[r] = y, pair
-            flipped = pair
-        self.height = y + 1.6 + 0.6
-
-    def _ends(self, r):
-        return [c for c in range(self.columns) if self.grid[(r, c)] is not None]
-
-    def ux(self, c):
-        return self.x0 + (c + 1) * self.PITCH
-
-    def uy(self, r):
-        return self.y0 + self.offset[r]
-
-    def ry(self, r, dy):
-        return self.uy(r) + (-dy if self.flip[r] else dy)
-
-    def dac(self, r):
-        return "A" if r in self.A_ROWS else "B"
-
-    def reserved(self, c):
-        return [self.ux(c) + 0.57 + 0.42 * i for i in (8, 9, 10)]
-
-    def plan_tracks(self, plan, below, above):
-        self.connections = []
-        self.y0 = 0.0
-        for c in range(self.columns):
-            x = self.ux(c)
-            jogs = [x + 0.57 + 0.42 * i for i in range(8)]
-            tracks = Tracks([x + 0.15] + jogs + [x + 5.59])
-            requests = {}
-            for r in range(self.rows):
-                spec = self.grid[(r, c)]
-                if spec is None:
-                    continue
-                dac, leg = spec
-                if leg == "D":
-                    requests.setdefault(("VSS", "up"), []).append((r, "vss"))
-                else:
-                    requests.setdefault((f"{dac}.N{leg}", "up"), []).append((r, "drain"))
-            if c in (0, 6, 12, 24, 30, self.columns - 2):
-                for dac in "AB":
-                    rows = [r for r in range(self.rows) if self.dac(r) == dac and self.grid[(r, c)] is not None]
-                    requests[(f"K{dac}", "down")] = [(r, "k") for r in rows]
-            if c % 6 == 3:
-                for dac in "AB":
-                    rows = [r for r in range(self.rows) if self.dac(r) == dac and self.grid[(r, c)] is not None
-                            and not self.flip[r]]
-                    requests[(f"{dac}.VBS", "up")] = [(r, "g") for r in rows]
-            for (net, way), ends in sorted(requests.items(), key=lambda item: (item[0][0] != "VSS", item[0][1] != "up")):
-                ys = [self.ry(r, {"drain": 0.15, "vss": 0.15, "k": -0.6, "g": 0.8}[kind]) for r, kind in ends]
-                if net == "VSS":
-                    allowed = [x + 0.15]
-                elif ends[0][1] == "drain":
-                    allowed = [x + 5.59] + list(reversed(jogs))
-                else:
-                    allowed = jogs
-                y1, y2 = (min(ys), self.height) if way == "up" else (0.0, max(ys))
-                p = tracks.take(net, allowed, y1, y2)
-                for (r, kind), y in zip(ends, ys):
-                    self.connections.append((r, c, kind, p, y, net))
-                channel = above if way == "up" else below
-                plan.drop(p, (self, min(ys) if way == "up" else max(ys)), channel, net)
-
-    def draw(self, y0):
-        s, g = self.s, self.geometry
-        self.y0 = y0
-        left, right = self.x0 + 0.25, self.x0 + self.width - 0.25
-        for r in range(-1, self.rows + 1):
-            y = self.uy(r)
-            real = [c for c in range(self.columns) if 0 <= r < self.rows and self.grid[(r, c)] is not None]
-
-            def band(layer, x1, x2, d1, d2):
-                s.rect(layer, x1, self.ry(r, d1), x2, self.ry(r, d2))
-
-            for c in range(-1, self.columns + 1):
-                x = self.ux(c)
-                s.pcell("nmos", x, y, mirror=self.flip[r], **g.params)
-                band("GatPoly", x + 2.72, x + 3.02, 0.3, 0.95)
-                poly_contact(s, x + 2.87, self.ry(r, 0.8))
-                spec = self.grid.get((r, c)) if c in real else None
-                if spec is None or spec[1] != "D":
-                    band("Metal1", x + 0.07, x + 0.23, -0.75, 0.28)
-                if spec is None or spec[1] == "D":
-                    band("Metal1", x + 5.51, x + 5.67, 0.02, 0.95)
-                if spec is None:
-                    if c < (real[0] if real else 0):
-                        band("Metal1", left, x + 0.23, -0.75, -0.45)
-                        band("Metal1", left, x + 5.67, 0.65, 0.95)
-                    elif real and c > real[-1]:
-                        band("Metal1", x + 0.07, right, -0.75, -0.45)
-                        band("Metal1", x + 0.3, right, 0.65, 0.95)
-                    else:
-                        band("Metal1", left, right, -0.75, -0.45)
-                        band("Metal1", left, right, 0.65, 0.95)
-            if real:
-                band("Metal1", self.ux(real[0]) + 0.07, self.ux(real[-1]) + 5.4, -0.75, -0.45)
-                band("Metal1", self.ux(real[0]) + 0.3, self.ux(real[-1]) + 5.4, 0.65, 0.95)
-        for r, c, kind, p, y, net in self.connections:
-            x = self.ux(c)
-            y += y0
-            if kind == "drain":
-                if abs(p - (x + 5.59)) < 1e-6:
-                    s.rect("Metal1", x + 5.485, self.ry(r, -0.1), x + 5.695, self.ry(r, 0.35))
-                    via1(s, p, y, "v")
-                else:
-                    s.rect("Metal1", p - 0.145, self.ry(r, 0.02), x + 5.67, self.ry(r, 0.28))
-                    via1(s, p, y)
-            elif kind == "vss":
-                s.rect("Metal1", x + 0.045, self.ry(r, -0.1), x + 0.255, self.ry(r, 0.35))
-                via1(s, p, y, "v")
-            else:
-                via1(s, p, y)
-
-        # edge bars and substrate ties
-        bottom, top = self.uy(-1) - 1.25, self.uy(self.rows) + 1.6
-        s.rect("Metal1", self.x0, bottom, left, top)
-        s.rect("Metal1", self.ux(self.columns) + 5.51, bottom, self.x0 + self.width, top)
-        s.pcell("ptap1", self.x0 + 0.3, self.uy(-1) - 1.25, w=f"{self.width - 0.6:.2f}u", l="0.5u")
-        s.rect("Metal1", self.x0, self.uy(-1) - 1.25, self.x0 + self.width, self.uy(-1) - 0.45)
-        s.pcell("ptap1", self.x0 + 0.3, self.uy(self.rows) + 1.15, w=f"{self.width - 0.6:.2f}u", l="0.5u")
-        s.rect("Metal1", self.x0, self.uy(self.rows) + 0.65, self.x0 + self.width, self.uy(self.rows) + 1.6)
-        self.vss_bar = (self.x0, bottom, left, top)
-
-
-def via3(s, x, y):
-    s.rect("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    s.rect("Metal3", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
-    s.rect("Metal4", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
-
-
-def cascode_rows():
-    """Strips of each row of one DAC's cascode block, bottom up, a leg name for a source strip and
-    D for a drain strip. A finger belongs to the leg of its source strip. The small legs lie toward
-    the spine, which faces the array's centre."""
-    rows = [(0, ["D"] + ["5", "D"] * 16 + ["H"]),
-            (0, ["D"] + ["B", "D"] * 2 + ["4", "D"] * 8 + ["3", "D"] * 4 + ["1", "D"] + ["2", "D"] * 2 + ["0"]),
-            (0, ["D"] + ["B", "D"] * 18)]
-    rows += [(0, ["D"] + ["B", "D"] * 17)] * 5
+def row_plan():
+    """Legs by row and slot, None for a dummy. Rows 0 and 1 share their pads of D, as do rows 2
+    and 3 and so on, so the dummies of a pair of rows line up."""
+    rows = []
+    for r in range(ROWS):
+        slots = [None] * SLOTS
+        if r in SMALL_ROWS:
+            cursor = SLOTS - 1
+            for leg in SMALL_ROWS[r]:
+                for _ in range(units_of(leg)):
+                    cursor -= 1
+                    slots[cursor] = leg
+        else:
+            for j in range(1, SLOTS - 1):
+                slots[j] = "B"
+        rows.append(slots)
     return rows
 
 
-def block_units(rows):
-    units = Counter()
-    for _, strips in rows:
-        for a, b in zip(strips, strips[1:]):
-            units[a if a != "D" else b] += 1
-    return dict(units)
+def count_units(rows):
+    found = {}
+    for slots in rows:
+        for leg in slots:
+            if leg is not None:
+                found[leg] = found.get(leg, 0) + 1
+    return found
 
 
-class CascodeBlock:
-    """The cascodes of one DAC in rows of shared diffusion, placed for both DACs, the second
-    mirrored. Rows pair about a Metal2 drain bus, and the buses meet a Metal4 spine at the inner
-    end. Each leg's node and gate leave at the lower edge on Metal3 wires of their own."""
+def track_of(row, leg):
+    return 0 if leg == "B" else SMALL_ROWS[row].index(leg) + 1
 
-    PITCH = 1.44
-    PAIR = 3.2
-    FIRST = 1.3
-    # (row, leg): source strip and finger of the exit wires; the base leg shares one pair of
-    # wires through all its rows
-    EXITS = {(0, "5"): (25, 25), (0, "H"): (33, 32), (1, "4"): (19, 19), (1, "3"): (27, 27),
-             (1, "2"): (31, 31), (1, "1"): (29, 29), (1, "0"): (35, 34)}
-    BASE_EXIT = (3, 2)
 
-    def __init__(self, layout):
-        self.s = Sheet("cascode_block", layout)
-        self.rows = cascode_rows()
-        units = block_units(self.rows)
-        want = {leg: n for leg, n in expected_units(cascodes=True).items()}
-        if units != want:
-            raise ValueError(f"cascode rows hold {units}, trim_idac has {want}")
-        self.exits, self.exits_extra = {}, {}
-        for r, (shift, strips) in enumerate(self.rows):
-            for leg in sorted(set(strips) - {"D"}):
-                strip, finger = self.EXITS.get((r, leg), self.BASE_EXIT if leg == "B" else (None, None))
-                if strip is None or strips[strip] != leg:
-                    raise ValueError(f"no exit for leg {leg} in cascode row {r}")
-                x0 = shift * self.PITCH
-                self.exits.setdefault(("N", leg), (x0 + 0.15 + self.PITCH * strip, []))[1].append((r, "N"))
-                self.exits.setdefault(("G", leg), (x0 + 0.87 + self.PITCH * finger, []))[1].append((r, "G"))
-        length = max(shift * self.PITCH + (len(strips) - 1) * self.PITCH + 0.3 for shift, strips in self.rows)
-        self.spine = length + 1.0
-        self.width = self.spine + 0.3
-        self.band = self.FIRST + (len(self.rows) // 2 - 1) * self.PAIR + 0.8 + 1.2 + 0.4
-        self.height = self.band + 0.85 + 1.2 + 1.05 + 0.4
-        self.draw()
-        self.draw_resets()
+def leg_on_track(row, k):
+    legs = SMALL_ROWS.get(row, [])
+    return legs[k - 1] if 1 <= k <= len(legs) else None
 
-    def row_y(self, r):
-        return self.FIRST + (r // 2) * self.PAIR + (0.8 if r % 2 else 0.0)
 
-    def ry(self, r, t):
-        """Height t above the active's lower edge, measured toward the gate side."""
-        y = self.row_y(r)
-        return y + t if r % 2 else y + 0.3 - t
+def shift_of(row):
+    return TIE if row == TIE_ROW else 0.0
+
+
+def pair_bottom(pair):
+    y = OUTER
+    for below in range(pair):
+        y += PAIR + BAND + (TIE if 2 * below + 1 == TIE_ROW else 0.0)
+    return y
+
+
+HEIGHT = pair_bottom(ROWS // 2 - 1) + PAIR + OUTER
+
+
+class Frame:
+    """A slot's coordinates: x from its node pad, t from the pad's lower edge toward the unit
+    finger, mirrored in y for the lower row of a pair."""
+
+    def __init__(self, x, base, sign):
+        self.x, self.base, self.sign = x, base, sign
+
+    def y(self, t):
+        return self.base + self.sign * t
+
+    def box(self, x1, t1, x2, t2):
+        y1, y2 = sorted((self.y(t1), self.y(t2)))
+        return self.x + x1, y1, self.x + x2, y2
+
+    def trans(self, rot, dx, dt):
+        local = db.Trans(rot, False, um(dx), um(dt))
+        return db.Trans(0, self.sign < 0, um(self.x), um(self.base)) * local
+
+
+def frame(row, slot):
+    node = pair_bottom(row // 2) + 8.32
+    x = FIRST_SLOT + slot * PITCH
+    return Frame(x, node, 1) if row % 2 else Frame(x, node - 2.58, -1)
+
+
+def beyond(row, u):
+    """The y of a height u beyond the pad of K of a row, past the row's substrate strip if any."""
+    return frame(row, 0).y(K_EDGE + shift_of(row) + u)
+
+
+class Path:
+    """One trim_idac drawn with its axis at x = 0 and its code inverters at the outer end."""
+
+    def __init__(self, layout, name, tied):
+        self.b = Block(name, layout)
+        self.s = self.b.sheet
+        self.tied = tied
+        self.masters = {}
+        self.pins = {}
+
+    def rect(self, layer, x1, y1, x2, y2, net=None):
+        self.b.rect(layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2), net)
+
+    def device(self, kind, trans, **params):
+        key = (kind, tuple(sorted((k, str(v)) for k, v in params.items())))
+        if key not in self.masters:
+            self.masters[key] = self.s.layout.create_cell(kind, "SG13_dev", params)
+        cell = self.masters[key]
+        self.s.cell.insert(db.CellInstArray(cell.cell_index(), trans))
+        return cell
+
+    def at(self, kind, x, y, **params):
+        return self.device(kind, db.Trans(0, False, um(x), um(y)), **params)
+
+    def geometry(self, cell):
+        def boxes(layer):
+            region = db.Region(cell.begin_shapes_rec(self.s.layer(layer))).merged()
+            return sorted((b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000)
+                          for b in (p.bbox() for p in region.each()))
+        return boxes("Metal1"), boxes("GatPoly")
+
+    def via(self, cut, lower, upper, x, y, net, wide, tall):
+        self.rect(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.rect(lower, x - wide[0], y - wide[1], x + wide[0], y + wide[1], net)
+        self.rect(upper, x - tall[0], y - tall[1], x + tall[0], y + tall[1], net)
+
+    def via1(self, x, y, net, wide=(0.145, 0.105), tall=(0.145, 0.1)):
+        self.via("Via1", "Metal1", "Metal2", x, y, net, wide, tall)
+
+    def via2(self, x, y, net, wide=(0.145, 0.1), tall=(0.145, 0.1)):
+        self.via("Via2", "Metal2", "Metal3", x, y, net, wide, tall)
+
+    def via3(self, x, y, net, wide=(0.145, 0.1), tall=(0.145, 0.1)):
+        self.via("Via3", "Metal3", "Metal4", x, y, net, wide, tall)
+
+    def stack(self, x, y, net, low="Metal1", high="Metal3"):
+        order = ["Metal1", "Metal2", "Metal3", "Metal4"]
+        cuts = {"Metal1": self.via1, "Metal2": self.via2, "Metal3": self.via3}
+        for layer in order[order.index(low):order.index(high)]:
+            cuts[layer](x, y, net, wide=(0.2, 0.2), tall=(0.2, 0.2))
+
+    def poly_contact(self, x, y, net):
+        self.rect("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        self.rect("Metal1", x - 0.15, y - 0.155, x + 0.15, y + 0.155, net)
+
+    # unit cell
+
+    def cell(self, f, nets, track, shift, shield=-0.505):
+        """Unit finger L up to K, cascode S down to D, reset R beside the node's pad, and beyond
+        the pad of K the cascode gate's switch, XGD below the well and XGP in it. R, XGD and XGP
+        share one poly line, tapped at the leg's track. The node and the cascode gate each have
+        their own strap; a dummy has every terminal on VSS."""
+        dummy = nets["N"] == "VSS"
+        n, g, tb = nets["N"], nets["G"], nets["TB"]
+        base = K_EDGE + shift
+        low, high = base + SWITCH_N, base + SWITCH_P
+        self.device("nmos", f.trans(1, 0.3, 0.0), w="0.15u", l="5u", ng=1)
+        self.device("nmos", f.trans(1, 0.3, -1.44), w="0.15u", l="1u", ng=1)
+        self.device("nmos", f.trans(0, 0.34, 0.0), w="0.15u", l="0.13u", ng=1)
+        self.device("nmos", f.trans(0, 0.34, low), w="0.15u", l="0.13u", ng=1)
+        self.device("pmos", f.trans(0, 0.34, high), w="0.15u", l="0.13u", ng=1)
+        self.rect("Activ", *f.box(0.3, 0.0, 0.34, 0.3))
+
+        # node pad and strap
+        self.rect("Metal1", *f.box(0.2, 0.02, 0.49, 0.28), n)
+        self.rect("Via1", *f.box(0.25, 0.055, 0.44, 0.245))
+        self.rect("Metal2", *f.box(-0.04, N_STRAP[0], PITCH - 0.26, N_STRAP[1]), n)
+
+        # gate line of R, XGD and XGP, tapped at the track
+        t = FIRST_TRACK + TRACK * track
+        self.rect("GatPoly", *f.box(0.71, 0.3, 0.84, high + 0.405))
+        self.poly_contact(f.x + 0.775, f.y(t), tb)
+        self.via1(f.x + 0.775, f.y(t), tb)
+
+        # cascode gate contact beside its finger, up on Metal3 to the switch; the vias sit near
+        # the node's pad, away from those of the row across the pads of D
+        self.rect("GatPoly", *f.box(0.3, -0.85, 0.705, -0.55))
+        self.rect("Cont", *f.box(0.475, -0.78, 0.635, -0.62))
+        self.rect("Metal1", *f.box(0.405, -0.855, 0.705, -0.215), g)
+        self.via1(f.x + 0.555, f.y(-0.36), g)
+        self.rect("Metal2", *f.box(0.405, -0.7, 0.705, -0.215), g)
+        self.rect("Via2", *f.box(0.46, -0.455, 0.65, -0.265))
+        self.rect("Metal3", *f.box(0.455, -0.505, 0.655, high + 0.25), g)
+
+        # switch drains to the cascode gate and its strap
+        for t in (low, high):
+            self.rect("Metal1", *f.box(0.375, t + 0.02, 0.735, t + 0.28), g)
+            self.via1(f.x + 0.555, f.y(t + 0.15), g)
+        self.rect("Metal2", *f.box(0.405, low + 0.005, 0.705, high + 0.295), g)
+        self.rect("Via2", *f.box(0.46, high + 0.055, 0.65, high + 0.245))
+        self.rect("Metal3", *f.box(-0.04, high + 0.05, PITCH - 0.26, high + 0.25), g)
+
+        # Magic couples a line only to the nearest one beside it, and coupling between cells of
+        # one leg is lost, so a VSS shield stands between each two cascode gate lines
+        self.rect("Metal3", *f.box(1.18, shield, 1.38, base + 0.97), "VSS")
+        self.via2(f.x + 1.28, f.y(FIRST_TRACK), "VSS")
+
+        # unit finger gate tab
+        tab = 3.0 if dummy else 1.0
+        self.rect("GatPoly", *f.box(-0.405, tab - 0.15, 0.0, tab + 0.15))
+        self.rect("Cont", *f.box(-0.335, tab - 0.08, -0.175, tab + 0.08))
+        self.rect("Metal1", *f.box(-0.405, tab - 0.13, -0.105, tab + 0.13), "VSS" if dummy else "VBS")
+
+        if dummy:
+            # one comb ties the pads of the column to the VSS line beyond the pad of K
+            self.rect("Metal1", *f.box(0.02, -1.44, 0.28, base + VSS_LINE[1]), "VSS")
+            self.rect("Metal1", *f.box(0.02, low + 0.02, 0.735, base + VSS_LINE[1]), "VSS")
+            self.rect("Metal1", *f.box(0.375, low + 0.02, 0.735, high + 0.28), "VSS")
+            self.rect("Metal1", *f.box(0.98, low + 0.02, 1.14, high + 0.28), "VSS")
+            self.rect("Metal1", *f.box(0.49, 0.07, 1.14, 0.23), "VSS")
+            self.rect("Metal1", *f.box(0.02, -0.855, 0.705, -0.215), "VSS")
+            self.rect("Metal1", *f.box(-0.405, tab - 0.13, 0.28, tab + 0.13), "VSS")
+            return
+
+        self.rect("Metal1", *f.box(0.98, 0.02, 1.14, VDD_LINE[1]), "VDD")
+        self.rect("Metal1", *f.box(0.98, low + 0.02, 1.14, base + VSS_LINE[0] + 0.05), "VSS")
+        self.rect("Metal1", *f.box(0.935, high + 0.02, 1.235, high + 0.33), "VC")
+        self.via1(f.x + 1.085, f.y(high + 0.15), "VC")
+        self.rect("Metal2", *f.box(0.985, base + 0.2, 1.185, base + VC_LINE[1]), "VC")
+
+    # rows
+
+    def draw_rows(self):
+        self.plan = row_plan()
+        self.tracks = {}
+        self.spans = []
+        for r, slots in enumerate(self.plan):
+            shift = shift_of(r)
+            real = [j for j, leg in enumerate(slots) if leg is not None]
+            for j, leg in enumerate(slots):
+                f = frame(r, j)
+                if leg is None:
+                    self.cell(f, {"N": "VSS", "G": "VSS", "TB": "VSS"}, 0, shift)
+                    continue
+                nets = {"N": f"N{leg}", "G": f"G{leg}", "TB": "VSS" if leg == "B" else f"T{leg}B"}
+                # the first base cell's shield starts above the vias that join NB
+                first_base = leg == "B" and slots.index("B") == j
+                self.cell(f, nets, track_of(r, leg), shift, 0.55 if first_base else -0.505)
+                if j + 1 < SLOTS and slots[j + 1] == leg:
+                    high = K_EDGE + shift + SWITCH_P
+                    self.rect("Metal2", *f.box(PITCH - 0.3, N_STRAP[0], PITCH, N_STRAP[1]), nets["N"])
+                    self.rect("Metal3", *f.box(PITCH - 0.3, high + 0.05, PITCH, high + 0.25), nets["G"])
+
+            # lines along the row and their hops to the spines
+            f0, f1 = frame(r, real[0]), frame(r, real[-1])
+            for net, (t1, t2), start, end, hop in (
+                    ("D", D_LINE, 0.02, 0.28, 0.9),
+                    ("K", K_LINE, 0.02, 0.28, 0.15),
+                    ("VDD", VDD_LINE, -0.95, 1.25, -0.7),
+                    ("VBS", VBS_LINE, -0.405, -0.105, -0.255)):
+                _, y1, _, y2 = f0.box(0, t1, 0, t2)
+                y = (y1 + y2) / 2
+                if net == "D":
+                    y1, y2 = y - 0.08, y + 0.08
+                self.rect("Metal1", f0.x + start, y1, f1.x + end, y2, net)
+                self.via1(f0.x + hop, y, net)
+                self.rect("Metal2", SPINES[net] - 0.145, y - 0.1, f0.x + hop + 0.145, y + 0.1, net)
+                if net == "D":
+                    self.via2(SPINES[net], y, net, tall=(0.19, 0.19))
+                    self.via3(SPINES[net], y, net, wide=(0.19, 0.19), tall=(0.19, 0.19))
+                    self.rect("Via4", SPINES[net] - 0.095, y - 0.095, SPINES[net] + 0.095, y + 0.095)
+                    self.spans.append(y)
+                else:
+                    self.via2(SPINES[net], y, net)
+
+            # the switches' VSS line
+            y = frame(r, 0).y(K_EDGE + shift + sum(VSS_LINE) / 2)
+            self.rect("Metal1", SPINES["VSS"] - 0.2, y - 0.08, ROW_END - 0.1, y + 0.08, "VSS")
+            self.stack(SPINES["VSS"], y, "VSS")
+
+            # every row carries seven tracks over its unit fingers, those of no leg on VSS, so
+            # that every cell's cascode gate crosses the same lines
+            for k in range(TRACKS):
+                y = f0.y(FIRST_TRACK + TRACK * k)
+                leg = leg_on_track(r, k)
+                end = ROW_END - 0.15
+                if leg is not None:
+                    x = frame(r, slots.index(leg)).x
+                    self.tracks[leg] = (x + 0.1, y)
+                    end = x - 0.11
+                self.rect("Metal2", SPINES["VSS"] - 0.145, y - 0.1, end, y + 0.1, "VSS")
+                self.via2(SPINES["VSS"], y, "VSS")
+
+    def join_base(self):
+        """The base rows' node straps meet on Metal5 at their first cell, their gate straps on
+        Metal4, both clear of every track."""
+        nodes, gates = [], []
+        for r, slots in enumerate(self.plan):
+            if r in SMALL_ROWS:
+                continue
+            f = frame(r, slots.index("B"))
+            x, y = f.x + 1.15, f.y(sum(N_STRAP) / 2)
+            self.via2(x, y, "NB", tall=(0.19, 0.19))
+            self.via3(x, y, "NB", wide=(0.19, 0.19), tall=(0.19, 0.19))
+            self.rect("Via4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            nodes.append(y)
+            gx, gy = f.x + 0.555, f.y(K_EDGE + shift_of(r) + SWITCH_P + 0.15)
+            self.via3(gx, gy, "GB")
+            gates.append(gy)
+        self.rect("Metal5", x - 0.1, min(nodes) - 0.145, x + 0.1, max(nodes) + 0.145, "NB")
+        self.rect("Metal4", gx - 0.1, min(gates) - 0.1, gx + 0.1, max(gates) + 0.1, "GB")
+
+    # bands
+
+    def draw_bands(self):
+        """The bands between the pairs of rows: the well of both rows' XGP with its tie between
+        them, the line of VC over the tie, and substrate strips at the array's edges and beside
+        row 3."""
+        self.vc_lines = []
+        for b in range(ROWS // 2 + 1):
+            rows = [r for r in (2 * b - 1, 2 * b) if 0 <= r < ROWS]
+            r = rows[0]
+
+            # selection over each row of XGP
+            for row in rows:
+                y1, y2 = sorted((beyond(row, SELECT[0]), beyond(row, SELECT[1])))
+                self.rect("pSD", FIRST_SLOT + 0.16, y1, ROW_END - 0.06, y2)
+
+            # the well and its tie
+            if len(rows) == 2:
+                ends = (beyond(rows[0], WELL_EDGE), beyond(rows[1], WELL_EDGE))
+            else:
+                ends = (beyond(r, WELL_EDGE), beyond(r, NTAP[1] + 0.24))
+            self.rect("NWell", WELL_X[0], min(ends), WELL_X[1], max(ends))
+            y1, y2 = sorted((beyond(r, NTAP[0]), beyond(r, NTAP[1])))
+            self.ntap(FIRST_SLOT + 0.2, y1, TIE_END)
+            self.rect("Metal1", SPINES["VDD"] - 0.2, y1 + 0.02, FIRST_SLOT + 0.6, y2 - 0.02, "VDD")
+            self.stack(SPINES["VDD"], (y1 + y2) / 2, "VDD")
+
+            # VC over the tie on Metal2 and on Metal3, where it also keeps the cascode gate
+            # straps of the band's two rows apart
+            y = beyond(r, sum(VC_LINE) / 2)
+            self.rect("Metal2", SPINES["VC"] - 0.145, y - 0.1, ROW_END - 0.1, y + 0.1, "VC")
+            self.rect("Metal3", SPINES["VC"], y - 0.1, ROW_END - 0.1, y + 0.1, "VC")
+            self.via2(SPINES["VC"], y, "VC")
+            self.vc_lines.append(y)
+
+            # substrate strips at the edges, and beside row 3 one between each two gate lines
+            if len(rows) == 1:
+                y1, y2 = sorted((beyond(r, NTAP[1] + 0.48), beyond(r, NTAP[1] + 0.78)))
+                right = EDGE - 0.3 if y1 < 1.0 else ROW_END + 0.1
+                self.s.pcell("ptap1", 0.3, y1, w=f"{right - 0.3:.2f}u", l="0.3u")
+                self.rect("Metal1", 0.3, y1 + 0.02, right, y2 - 0.02, "VSS")
+                self.stack(SPINES["VSS"], (y1 + y2) / 2, "VSS")
+            if TIE_ROW in rows:
+                f = frame(TIE_ROW, 0)
+                y1, y2 = sorted((f.y(K_EDGE + 0.21), f.y(K_EDGE + 0.51)))
+                for j in range(-1, SLOTS):
+                    self.s.pcell("ptap1", f.x + j * PITCH + 0.91, y1, w="1.18u", l="0.3u")
+                self.rect("pSD", f.x - 0.57, y1 - 0.03, ROW_END + 0.67, y2 + 0.03)
+                self.rect("Metal1", SPINES["VSS"] - 0.2, y1 + 0.02, ROW_END + 0.47, y2 - 0.02, "VSS")
+                self.stack(SPINES["VSS"], (y1 + y2) / 2, "VSS")
+
+    def ntap(self, x1, y, x2):
+        """A well tie from x1 to x2 with its Metal1 over the whole of the kit's."""
+        self.s.pcell("ntap1", x1, y, w=f"{x2 - x1:.2f}u", l=f"{NTAP[1] - NTAP[0]:.2f}u")
+        self.rect("Metal1", x1 + 0.1, y + 0.02, x2 - 0.1, y + NTAP[1] - NTAP[0] - 0.02, "VDD")
+
+    # code inverters
+
+    def inverter(self, x, leg):
+        """XI_kN above the lowest strip, XI_kP in its well, one poly gate with its contact
+        between them on the right; the output rises on Metal3 to the leg's track, the code
+        comes in on Metal4 from the edge or is tied at the gate."""
+        tb = f"T{leg}B"
+        code = "H" if leg == "H" else f"T{leg}"
+        tie = self.tied.get(leg) if self.tied else ("VSS" if leg == "H" else None)
+        self.at("nmos", x + 0.34, INVERTER_N, w="0.15u", l="0.13u", ng=1)
+        self.at("pmos", x + 0.37, INVERTER_P, w="0.3u", l="0.13u", ng=1)
+        self.rect("GatPoly", x + 0.71, INVERTER_N + 0.3, x + 0.84, INVERTER_P)
+        self.rect("GatPoly", x + 0.71, INVERTER_GATE - 0.15, x + 0.9, INVERTER_GATE + 0.15)
+        self.poly_contact(x + 1.05, INVERTER_GATE, tie or code)
+
+        # sources down to the strip and up to the tie, drains joined
+        self.rect("Metal1", x + 0.98, 0.4, x + 1.14, INVERTER_N + 0.28, "VSS")
+        self.rect("Metal1", x + 0.95, INVERTER_P + 0.02, x + 1.11, INVERTER_NTAP + 0.1, "VDD")
+        self.rect("Metal1", x + 0.41, INVERTER_N + 0.02, x + 0.6, INVERTER_P + 0.28, tb)
+        self.rect("Metal1", x + 0.36, INVERTER_GATE - 0.15, x + 0.65, INVERTER_GATE + 0.15, tb)
+        self.via1(x + 0.505, INVERTER_GATE, tb, tall=(0.145, 0.25))
+        self.via2(x + 0.505, INVERTER_GATE, tb)
+        track_x, track_y = self.tracks[leg]
+        self.rect("Metal2", track_x, track_y - 0.1, x + 0.65, track_y + 0.1, tb)
+        self.via2(x + 0.505, track_y, tb)
+        self.rect("Metal3", x + 0.405, INVERTER_GATE - 0.1, x + 0.605, track_y + 0.1, tb)
+
+        if tie == "VSS":
+            self.rect("Metal1", x + 0.98, INVERTER_N + 0.28, x + 1.14, INVERTER_GATE, "VSS")
+            return
+        if tie == "VDD":
+            self.rect("Metal1", x + 0.95, INVERTER_GATE, x + 1.11, INVERTER_P + 0.02, "VDD")
+            return
+        y = CODE_LINE + 0.42 * INVERTER_ORDER.index(leg)
+        self.via1(x + 1.05, INVERTER_GATE, code, tall=(0.145, 0.25))
+        self.via2(x + 1.05, INVERTER_GATE, code)
+        self.rect("Metal3", x + 0.95, INVERTER_GATE - 0.1, x + 1.15, y + 0.1, code)
+        self.via3(x + 1.05, y, code)
+        self.rect("Metal4", x + 0.905, y - 0.1, EDGE, y + 0.1, code)
+        pin = "CAL" if leg == "H" else code
+        self.pins[pin] = ("Metal4", EDGE - 0.6, y - 0.1, EDGE, y + 0.1)
+
+    def draw_inverters(self):
+        xs = [INVERTER_X + j * PITCH for j in range(len(INVERTER_ORDER))]
+        for x, leg in zip(xs, INVERTER_ORDER):
+            self.inverter(x, leg)
+        right = xs[-1] + PITCH
+        self.rect("NWell", INVERTER_X + 0.06, INVERTER_WELL[0], right, INVERTER_WELL[1])
+        self.rect("pSD", INVERTER_X + 0.19, INVERTER_P - 0.3, right - 0.08, INVERTER_P + 0.6)
+        self.ntap(INVERTER_X + 0.3, INVERTER_NTAP, right - 0.24)
+
+        # the inverters' tie from the lowest band's, round the end of its well
+        y1, y2 = sorted((beyond(0, NTAP[0]), beyond(0, NTAP[1])))
+        x = WELL_X[1] + 0.02
+        self.rect("Metal1", TIE_END - 0.3, y1 + 0.02, x + 0.3, y2 - 0.02, "VDD")
+        self.rect("Metal1", x, y1 + 0.02, x + 0.3, INVERTER_NTAP + 0.5, "VDD")
+        self.rect("Metal1", x, INVERTER_NTAP + 0.02, INVERTER_X + 0.6, INVERTER_NTAP + 0.5, "VDD")
+
+    # capacitors beside the array
+
+    def upright(self, x, y, l, gate):
+        """A finger of a MOS capacitor standing on its lower substrate strip, its gate bar on
+        the inner side; returns its top."""
+        w = COLUMN_WIDTH
+        self.device("nmos", db.Trans(1, False, um(x + w), um(y)), w=f"{w}u", l=f"{l}u", ng=1)
+        top = y + l + 0.68
+        self.rect("GatPoly", x - 0.6, y + 0.34, x - 0.17, top - 0.34)
+        for k in range(int((l - 0.4) / 0.5)):
+            cy = y + 0.64 + k * 0.5
+            self.rect("Cont", x - 0.47, cy - 0.08, x - 0.31, cy + 0.08)
+        self.rect("Metal1", x - 0.52, y + 0.5, x - 0.26, top - 0.5, gate)
+        self.rect("Metal1", x, y - 0.49, x + w, y + 0.23, "VSS")
+        self.rect("Metal1", x, top - 0.23, x + w, top + 0.49, "VSS")
+        for y1 in (y - 0.51, top + 0.21):
+            self.s.pcell("ptap1", x - 0.1, y1, w=f"{w + 0.2:.2f}u", l="0.3u")
+            self.rect("Metal1", x - 0.1, y1 + 0.02, x + w + 0.63, y1 + 0.28, "VSS")
+            self.rect("pSD", x - 0.13, y1 - 0.03, x + w + 0.66, y1 + 0.33)
+        return top
+
+    def draw_column(self):
+        """XMDC then XMCC upright beside the array, a substrate strip down their outer side to
+        the array's lowest strip. XMDC takes VBS from row 1, XMCC takes VC from the two middle
+        bands."""
+        x = COLUMN_X + 0.6
+        middle = self.upright(x, COLUMN_BOTTOM, 20, "VBS")
+        top = self.upright(x, middle + 0.72, 40, "VC")
+        side = x + COLUMN_WIDTH + 0.33
+        self.s.pcell("ptap1", side, 0.72, w="0.3u", l=f"{top + 0.51 - 0.72:.2f}u")
+        self.rect("Metal1", side + 0.05, 0.23, side + 0.25, top + 0.49, "VSS")
+        self.rect("pSD", side - 0.03, 0.18, side + 0.33, 0.75)
+
+        bar = COLUMN_X + 0.21
+        f = frame(1, self.plan[1].index("5"))
+        y = f.y(sum(VBS_LINE) / 2)
+        last = frame(1, max(j for j, leg in enumerate(self.plan[1]) if leg is not None))
+        self.via1(last.x - 0.255, y, "VBS")
+        self.rect("Metal2", last.x - 0.4, y - 0.1, bar + 0.145, y + 0.1, "VBS")
+        self.via1(bar, y, "VBS", wide=(0.13, 0.145))
+        for y in self.vc_lines[2:4]:
+            self.rect("Metal2", ROW_END - 0.2, y - 0.1, bar + 0.145, y + 0.1, "VC")
+            self.via1(bar, y, "VC", wide=(0.13, 0.145))
+
+    # bias devices
+
+    def cap(self, x, y, w, l, gate):
+        """A MOS capacitor with its gate bar below on Metal1 and its pads joined above."""
+        cell = self.at("nmos", x, y, w=f"{w}u", l=f"{l}u", ng=1)
+        metal, poly = self.geometry(cell)
+        px1, _, px2, _ = poly[0]
+        self.rect("GatPoly", x + px1, y - 0.6, x + px2, y - 0.17)
+        count = int((px2 - px1 - 0.4) / 0.5)
+        for k in range(count):
+            cx = x + px1 + 0.3 + k * 0.5
+            self.rect("Cont", cx - 0.08, y - 0.47, cx + 0.08, y - 0.31)
+        self.rect("Metal1", x + px1, y - 0.52, x + px2, y - 0.26, gate)
+        for x1, y1, x2, y2 in metal:
+            self.rect("Metal1", x + x1, y + y1, x + x2, y + w + 0.6, "VSS")
+        self.rect("Metal1", x + metal[0][0], y + w + 0.3, x + metal[-1][2], y + w + 0.6, "VSS")
+        return x + px1, x + px2
+
+    def draw_bias(self):
+        """A row below the array: a finger of 10 um of XMCC, one of XMDC beside it."""
+        right = SIDE_X + 21.5
+        a = CAP_TOP - 11.25
+
+        # strip above the row joined to the pads' bars
+        self.s.pcell("ptap1", 2.6, a + 10.75, w=f"{right - 2.6:.2f}u", l="0.5u")
+        self.rect("Metal1", 2.6, a + 10.87, right, a + 11.13, "VSS")
+        self.rect("Metal1", CAP_X, a + 10.3, CAP_X + 40.68, a + 11.0, "VSS")
+        self.rect("Metal1", SIDE_X, a + 10.3, SIDE_X + 20.68, a + 11.0, "VSS")
+        self.stack(SPINES["VSS"], a + 11.0, "VSS")
+
+        # XMCC, gate to the VC spine
+        left, _ = self.cap(CAP_X, a, 10, 40, "VC")
+        self.rect("Metal1", SPINES["VC"] - 0.2, a - 0.52, left, a - 0.26, "VC")
+        self.stack(SPINES["VC"], a - 0.39, "VC")
+
+        # XMDC, its gate up the gap between the capacitors to Metal2 and over to VBS
+        left, _ = self.cap(SIDE_X, a, 10, 20, "VBS")
+        self.rect("Metal1", SIDE_X - 0.84, a - 0.52, left, a - 0.26, "VBS")
+        self.rect("Metal1", SIDE_X - 0.84, a - 0.52, SIDE_X - 0.6, a + 5.1, "VBS")
+        self.via1(SIDE_X - 0.72, a + 5.0, "VBS", wide=(0.12, 0.145), tall=(0.145, 0.1))
+        self.rect("Metal2", SPINES["VBS"] - 0.145, a + 4.9, SIDE_X - 0.575, a + 5.1, "VBS")
+        self.via2(SPINES["VBS"], a + 5.0, "VBS")
+        self.bottom = a - 0.8
+
+    def draw_side(self):
+        """Beside the comparator: XMD and XMC, then the other half of XMCC turned upright, with
+        x from the inner edge and y from the lower edge."""
+        right = 22.8
+
+        # strip under XMD
+        self.s.pcell("ptap1", 0.3, 0.3, w=f"{right - 0.3:.2f}u", l="0.5u")
+        self.rect("Metal1", 0.3, 0.42, right, 0.68, "VSS")
+        self.stack(1.6, 0.55, "VSS")
+
+        # XMD, 21 unit fingers from VBS down to VSS, gates tied up to their drains
+        y0 = 1.5
+        for k in range(DIODE_UNITS):
+            x = 0.6 + 1.05 * k
+            self.device("nmos", db.Trans(1, False, um(x + 0.3), um(y0)), w="0.15u", l="5u", ng=1)
+            self.rect("GatPoly", x + 0.3, y0 + 2.75, x + 0.705, y0 + 3.05)
+            self.rect("Cont", x + 0.475, y0 + 2.82, x + 0.635, y0 + 2.98)
+            self.rect("Metal1", x + 0.475, y0 + 2.75, x + 0.635, y0 + 5.6, "VBS")
+        x_end = 0.6 + 1.05 * (DIODE_UNITS - 1)
+        self.rect("Metal1", 0.1, y0 + 5.485, x_end + 0.635, y0 + 5.695, "VBS")
+        self.rect("Metal1", 0.6, y0 + 0.045, right - 0.14, y0 + 0.255, "VSS")
+        self.rect("Metal1", right - 0.4, 0.42, right - 0.14, y0 + 0.255, "VSS")
+
+        # XMC, a diode from VC to VBS: odd strips join the gate bar below, even ones a bar above
+        a, x0 = 9.0, 1.0
+        cell = self.at("nmos", x0, a, w="25.2u", l="1u", ng=6)
+        metal, poly = self.geometry(cell)
+        self.rect("GatPoly", x0 + poly[0][0], a - 0.6, x0 + poly[-1][2], a - 0.17)
+        for x1, _, x2, _ in poly:
+            for k in range(int((x2 - x1 - 0.2) / 0.34)):
+                cx = x0 + x1 + 0.18 + k * 0.34
+                self.rect("Cont", cx - 0.08, a - 0.47, cx + 0.08, a - 0.31)
+        self.rect("Metal1", 0.6, a - 0.52, x0 + metal[-1][2], a - 0.26, "VC")
+        for i, (x1, y1, x2, y2) in enumerate(metal):
+            if i % 2:
+                self.rect("Metal1", x0 + x1, a - 0.3, x0 + x2, a + y2, "VC")
+            else:
+                self.rect("Metal1", x0 + x1, a + y1 + 0.6, x0 + x2, a + 4.8, "VBS")
+        self.rect("Metal1", 0.1, a + 4.5, x0 + metal[-1][2], a + 4.8, "VBS")
+
+        # VBS rises on Metal4 at the inner edge
+        for y in (y0 + 5.59, a + 4.65):
+            self.stack(0.3, y, "VBS", high="Metal4")
+        self.rect("Metal4", 0.2, 0.0, 0.4, a + 4.85, "VBS")
+
+        # XMCC upright between two strips, its gate bar at the right
+        b, x1, w = 15.5, 1.25, 20
+        self.device("nmos", db.Trans(1, False, um(x1 + w), um(b)), w=f"{w}u", l="40u", ng=1)
+        top = b + 40.68
+        for x in (0.3, x1 + w + 1.05):
+            self.s.pcell("ptap1", x, b - 0.5, w="0.5u", l=f"{top - b + 1.0:.2f}u")
+            self.rect("Metal1", x + 0.12, b - 0.5, x + 0.38, top + 0.5, "VSS")
+        for y in (b + 0.07, top - 0.23):
+            self.rect("Metal1", 0.42, y, x1 + w + 1.43, y + 0.16, "VSS")
+        self.rect("GatPoly", x1 + w + 0.17, b + 0.34, x1 + w + 0.6, top - 0.34)
+        for k in range(int((top - b - 1.4) / 0.5)):
+            cy = b + 0.9 + k * 0.5
+            self.rect("Cont", x1 + w + 0.31, cy - 0.08, x1 + w + 0.47, cy + 0.08)
+        self.rect("Metal1", x1 + w + 0.26, b + 0.7, x1 + w + 0.52, top - 0.7, "VC")
+
+        # its pads and strips down to the landing of VSS on Metal3
+        self.stack(1.6, b + 0.15, "VSS")
+        self.rect("Metal3", 1.5, 0.55, 1.7, b + 0.15, "VSS")
+
+        # VC of both on Metal2 down the inner side to the landing
+        ym = (b + top) / 2
+        self.via1(x1 + w + 0.39, ym, "VC", wide=(0.13, 0.145), tall=(0.145, 0.1))
+        self.rect("Metal2", 0.8, ym - 0.1, x1 + w + 0.535, ym + 0.1, "VC")
+        self.rect("Metal2", 0.8, a - 0.39, 1.0, ym + 0.1, "VC")
+        self.stack(0.9, a - 0.39, "VC")
+        self.pins["VC"] = ("Metal3", 0.7, a - 0.59, 1.1, a - 0.19)
+        self.pins["VSS"] = ("Metal3", 1.4, 0.35, 1.8, 0.75)
+        self.pins["VBS"] = ("Metal4", 0.2, 0.0, 0.4, 0.4)
+        return self
+
+    def draw_spines(self):
+        top = HEIGHT + 0.4
+        for net, x in SPINES.items():
+            if net == "D":
+                self.rect("Metal5", x - 0.1, min(self.spans) - 0.145, x + 0.1, top, net)
+                self.pins["S"] = ("Metal5", x - 0.1, top - 0.4, x + 0.1, top)
+                continue
+            low = {"K": OUTER - 0.2, "VDD": 0.8}.get(net, self.bottom + 0.3)
+            self.rect("Metal3", x - 0.1, low, x + 0.1, top, net)
+            self.pins[net] = ("Metal3", x - 0.1, top - 0.4, x + 0.1, top)
 
     def draw(self):
-        s, pitch = self.s, self.PITCH
-        for r, (shift, strips) in enumerate(self.rows):
-            x0 = shift * pitch
-            ng = len(strips) - 1
-            params = dict(w=f"{0.15 * ng:.2f}u", l="1u", ng=ng)
-            if r % 2:
-                s.pcell("nmos", x0, self.row_y(r), **params)
-            else:
-                s.pcell("nmos", x0, self.row_y(r) + 0.3, mirror=True, **params)
-            bus = self.ry(r, -0.25)
-            for i, net in enumerate(strips):
-                x = x0 + 0.15 + pitch * i
-                if net == "D":
-                    s.rect("Metal1", x - 0.08, min(bus, self.ry(r, 0.28)), x + 0.08, max(bus, self.ry(r, 0.28)))
-                    via1(s, x, bus, "v")
-                else:
-                    s.rect("Metal1", x - 0.08, min(self.ry(r, 0.02), self.ry(r, 1.2)), x + 0.08,
-                           max(self.ry(r, 0.02), self.ry(r, 1.2)))
-
-            # poly bar and node bus of each run of one leg's fingers
-            legs = [a if a != "D" else b for a, b in zip(strips, strips[1:])]
-            runs = [(leg, [j for j, _ in group]) for leg, group in itertools.groupby(enumerate(legs), key=lambda e: e[1])]
-            for leg, fingers in runs:
-                fx1, fx2 = x0 + 0.37 + pitch * fingers[0], x0 + 1.37 + pitch * fingers[-1]
-                s.rect("GatPoly", fx1, self.ry(r, 0.405), fx2, self.ry(r, 0.75))
-                sources = [x0 + 0.15 + pitch * i for i, net in enumerate(strips) if net == leg]
-                s.rect("Metal1", sources[0] - 0.08, self.ry(r, 1.0), sources[-1] + 0.08, self.ry(r, 1.2))
-            lx1 = x0 + 0.15 + pitch * min(i for i, n in enumerate(strips) if n == "D")
-            s.rect("Metal2", lx1 - 0.1, bus - 0.1, self.spine + 0.1, bus + 0.1)
-            if r % 2 == 0:
-                via2(s, self.spine, bus)
-                via3(s, self.spine, bus)
-                s.rect("Metal3", self.spine - 0.145, bus - 0.25, self.spine + 0.145, bus + 0.25)
-
-        # exits to the lower edge; those of the lowest row take Metal2 straight down
-        for (kind, leg), (x, ends) in self.exits.items():
-            ys = []
-            for r, _ in ends:
-                if kind == "N":
-                    y = self.ry(r, 1.1)
-                else:
-                    y = self.ry(r, 0.6)
-                    poly_contact(s, x, y)
-                    s.rect("Metal1", x - 0.15, y - 0.18, x + 0.15, y + 0.18)
-                via1(s, x, y)
-                s.rect("Metal2", x - 0.1, y - 0.36, x + 0.1, y + 0.36)
-                ys.append(y)
-            if len(ends) == 1 and ends[0][0] == 0:
-                s.rect("Metal2", x - 0.1, 0.005, x + 0.1, ys[0] + 0.36)
-                continue
-            for y in ys:
-                via2(s, x, y)
-            s.rect("Metal3", x - 0.1, 0.05, x + 0.1, max(ys) + 0.1)
-            via2(s, x, 0.15)
-            s.rect("Metal2", x - 0.1, 0.005, x + 0.1, 0.72)
-
-        buses = [self.ry(r, -0.25) for r in range(0, len(self.rows), 2)]
-        s.rect("Metal4", self.spine - 0.1, min(buses) - 0.145, self.spine + 0.1, self.height)
-
-    def draw_resets(self):
-        """One reset NMOS a leg above the rows, from VDD to the leg's node, with its gate line
-        rising from the lower edge at the nearest x clear of the other wires."""
-        s = self.s
-        y0 = self.band + 0.85
-        cy = y0 - 0.4
-        rail = y0 + 1.95
-        taken = [x for x, _ in self.exits.values()]
-        nodes = {leg: (r, strip, self.rows[r][0] * self.PITCH + 0.15 + self.PITCH * strip)
-                 for (r, leg), (strip, _) in sorted(self.EXITS.items(), key=lambda item: item[0][1])}
-
-        def clear(x):
-            return all(abs(x - other) > 0.7 for other in taken)
-
-        for leg, (r, strip, x_node) in nodes.items():
-            # as wide as the leg's units, in fingers of up to 1.2 um
-            w = 0.15 * units_of(leg)
-            ng = max(1, round(w / 1.2))
-            x_tb = next(x for k in range(1, 40) for x in (x_node + 0.72 * k, x_node - 0.72 * k) if clear(x))
-            taken.append(x_tb)
-            g = Geometry(s, "nmos", w, "0.13u", ng)
-            x = x_node - (g.strips[1][0] + g.strips[1][1]) / 2
-            s.pcell("nmos", x, y0, **g.params)
-
-            # gate bar below, its line on metal2 to the rising metal3
-            fx1, fx2 = x + g.fingers[0][0], x + g.fingers[-1][1]
-            gx = (fx1 + fx2) / 2
-            for f in g.fingers:
-                s.rect("GatPoly", x + f[0], y0 - 0.55, x + f[1], y0)
-            s.rect("GatPoly", min(fx1, gx - 0.15), y0 - 0.55, max(fx2, gx + 0.15), y0 - 0.25)
-            poly_contact(s, gx, cy)
-            s.rect("Metal1", gx - 0.2, cy - 0.15, gx + 0.2, cy + 0.15)
-            via1(s, gx, cy)
-            s.rect("Metal2", min(gx, x_tb) - 0.1, cy - 0.1, max(gx, x_tb) + 0.1, cy + 0.1)
-            via2(s, x_tb, cy)
-            s.rect("Metal3", x_tb - 0.1, 0.05, x_tb + 0.1, cy + 0.1)
-            via2(s, x_tb, 0.15)
-            s.rect("Metal2", x_tb - 0.1, 0.005, x_tb + 0.1, 0.72)
-
-            # node strips joined on metal2, VDD strips to the rail
-            strips_up = []
-            for i, strip_box in enumerate(g.strips):
-                sx = x + (strip_box[0] + strip_box[1]) / 2
-                top = y0 + strip_box[3]
-                if i % 2:
-                    vy = top + 0.2
-                    s.rect("Metal1", sx - 0.105, top - 0.1, sx + 0.105, vy + 0.145)
-                    via1(s, sx, vy, "v")
-                    strips_up.append((sx, vy))
-                else:
-                    s.rect("Metal1", sx - 0.08, top - 0.1, sx + 0.08, rail + 0.3)
-            vy = strips_up[0][1]
-            if len(strips_up) > 1:
-                s.rect("Metal2", strips_up[0][0] - 0.1, vy - 0.1, strips_up[-1][0] + 0.1, vy + 0.1)
-            via2(s, x_node, vy)
-            s.rect("Metal2", x_node - 0.1, vy - 0.4, x_node + 0.1, vy + 0.4)
-            bus = self.ry(r, 1.1)
-            if r == 0:
-                via2(s, x_node, bus)
-            s.rect("Metal3", x_node - 0.1, bus - 0.1, x_node + 0.1, vy + 0.1)
-            self.exits_extra[f"T{leg}B"] = x_tb
-
-        xs = [x for _, _, x in nodes.values()]
-        s.rect("Metal1", min(xs) - 1.0, rail, max(xs) + 0.2, rail + 0.3)
-        middle = (min(xs) + max(xs)) / 2
-        x = next(x for k in range(0, 80) for x in (middle + 0.36 * k, middle - 0.36 * k) if clear(x))
-        via1(s, x, rail + 0.15)
-        via2(s, x, rail + 0.15)
-        s.rect("Metal2", x - 0.1, rail - 0.25, x + 0.1, rail + 0.55)
-        s.rect("Metal3", x - 0.1, 0.05, x + 0.1, rail + 0.25)
-        via2(s, x, 0.15)
-        s.rect("Metal2", x - 0.1, 0.005, x + 0.1, 0.72)
-        self.exits_extra["VDD"] = x
-
-    def nets(self, dac):
-        """Exit x positions in the block's own coordinates by net."""
-        found = {net if net == "VDD" else f"{dac}.{net}": x for net, x in self.exits_extra.items()}
-        for (kind, leg), (x, _) in self.exits.items():
-            if leg == "B":
-                net = f"VC{dac}" if kind == "G" else f"{dac}.NB"
-            else:
-                net = f"{dac}.{kind}{leg}"
-            found[net] = x
-        return found
-
-
-# rows of small devices between channels
-
-class DeviceRow:
-    """MOS devices side by side; strips land on the channel on one side, gates on the other."""
-
-    def __init__(self, s, kind, gate_up):
-        self.s, self.kind, self.gate_up = s, kind, gate_up
-        self.items = []
-        self.cursor = 0.0
-        self.geometries = {}
-
-    def add(self, w, ng, a, g, b):
-        key = (round(w, 3), ng)
-        if key not in self.geometries:
-            self.geometries[key] = Geometry(self.s, self.kind, w, "0.13u", ng)
-        geometry = self.geometries[key]
-        x = self.cursor + (0.35 if self.kind == "pmos" else 0.0)
-        self.items.append((x, geometry, a, g, b))
-        self.cursor = x + geometry.width + (0.95 if self.kind == "pmos" else 0.6)
-
-    def plan(self, plan, x0, strip_channel, gate_channel):
-        self.x0 = x0
-        self.height = max(g.top for _, g, _, _, _ in self.items)
-        for x, g, a, gate, b in self.items:
-            for i, strip in enumerate(g.strips):
-                sx = x0 + x + (strip[0] + strip[1]) / 2
-                vy = strip[2] - 0.2 if self.gate_up else strip[3] + 0.2
-                plan.drop(sx, (self, vy), strip_channel, a if i % 2 == 0 else b)
-            gx = x0 + x + (g.fingers[0][0] + g.fingers[-1][1]) / 2
-            plan.drop(gx, (self, g.top + 0.4 if self.gate_up else -0.4), gate_channel, gate)
-
-    def draw(self, y0):
-        s = self.s
-        self.y0 = y0
-        for x, g, a, gate, b in self.items:
-            x = self.x0 + x
-            s.pcell(self.kind, x, y0, **g.params)
-            bar = (g.top + 0.25, g.top + 0.55) if self.gate_up else (-0.55, -0.25)
-            fx1, fx2 = x + g.fingers[0][0], x + g.fingers[-1][1]
-            gx = (fx1 + fx2) / 2
-            for f in g.fingers:
-                if self.gate_up:
-                    s.rect("GatPoly", x + f[0], y0 + g.top, x + f[1], y0 + bar[1])
-                else:
-                    s.rect("GatPoly", x + f[0], y0 + bar[0], x + f[1], y0)
-            s.rect("GatPoly", min(fx1, gx - 0.15), y0 + bar[0], max(fx2, gx + 0.15), y0 + bar[1])
-            cy = y0 + (bar[0] + bar[1]) / 2
-            poly_contact(s, gx, cy)
-            via1(s, gx, cy)
-            s.rect("Metal1", gx - 0.2, cy - 0.15, gx + 0.2, cy + 0.15)
-            for strip in g.strips:
-                sx = x + (strip[0] + strip[1]) / 2
-                if self.gate_up:
-                    vy = y0 + strip[2] - 0.2
-                    s.rect("Metal1", sx - 0.105, vy - 0.145, sx + 0.105, y0 + strip[2] + 0.1)
-                else:
-                    vy = y0 + strip[3] + 0.2
-                    s.rect("Metal1", sx - 0.105, y0 + strip[3] - 0.1, sx + 0.105, vy + 0.145)
-                via1(s, sx, vy, "v")
-
-
-def slice_devices(nrow, prow, dac, leg, code):
-    p = f"{dac}."
-    t, tb, g, vc = code, f"{p}T{leg}B", f"{p}G{leg}", f"VC{dac}"
-    start = max(nrow.cursor, prow.cursor)
-    nrow.cursor = prow.cursor = start
-    nrow.add(switch_width(leg), 1, g, t, vc)
-    nrow.add(0.15, 1, g, tb, "VSS")
-    nrow.add(0.15, 1, tb, t, "VSS")
-    prow.add(switch_width(leg), 1, g, tb, vc)
-    prow.add(0.3, 1, tb, t, "VDD")
-    end = max(nrow.cursor, prow.cursor)
-    nrow.cursor = prow.cursor = end
-
-
-# decoupling and the cascode bias
-
-class BigDevice:
-    """A wide MOS with its gate bar below and its strips joined above (decoupling), or a diode."""
-
-    def __init__(self, s, x, w, l, ng, gate, strips, diode=False):
-        self.s, self.x = s, x
-        self.g = Geometry(s, "nmos", w, l, ng)
-        self.gate, self.strips, self.diode = gate, strips, diode
-        self.width = self.g.width
-        self.height = self.g.top + 1.2
-
-    def plan(self, plan, channel, gate_x):
-        g, x = self.g, self.x
-        self.gate_x = gate_x
-        if not self.diode:
-            plan.drop(gate_x, (self, -0.375), channel, self.gate)
-        else:
-            plan.drop(gate_x, (self, -0.375), channel, self.strips)
-            plan.drop(gate_x + 0.42, (self, g.top + 0.375), channel, self.gate)
-
-    def draw(self, y):
-        s, g, x = self.s, self.g, self.x
-        self.y0 = y
-        s.pcell("nmos", x, y, **g.params)
-        fx1, fx2 = x + g.fingers[0][0], x + g.fingers[-1][1]
-        top = y + g.top
-        if not self.diode:
-            s.rect("GatPoly", fx1, y - 0.6, fx2, y - 0.1)
-            for f in g.fingers:
-                count = max(1, int((f[1] - f[0] - 0.3) / 0.4))
-                s.pcell("via_stack", x + (f[0] + f[1]) / 2, y - 0.375, b_layer="GatPoly", t_layer="Metal1",
-                        vn_columns=count, vn_rows=1)
-            s.rect("Metal1", fx1 + 0.1, y - 0.5, fx2 - 0.1, y - 0.25)
-            via1(s, self.gate_x, y - 0.375)
-            for strip in g.strips:
-                s.rect("Metal1", x + strip[0], y + strip[2], x + strip[1], top + 0.6)
-            s.rect("Metal1", x + g.strips[0][0], top + 0.3, x + g.strips[-1][1], top + 0.6)
-            self.vss = (x + g.strips[0][0], top + 0.3, x + g.strips[-1][1], top + 0.6)
-            return
-        # diode: gate bar above joined to the odd strips, even strips joined below
-        s.rect("GatPoly", fx1, top + 0.1, fx2, top + 0.6)
-        for f in g.fingers:
-            s.pcell("via_stack", x + (f[0] + f[1]) / 2, top + 0.375, b_layer="GatPoly", t_layer="Metal1",
-                    vn_columns=1, vn_rows=1)
-        s.rect("Metal1", fx1, top + 0.25, fx2, top + 0.5)
-        for i, strip in enumerate(g.strips):
-            if i % 2 == 1:
-                s.rect("Metal1", x + strip[0], y + strip[2] + 0.4, x + strip[1], top + 0.455)
-            else:
-                s.rect("Metal1", x + strip[0], y - 0.455, x + strip[1], y + strip[3] - 0.4)
-        s.rect("Metal1", x + g.strips[0][0], y - 0.5, x + g.strips[-1][1], y - 0.25)
-        via1(s, self.gate_x, y - 0.375)
-        via1(s, self.gate_x + 0.42, top + 0.375)
-        self.vss = None
+        self.draw_rows()
+        self.join_base()
+        self.draw_bands()
+        self.draw_inverters()
+        self.draw_column()
+        self.draw_bias()
+        self.draw_spines()
+        return self
 
 
 def draw(layout):
-    s = Sheet("trim_array", layout)
-    plan = Plan(s)
-    names = ("pins", "gn", "gp", "p", "c", "mid", "top", "blocks")
-    ch = {name: Channel(name) for name in names}
+    """Both DACs about x = 0: path B as drawn on the right, path A mirrored on the left. The pins
+    are named as comp_core names them."""
+    sheet = Sheet("trim_array", layout)
+    pins = {}
+    shift = 0.6
+    paths = {"A": Path(layout, "trim_path_a", TIED).draw(), "B": Path(layout, "trim_path_b", None).draw()}
+    names = {"A": {"S": "SA", "K": "KA", "VC": "VCA", "VBS": "VBSA"},
+             "B": {"S": "SB", "K": "KB", "VC": "VCB", "VBS": "VBSB"}}
+    for side, path in paths.items():
+        mirror = side == "A"
+        sheet.place(path.s, -shift if mirror else shift, 0, rot=2 if mirror else 0, mirror=mirror)
+        for net, (layer, x1, y1, x2, y2) in path.pins.items():
+            if mirror:
+                x1, x2 = -shift - x2, -shift - x1
+            else:
+                x1, x2 = x1 + shift, x2 + shift
+            name = names[side].get(net, net)
+            pins.setdefault(name, []).append((layer, x1, y1, x2, y2))
+    # the two paths' cascode bias joined on Metal4 below the array
+    y = paths["B"].bottom + 0.5
+    for side in (-1, 1):
+        x = side * (SPINES["VC"] + shift)
+        sheet.rect("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        sheet.rect("Metal3", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+    sheet.rect("Metal4", -(SPINES["VC"] + shift) - 0.145, y - 0.1, SPINES["VC"] + shift + 0.145, y + 0.1)
 
-    legs = LegArray(s, leg_array_plan(), 0.0)
-    block = CascodeBlock(layout)
-
-    # decoupling and the cascode bias between the switches and the leg array
-    decaps = []
-    for dac in "AB":
-        # XMCC, XMDC and XMC; fingers of 10 um keep each row of them 10 um tall
-        kinds = [(40.0, "40u", 4, f"VC{dac}", "VSS", False), (20.0, "20u", 2, f"{dac}.VBS", "VSS", False),
-                 (25.2, "1u", 6, f"VC{dac}", f"{dac}.VBS", True)]
-        if dac == "B":
-            kinds.reverse()
-        x, devices = (0.5 if dac == "A" else 4.0), []
-        for w, l, ng, gate, strips, diode in kinds:
-            devices.append(BigDevice(s, x, w, l, ng, gate, strips, diode))
-            x += devices[-1].width + 1.5
-        decaps.append(devices)
-    spots = [legs.reserved(c)[0] for c in range(legs.columns)]
-    taken = set()
-    for devices in decaps:
-        for device in devices:
-            options = [x for x in spots if device.x + 0.6 < x < device.x + device.width - 0.8 and x not in taken]
-            spot = options[0] if device.diode else options[len(options) // 2]
-            taken.add(spot)
-            device.plan(plan, ch["c"], spot)
-
-    # switches, path B's code slices first so that T0..T5 and CAL reach the edge in order; the
-    # node and gate wires of a slice rise to the cascode blocks on lanes that the leg array and
-    # the decoupling keep free
-    nrow, prow = DeviceRow(s, "nmos", True), DeviceRow(s, "pmos", False)
-    slices = [("B", leg, f"T{leg}") for leg in LEGS[:6]] + [("A", "H", "CAL")]
-    slices += [("A", leg, TIED_CODE[leg]) for leg in LEGS[:6]] + [("B", "H", "VSS")]
-    switch_x0 = 16.0
-    axis = legs.x0 + legs.width / 2
-    block_x = {"A": axis - 1.0 - block.spine, "B": axis + 1.0 + block.spine}
-    spine_x = {"A": axis - 1.0, "B": axis + 1.0}
-    exits = {dac: {net: block_x[dac] + (x if dac == "A" else -x) for net, x in block.nets(dac).items()} for dac in "AB"}
-    clear = [x for found in exits.values() for x in found.values()]
-    lanes = [legs.reserved(c)[1] for c in range(legs.columns) if legs.reserved(c)[0] not in taken]
-    feeds = []
-    for dac, leg, code in slices:
-        slice_devices(nrow, prow, dac, leg, code)
-        lane = min(x for x in lanes if x - switch_x0 >= nrow.cursor + 1.4)
-        feeds.append((dac, leg, code, nrow.cursor, lane))
-        nrow.cursor = prow.cursor = lane + 0.9 - switch_x0
-    switch_end = switch_x0 + nrow.cursor
-
-    legs.plan_tracks(plan, ch["mid"], ch["top"])
-    nrow.plan(plan, switch_x0, ch["pins"], ch["gn"])
-    prow.plan(plan, switch_x0, ch["p"], ch["gp"])
-    pins = []
-    for i, net in enumerate(["VSS", "VDD", "KA", "VCA", "KB", "VCB"]):
-        x = 1.0 + 1.8 * i
-        plan.span(x, [ch["pins"]], net, end=0.0)
-        pins.append((net, x))
-    for dac, leg, code, x, lane in feeds:
-        fx = switch_x0 + x + 0.45
-        p = f"{dac}."
-        plan.span(fx, [ch["pins"], ch["gn"], ch["gp"], ch["p"]], f"{p}T{leg}B")
-        if code not in ("VDD", "VSS"):
-            plan.span(fx + 0.5, [ch["gn"], ch["gp"]], code, end=0.0)
-            pins.append((code, fx + 0.5))
-        # the reset's gate line and the cascode's gate line rise to the cascode block
-        plan.span(lane - 0.42, [ch["p"], ch["top"]], f"{p}T{leg}B")
-        plan.span(lane + 0.42, [ch["pins"], ch["p"], ch["top"]], f"{p}G{leg}")
-
-    # cascode blocks above the leg array, mirrored about its centre, their spines together
-    # the blocks' exits drop into a channel of their own; each net comes up to it from the array's
-    # channel on a lane that no column uses, so that no drop from a block meets a rise
-    blocks = Mark()
-    for dac in "AB":
-        for net, x in exits[dac].items():
-            plan.drop(x, (blocks, 0.15), ch["blocks"], net)
-    used = [x + k * 0.42 for *_, x in feeds for k in (-1, 0, 1)] + list(taken)
-    free = [x for c in range(legs.columns) for x in legs.reserved(c)
-            if all(abs(x - other) > 0.01 for other in used) and all(abs(x - other) > 0.45 for other in clear)]
-
-    def added_length(net, x, spot):
-        taps = ch["top"].taps[net]
-        return abs(spot - x) + max(0.0, min(taps) - spot) + max(0.0, spot - max(taps))
-
-    # the one-unit legs first, each leg's twin of the other DAC next to it
-    order = ["N0", "NH", "N1", "N2", "N3", "N4", "N5", "NB"]
-
-    def rank(net):
-        name = net.split(".")[-1]
-        return (order.index(name) if name in order else len(order), name, net)
-
-    rising = [(net, x) for found in exits.values() for net, x in found.items() if net in ch["top"].taps]
-    for net, x in sorted(rising, key=lambda item: rank(item[0])):
-        lane = min(free, key=lambda spot: added_length(net, x, spot))
-        free.remove(lane)
-        plan.span(lane, [ch["top"], ch["blocks"]], net)
-
-    # joiners left of the arrays; the VSS one runs to the top and takes the metal1 rails
-    joiners = {"VSS": ("pins", "gn", "gp", "p", "c", "mid", "top"), "VDD": ("pins", "gn", "gp", "p", "blocks"), "VCA": ("pins", "p", "c", "blocks"),
-               "VCB": ("pins", "p", "c", "blocks"), "KA": ("pins", "mid"), "KB": ("pins", "mid"),
-               "A.VBS": ("c", "top"), "B.VBS": ("c", "top")}
-    joiner_x = {}
-    summit = Mark()
-    for i, (net, channels) in enumerate(joiners.items()):
-        joiner_x[net] = -1.0 - 0.5 * i
-        plan.span(joiner_x[net], [ch[n] for n in channels], net, end=(summit, 0.0) if net == "VSS" else None)
-
-    # heights, bottom up
-    for channel in ch.values():
-        channel.pack()
-    y = 1.0
-    ch["pins"].y0 = y
-    y += ch["pins"].height + 1.0
-    ptap_n = y
-    nrow_y = y + 1.3
-    nrow.height = max(g.top for _, g, _, _, _ in nrow.items)
-    y = nrow_y + nrow.height + 0.8
-    ch["gn"].y0 = y
-    y += ch["gn"].height
-    ch["gp"].y0 = y
-    y += ch["gp"].height + 0.6
-    prow_y = y
-    prow.height = max(g.top for _, g, _, _, _ in prow.items)
-    ntap_y = prow_y + prow.height + 1.0
-    y = ntap_y + 1.0 + 0.8
-    ch["p"].y0 = y
-    y += ch["p"].height
-    ch["c"].y0 = y
-    y += ch["c"].height + 0.6
-    rows_y = []
-    for devices in decaps:
-        rows_y.append(y)
-        y += max(d.height for d in devices) + 1.6
-    ch["mid"].y0 = y
-    y += ch["mid"].height
-    legs_y = y
-    y += legs.height
-    ch["top"].y0 = y
-    y += ch["top"].height
-    ch["blocks"].y0 = y
-    y += ch["blocks"].height + 0.6
-    blocks.y0 = y
-    y += block.height + 0.4
-    ptap_top = y
-    height = y + 0.9
-    summit.y0 = ptap_top + 0.25
-
-    # drawing
-    nrow.draw(nrow_y)
-    prow.draw(prow_y)
-    legs.draw(legs_y)
-    for devices, ry in zip(decaps, rows_y):
-        for device in devices:
-            device.draw(ry + 0.8)
-    s.place(block.s, block_x["A"], blocks.y0)
-    s.place(block.s, block_x["B"], blocks.y0, rot=2, mirror=True)
-    for channel in ch.values():
-        channel.draw(s)
-    plan.draw()
-
-    # substrate and well ties, rails to the joiners
-    width = legs.width
-    vss_x, vdd_x = joiner_x["VSS"], joiner_x["VDD"]
-    s.pcell("ptap1", switch_x0 - 0.5, ptap_n, w=f"{switch_end - switch_x0:.2f}u", l="0.5u")
-    s.rect("Metal1", vss_x - 0.15, ptap_n + 0.12, switch_end - 0.5, ptap_n + 0.38)
-    via1(s, vss_x, ptap_n + 0.25)
-    s.pcell("ntap1", switch_x0 - 0.5, ntap_y, w=f"{switch_end - switch_x0:.2f}u", l="1u")
-    s.rect("Metal1", vdd_x - 0.15, ntap_y + 0.35, switch_end - 0.5, ntap_y + 0.65)
-    via1(s, vdd_x, ntap_y + 0.5)
-    s.rect("NWell", switch_x0 - 1.0, prow_y - 0.75, switch_end + 0.2, ntap_y + 1.25)
-    bar = legs.vss_bar
-    s.rect("Metal1", vss_x - 0.15, bar[1], bar[2], bar[3])
-    for k in range(int((bar[3] - bar[1] - 0.6) / 2.0)):
-        via1(s, vss_x, bar[1] + 0.4 + 2.0 * k, "v")
-    for devices, ry in zip(decaps, rows_y):
-        for device in devices:
-            if device.vss:
-                box = device.vss
-                s.rect("Metal1", vss_x - 0.15, box[1], box[2], box[3])
-        top = ry + max(d.height for d in devices) + 0.2
-        s.pcell("ptap1", 0.5, top, w=f"{width - 1.0:.2f}u", l="0.5u")
-        s.rect("Metal1", vss_x - 0.15, top - 0.2, width - 0.5, top + 0.4)
-        for device in devices:
-            if device.vss:
-                s.rect("Metal1", device.vss[0], device.vss[3] - 0.1, device.vss[0] + 0.3, top + 0.4)
-        via1(s, vss_x, next(d for d in devices if d.vss).vss[1] + 0.15)
-    s.pcell("ptap1", 0.5, ptap_top, w=f"{width - 1.0:.2f}u", l="0.5u")
-    s.rect("Metal1", vss_x - 0.15, ptap_top - 0.05, width - 0.5, ptap_top + 0.55)
-    via1(s, vss_x, ptap_top + 0.25)
-
-    # pins on metal2 at the lower edge, the spines of the starved nodes at the upper edge, then
-    # the cell moved to the origin
-    for net, x in pins:
-        s.pin("Metal2", net, x - 0.1, -0.145, x + 0.1, 0.8)
-    for dac in "AB":
-        x = spine_x[dac]
-        s.rect("Metal4", x - 0.1, blocks.y0 + block.height - 0.5, x + 0.1, height)
-        s.pin("Metal4", f"S{dac}", x - 0.1, height - 0.8, x + 0.1, height)
-    box = s.cell.bbox()
-    dx, dy = -box.left / 1000, -box.bottom / 1000
-    s.cell.transform(db.Trans(db.Vector(um(dx), um(dy))))
-    landing = {net: [("Metal2", x - 0.1 + dx, 0.0, x + 0.1 + dx, 0.8 + dy)] for net, x in pins}
-    landing["VSS"].append(("Metal2", vss_x - 0.1 + dx, dy, vss_x + 0.1 + dx, summit.y0 + dy))
-    for dac in "AB":
-        x = spine_x[dac] + dx
-        landing[f"S{dac}"] = [("Metal4", x - 0.1, height - 0.8 + dy, x + 0.1, height + dy)]
-    return s, landing
+    sheet.paths = paths
+    sheet.sides = {side: Path(layout, f"trim_side_{side.lower()}", None).draw_side() for side in "AB"}
+    return sheet, pins
 
 
 if __name__ == "__main__":
-    sheet, pins = draw(db.Layout())
+    layout = db.Layout()
+    sheet, pins = draw(layout)
+    for path in sheet.paths.values():
+        for problem in path.b.check():
+            print(problem)
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     sheet.write(os.path.join(root, "build", "gds", "trim_array.gds"))
-    box = sheet.cell.bbox()
-    print(f"trim_array {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
-    for net, places in pins.items():
+    box = sheet.cell.dbbox()
+    print(f"trim_array {box.width():.2f} x {box.height():.2f} um")
+    for net, places in sorted(pins.items()):
         print(f"  {net:4} " + "  ".join(f"{layer} ({x1:.2f}, {y1:.2f})-({x2:.2f}, {y2:.2f})" for layer, x1, y1, x2, y2 in places))

@@ -1,10 +1,9 @@
-"""Unit plans and pins of the trim array layout (layout/trim_array.py)."""
+"""Rows, cells and pins of the trim array layout (layout/trim_array.py)."""
 
 import os
 import re
 import subprocess
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 import pytest
@@ -14,107 +13,145 @@ sys.path.insert(0, str(ROOT / "layout"))
 import klayout.db as db  # noqa: E402
 import trim_array  # noqa: E402
 
-PORT_ORDER = ["KA", "VCA", "KB", "VCB", "T0", "T1", "T2", "T3", "T4", "T5", "CAL"]
+PORTS = ["SA", "SB", "KA", "KB", "VCA", "VCB", "VBSA", "VBSB", "VDD", "VSS", "T0", "T1", "T2", "T3", "T4", "T5",
+         "CAL"]
 
 
 def schematic_units():
-    """Units of 0.15 um of each leg in cells/trim_idac.spice, by channel length."""
-    units = {"5u": {}, "1u": {}}
-    names = {"XMB": "B", "XSB": "B", "XMD": "D", "XLH": "H", "XSH": "H"}
+    """Unit fingers of each leg in cells/trim_idac.spice, from the unit finger L of 0.15/5 um."""
+    units = {}
+    names = {"XMB": "B", "XLH": "H"}
     for line in (ROOT / "cells" / "trim_idac.spice").read_text().splitlines():
-        match = re.match(r"(X[LS][0-5H]|XMB|XSB|XMD)\s.*\bw=([\d.]+)u\s+l=(\d+u)", line)
+        match = re.match(r"(XL[0-5H]|XMB)\s.*\bw=([\d.]+)u\s+l=5u", line)
         if match:
-            name, width, length = match.groups()
-            leg = names.get(name, name[2:])
-            units[length][leg] = round(float(width) / 0.15)
+            name, width = match.groups()
+            units[names.get(name, name[2:])] = round(float(width) / 0.15)
     return units
 
 
-def centroids(grid, pitch_x, pitch_y):
-    sums = defaultdict(lambda: [0.0, 0.0, 0])
-    for (r, c), spec in grid.items():
-        if spec is not None:
-            entry = sums[spec]
-            entry[0] += c * pitch_x
-            entry[1] += r * pitch_y
-            entry[2] += 1
-    return {spec: (x / n, y / n) for spec, (x, y, n) in sums.items()}
+@pytest.fixture(scope="module")
+def drawn():
+    layout = db.Layout()
+    sheet, pins = trim_array.draw(layout)
+    return layout, sheet, pins
 
 
-def test_units_match_the_schematic():
-    units = schematic_units()
-    assert units["5u"] == {"0": 1, "1": 2, "2": 4, "3": 8, "4": 16, "5": 32, "H": 1, "B": 210, "D": 21}
-    assert units["5u"] == trim_array.expected_units(cascodes=False)
-    assert units["1u"] == trim_array.expected_units(cascodes=True)
+def test_plan_holds_the_units_of_the_schematic():
+    assert trim_array.count_units(trim_array.row_plan()) == schematic_units()
 
 
-def test_plans_hold_every_unit_of_both_dacs():
-    trim_array.verify(trim_array.leg_grid(trim_array.leg_array_plan()), cascodes=False)
-    assert trim_array.block_units(trim_array.cascode_rows()) == trim_array.expected_units(cascodes=True)
+def test_every_row_ends_in_a_dummy_and_pairs_line_up():
+    rows = trim_array.row_plan()
+    assert len(rows) % 2 == 0
+    for slots in rows:
+        assert len(slots) == trim_array.SLOTS
+        assert slots[0] is None and slots[-1] is None
+    for lower, upper in zip(rows[0::2], rows[1::2]):
+        assert [leg is None for leg in lower] == [leg is None for leg in upper]
 
 
-def test_cascode_rows_alternate_source_and_drain():
-    for _, strips in trim_array.cascode_rows():
-        kinds = ["D" if s == "D" else "S" for s in strips]
-        assert all(a != b for a, b in zip(kinds, kinds[1:]))
+def test_each_leg_is_one_run_of_cells():
+    for slots in trim_array.row_plan():
+        for leg in set(slots) - {None, "B"}:
+            places = [j for j, found in enumerate(slots) if found == leg]
+            assert places == list(range(places[0], places[0] + len(places)))
 
 
-def test_a_garbled_cascode_row_fails(monkeypatch):
-    rows = trim_array.cascode_rows()
-    shift, strips = rows[1]
-    rows[1] = (shift, [s if s != "3" else "4" for s in strips])
-    monkeypatch.setattr(trim_array, "cascode_rows", lambda: rows)
-    with pytest.raises(ValueError):
-        trim_array.CascodeBlock(db.Layout())
+def unit_fingers(cell):
+    found = 0
+    for inst in cell.each_inst():
+        params = inst.cell.pcell_parameters_by_name()
+        if inst.cell.name.startswith("nmos") and params.get("l") == "5u" and params.get("w") == "0.15u":
+            found += 1
+    return found
 
 
-@pytest.mark.parametrize("change", ["drop", "swap", "extra"])
-def test_a_garbled_plan_fails(change):
-    grid = trim_array.leg_grid(trim_array.leg_array_plan())
-    spot = next(key for key, spec in grid.items() if spec == ("B", "5"))
-    if change == "drop":
-        grid[spot] = None
-    elif change == "swap":
-        grid[spot] = ("A", "5")
-    else:
-        grid[spot] = ("B", "6")
-    with pytest.raises(ValueError):
-        trim_array.verify(grid, cascodes=False)
+def test_every_unit_finger_is_drawn(drawn):
+    """The unit fingers of 0.15/5 um of both paths and their dummies, and those of XMD beside."""
+    _, sheet, _ = drawn
+    dummies = sum(leg is None for slots in trim_array.row_plan() for leg in slots)
+    for path in sheet.paths.values():
+        assert unit_fingers(path.s.cell) == sum(schematic_units().values()) + dummies
+    for side in sheet.sides.values():
+        assert unit_fingers(side.s.cell) == trim_array.DIODE_UNITS
 
 
-def test_both_dacs_share_the_centroid_of_every_leg():
-    arrays = [(trim_array.leg_grid(trim_array.leg_array_plan()), trim_array.LegArray)]
-    for grid, kind in arrays:
-        found = centroids(grid, kind.PITCH, kind.ROW)
-        columns = 1 + max(c for _, c in grid)
-        centre_x = (columns - 1) / 2 * kind.PITCH
-        centre_y = (max(r for r, _ in grid) / 2) * kind.ROW
-        for leg in ["1", "2", "3", "4", "5", "B"]:
-            (xa, ya), (xb, yb) = found[("A", leg)], found[("B", leg)]
-            assert xa == pytest.approx(xb, abs=0.1)
-            assert xa == pytest.approx(centre_x, abs=0.1)
-            if leg in ("3", "4", "5", "B"):
-                assert ya == pytest.approx(centre_y, abs=0.3)
-                assert yb == pytest.approx(centre_y, abs=0.3)
+def straps(path, layer, prefix):
+    """Segments of one cell's width on the nets of a prefix, by net."""
+    width = round((trim_array.PITCH - 0.22) * 1000)
+    found = {}
+    for net, box in path.b.nets[layer]:
+        if net.startswith(prefix) and box.width() == width and box.height() == 200:
+            found[net] = found.get(net, 0) + 1
+    return found
 
 
-def test_pins_sit_in_order_on_the_lower_edge():
-    sheet, pins = trim_array.draw(db.Layout())
-    assert set(pins) == set(PORT_ORDER) | {"VDD", "VSS", "SA", "SB"}
+LEGS = ["0", "1", "2", "3", "4", "5", "H", "B"]
+
+
+def test_each_leg_node_has_one_strap_a_unit(drawn):
+    """The strap segments drawn on each leg's node: 2^k for leg k, one for H, 210 for the base."""
+    _, sheet, _ = drawn
+    for path in sheet.paths.values():
+        assert straps(path, "Metal2", "N") == {f"N{leg}": trim_array.units_of(leg) for leg in LEGS}
+
+
+def test_each_cascode_gate_has_one_strap_a_unit(drawn):
+    """Each leg's cascode gate carries a strap segment in each of its cells and nothing more."""
+    _, sheet, _ = drawn
+    for path in sheet.paths.values():
+        assert straps(path, "Metal3", "G") == {f"G{leg}": trim_array.units_of(leg) for leg in LEGS}
+
+
+def switches(cell, kind, width):
+    found = 0
+    for inst in cell.each_inst():
+        params = inst.cell.pcell_parameters_by_name()
+        if inst.cell.name.startswith(kind) and params.get("l") == "0.13u" and params.get("w") == width:
+            found += 1
+    return found
+
+
+def test_every_cell_holds_its_switch(drawn):
+    """R and XGD in every slot, dummies included, and XGP in every slot; the code inverters
+    add one NMOS of 0.15 um and one PMOS of 0.3 um a leg."""
+    _, sheet, _ = drawn
+    slots = trim_array.ROWS * trim_array.SLOTS
+    legs = len(trim_array.INVERTER_ORDER)
+    for path in sheet.paths.values():
+        assert switches(path.s.cell, "nmos", "0.15u") == 2 * slots + legs
+        assert switches(path.s.cell, "pmos", "0.15u") == slots
+        assert switches(path.s.cell, "pmos", "0.3u") == legs
+
+
+def test_every_leg_has_its_track_in_its_row():
+    layout = db.Layout()
+    path = trim_array.Path(layout, "probe", None)
+    path.draw_rows()
+    assert sorted(path.tracks) == sorted(trim_array.INVERTER_ORDER)
+    for row, legs in trim_array.SMALL_ROWS.items():
+        first = trim_array.frame(row, 0)
+        for k, leg in enumerate(legs, start=1):
+            assert path.tracks[leg][1] == pytest.approx(first.y(trim_array.FIRST_TRACK + trim_array.TRACK * k))
+
+
+def test_no_two_nets_meet_on_metal(drawn):
+    _, sheet, _ = drawn
+    for path in sheet.paths.values():
+        assert path.b.check() == []
+
+
+def test_paths_mirror_and_pins_sit_on_their_edges(drawn):
+    _, sheet, pins = drawn
+    assert set(pins) == set(PORTS)
     box = sheet.cell.dbbox()
-    spines = [pins[net][0] for net in ("SA", "SB")]
-    for layer, x1, y1, x2, y2 in spines:
-        assert layer == "Metal4"
-        assert y2 == pytest.approx(box.top, abs=1e-3)
-    assert spines[0][1] < spines[1][1]
-    firsts = {net: places[0] for net, places in pins.items() if net not in ("SA", "SB")}
-    for net, (layer, x1, y1, x2, y2) in firsts.items():
-        assert layer == "Metal2"
-        assert y1 == pytest.approx(0.0, abs=1e-3)
-    xs = [firsts[net][1] for net in PORT_ORDER]
-    assert xs == sorted(xs)
-    box = sheet.cell.bbox()
-    assert box.left == 0 and box.bottom == 0
+    assert box.left == pytest.approx(-box.right, abs=1e-3)
+    for net in ("T0", "T1", "T2", "T3", "T4", "T5"):
+        layer, x1, y1, x2, y2 = pins[net][0]
+        assert x2 == pytest.approx(box.right, abs=0.01)
+    assert pins["CAL"][0][1] == pytest.approx(box.left, abs=0.01)
+    for a, b in (("SA", "SB"), ("KA", "KB"), ("VCA", "VCB")):
+        assert pins[a][0][1] == pytest.approx(-pins[b][0][3], abs=1e-3)
 
 
 def test_the_drawing_does_not_follow_the_string_hash(tmp_path):
@@ -128,8 +165,8 @@ def test_the_drawing_does_not_follow_the_string_hash(tmp_path):
         layout = db.Layout()
         layout.read(str(out))
         layouts.append(layout)
-        top = layout.top_cell()
-        shapes.append({str(layout.get_info(li)): db.Region(top.begin_shapes_rec(li)) for li in layout.layer_indexes()})
+        shapes.append({(top.name, str(layout.get_info(li))): db.Region(top.begin_shapes_rec(li))
+                       for top in layout.top_cells() for li in layout.layer_indexes()})
     assert shapes[0].keys() == shapes[1].keys()
     for name, region in shapes[0].items():
         assert (region ^ shapes[1][name]).is_empty(), name

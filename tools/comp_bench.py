@@ -29,15 +29,13 @@ def first_deltas(start=0.032, steps=11, settle=SETTLE):
     return [0.0] * settle + [start / 2 ** n for n in range(steps)]
 
 
-def comp_deltas(first=False):
-    """A comp case: settling, the wide search, then a fine pass from 2 mV. The extracted core's
-    threshold was still moving 14 cycles after a code change, hence 40."""
-    return first_deltas(settle=SETTLE if first else 40) + [0.002 / 2 ** n for n in range(6)]
+def comp_deltas():
+    """A comp case: settling, the wide search, then a fine pass from 2 mV."""
+    return first_deltas() + [0.002 / 2 ** n for n in range(6)]
 
 
-def next_deltas(start=0.004, steps=7, settle=2):
-    """After a code change: settling, then a fine pass from the last threshold down to 62 uV. It
-    starts from 4 mV, because the drawn core's steps reach 4 mV."""
+def next_deltas(start=0.002, steps=6, settle=2):
+    """After a code change: settling, then a fine pass from the last threshold down to 62 uV."""
     return [0.0] * settle + [start / 2 ** n for n in range(steps)]
 
 
@@ -156,19 +154,19 @@ def window_end(n):
 
 def trim_deck(vdd):
     """Codes 0 to 63 in one run, and code 27 again with CAL set. The carries of three bits or
-    more, H and the code after it start their fine pass from 8 mV, because on the extracted core
-    those steps passed 4 mV."""
+    more, H and the code after it settle for four cycles and start their fine pass from 4 mV,
+    because at ss_cold the first decisions after the carry to 32 still saw the code before."""
     schedule, segments = Schedule(), []
     for code in range(64):
         if code == 0:
             deltas = first_deltas()
         elif code % 8 == 0 or code == 28:
-            deltas = next_deltas(start=0.008, steps=8)
+            deltas = next_deltas(start=0.004, steps=7, settle=4)
         else:
             deltas = next_deltas()
         segments.append((f"k{code}", deltas, schedule.add(deltas, code, 0.75)))
         if code == 27:
-            deltas = next_deltas(start=0.008, steps=8)
+            deltas = next_deltas(start=0.004, steps=7, settle=4)
             segments.append(("h27", deltas, schedule.add(deltas, 27, 0.75, cal=1)))
     half, lines = vdd / 2, []
     for tag, deltas, (first, last) in segments:
@@ -210,7 +208,7 @@ def step_cases(schedule, settings):
     (tag, code, vcm) in turn."""
     cases = []
     for tag, code, vcm in settings:
-        deltas = comp_deltas(first=not schedule.cycles)
+        deltas = comp_deltas()
         track = schedule.add(deltas, code, vcm, reset=True)
         steps = schedule.add([0.0, 0.0, 0.0], code, vcm)
         for offset, step in enumerate((-0.005, 0.001, -0.001)):

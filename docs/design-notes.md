@@ -463,6 +463,60 @@ agreement row, each run as `signoff sim signoff/arnica.toml adc --corner tt --sa
    against 4.01 mV at tt), since its offsets depend on the cycles before (note 44). The CI aim of
    30 minutes stays missed (signoff/pending, ci_time).
 
+## Drawn trim DAC, third try: one unit cell
+
+Each note below was found with runs at tt on the extraction of the drawing named, `signoff sim
+signoff/arnica.toml trim --corner tt` unless another bench or corner is named, with nominal
+devices.
+
+47. **The trim array was redrawn from one unit cell, and its leg nodes came out in proportion,
+   but the trim was still not monotonic.** Every unit of the six legs, the base leg and H became
+   one cell 1.45 um wide, a column of its unit finger, its cascode and its reset on one diffusion
+   pad of the leg node, with its own Metal2 segment of the node's strap bridged to the next cell of
+   the same leg. Legs are rows of such cells, path A the mirror image of path B, a dummy cell at
+   each row's end. The base leg's cells carry a reset held off (XRB in the schematic), so that a
+   base unit's node is a leg unit's. Every leg, base and H node then carried 0.39-0.46 fF of wiring
+   a unit, at most 0.16 fF beyond 2^k cell shares, and paths A and B were equal. The trim bench
+   read a largest step of 2.15 mV and a step of -0.06 mV at nine codes, and a fit of six bit
+   weights to the 64 offsets put leg 0 at 1.6 times its share (note 48).
+48. **The cascode gate lines were as stiff as their wiring, not as their legs.** Each leg's
+   transmission gate stood at the row's end and fed a gate line of 17-27 fF of wiring whatever the
+   leg's size, against about 1.8 fF of cascode gate a unit, with 11 fF between neighbouring lines.
+   At CLK rise the cascodes' channel charge pulls their gate line down, and the leg's current
+   builds up at D only as fast as the gate recovers (notes 27 and 29), so a small leg on a heavy
+   line delivered more than its share. With every capacitor on the gate lines deleted from the
+   extraction the trim was monotonic (largest step 1.20 mV), and on the schematic 7 fF added to G0
+   and GH alone took the largest step from 1.20 to 1.52 mV (1 fF: 1.26 mV). Fix: the gate switch
+   went into the unit cell. Each cell now also holds a PMOS from VC and an NMOS to VSS on the
+   leg's T_kB line, which also gates the reset, and its own strap of the cascode gate, so that a
+   leg's gate net is 2^k cells as its node is. The base leg's cells hold the same switch, on. The
+   transmission gate's NMOS went, since with VC near 0.74 V it hardly conducts. On the schematic
+   (`--schematic`, all four corners) the trim then read a largest step of 1.33 / 1.45 / 1.45 / 1.45
+   mV (tt / ss_hot / ff_cold / ss_cold), monotonic, with the trim bench of note 51. On the
+   extraction every gate net carries 2.62-2.76 fF a unit, at most 0.14 fF beyond 2^k cell shares.
+49. **After a carry the skew took some 20 cycles to settle.** On that drawing the trim bench read
+   the carry from 31 to 32 as -2.08 mV. A run that held code 31 for 20 cycles and then 32 for 50
+   showed why: switching on the 32-unit leg drew the charge of its gate net (about 140 fF, half of
+   it wiring) from path B's cascode bias VCB, which fell by 3.7 mV and recovered over some 20
+   cycles through its diode, and path B released up to 30 ps late meanwhile. Path A's bias, which
+   no code change touches, stayed. On the schematic the same change moved VC by 0.7 mV. Fix: one
+   cascode bias for both paths (XMPA and XMPB on one node VC, the two trim_idac instances on it,
+   joined on Metal4 below the array). A code change's charge then delays both releases alike, and
+   in the same run the skew took its new value within two cycles and held it to 0.5 ps, while both
+   releases drifted together by 1 ps a cycle as the bias settled from the operating point.
+50. **The starved node kept the charge its trim was sized for.** The drawn D lines put 42.2 and 42.7
+   fF of wiring on SA and SB, where the largest step at ss_cold had 1.4 % of margin on the starved
+   node's charge on the schematic. XCS went from 3.5/3.5 to 2.95/2.95 um (106.8 fF of gate charge
+   over the swing of S, 12.27 fF/um2 from a ngspice run at tt), so that the drawn node carries 149.0
+   and 149.5 fF against the 150.3 fF of the schematic's 3.5/3.5 um. `make layout` prints both.
+51. **The trim bench misread the carry to 32 at ss_cold on the schematic.** With two cycles of
+   settling after each code, its first fine decision at code 32 still saw code 31, and the
+   tracker, whose fine pass cannot undo a first step the wrong way, read a step of -0.06 mV while
+   the release times at the ends of the segments stepped as they should. The carries of three bits
+   or more, H and the code after it now settle for four cycles and start their fine pass from 4 mV
+   (largest step 1.45 mV, monotonic), and the other codes start from 2 mV with six steps, one cycle
+   less a code, since no step of a monotonic trim reaches 2 mV.
+
 ## Cells and testbenches
 
 The reasons behind sizes and methods that the cells and testbenches do not state beside their
