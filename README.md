@@ -42,54 +42,72 @@ conditions, timing, and every figure with its corner, its source and its run.
 | CLK | in | 32 MHz, 50 % |
 ## Results
 
-The "extracted core" column comes from the clean-clone run of .ci/run at commit 9bfbb42 (seed 4),
+The "extracted core" column comes from the clean-clone run of .ci/run at commit 3eb3020 (seed 10),
 with comp_core simulated from its extracted layout and the other blocks from their schematics.
 The "schematic" column comes from `signoff sim signoff/arnica.toml trim --corner
-tt,ss_hot,ff_cold,ss_cold --schematic` (and the same with `comp`) at commit 5b23479, and for the
-converter rows from the first clean-clone run of the second stage (seed 5), on the circuit before
-design notes 38-39. The model's figures come from the model in Icarus on the block runs of that
-corner and sample, in the same run. Converter and model rows run both mismatch samples at the
-corners that each row names. Comparator rows run nominal devices at tt (1.2 V, 27 C), ss_hot
-(1.08 V, 125 C), ff_cold (1.32 V, -40 C) and ss_cold (1.08 V, -40 C).
+tt,ss_hot,ff_cold,ss_cold --schematic` (and the same with `comp`) on the same circuit. The
+converter was not run on the schematic of this circuit. The model's figures come from the model in
+Icarus on the block runs of that corner and sample, in the same run. Converter and model rows run
+both mismatch samples at the corners that each row names. Comparator rows run nominal devices at
+tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ff_cold (1.32 V, -40 C) and ss_cold (1.08 V, -40 C).
 
 | Row | Limit | Extracted core | Schematic | State |
 |---|---|---|---|---|
-| trim_range_neg | >= 24 mV, every corner | 31.2 / 33.6 / 32.1 / 36.1 mV (tt / ss_hot / ff_cold / ss_cold) | 29.4 / 36.0 / 29.6 / 32.9 mV | met |
-| trim_range_pos | >= 24 mV, every corner | 15.2 / 17.3 / 15.1 / 9.8 mV | 30.5 / 37.7 / 30.5 / 33.6 mV | **not met** (extracted) |
-| trim_step | <= 1.5 mV, every corner | 3.47 / 3.98 / 4.67 / 5.93 mV, not monotonic | 1.17 / 1.42 / 1.23 / 1.48 mV, monotonic | **not met** (extracted) |
-| decision_time | <= 8 ns, codes 0 and 63, CM 0.70 and 0.80 V, every corner | 7.23 / 8.17 / 6.95 / 9.51 ns | 5.46 / 5.85 / 5.52 / 6.50 ns | **not met** (extracted, ss_hot and ss_cold) |
+| trim_range_neg | >= 24 mV, every corner | 25.3 / 32.6 / 24.7 / 30.0 mV (tt / ss_hot / ff_cold / ss_cold) | 26.3 / 32.4 / 26.1 / 29.3 mV | met |
+| trim_range_pos | >= 24 mV, every corner | 24.3 / 27.4 / 25.2 / 25.2 mV | 27.5 / 34.1 / 27.2 / 30.1 mV | met |
+| trim_step | <= 1.5 mV, every corner | 0.95 / 1.20 / 0.95 / 1.07 mV, monotonic | 1.07 / 1.33 / 1.07 / 1.20 mV, monotonic | met |
+| decision_time | <= 8 ns, codes 0 and 63, CM 0.70 and 0.80 V, every corner | 6.64 / 7.66 / 6.26 / 8.48 ns | 5.17 / 5.69 / 5.09 / 6.15 ns | **not met** (extracted, ss_cold) |
 | decision_time_stretch | <= 4 ns (stretch) | as above | as above | missed (stretch, gates nothing) |
-| cal_offset_typ | <= 1 LSB at tt | 2.5 LSB in both samples | 0.5 LSB | **not met** (extracted) |
-| cal_offset | <= 2 LSB, every corner | 2.5 LSB at tt and ff_cold (4 of 8 runs over 2) | 1.5 LSB at most | **not met** (extracted) |
-| cal_seed | one sample >= 15 mV before calibration | -16.6 mV (sample 40002) | +18.6 mV | met |
-| cal_cycles | <= 64 clock cycles, every corner | 55 | 55 | met |
-| function_typ | code error at 0 V and +-0.9 V <= 8 LSB at tt | 9.7 LSB in both samples | 6.7 LSB | **not met** (extracted) |
-| function | <= 10 LSB, every corner | 10.7 LSB at ff_cold (2 of 8 runs over 10) | 7.7 LSB at most | **not met** (extracted) |
-| power | <= 250 uW at tt, 2 MS/s, VDD + VREF + IBIAS | 236.9 and 233.1 uW | 202 and 206 uW | met |
-| model_agreement | model against transistors <= 1 LSB, every corner | 1-4 LSB, worst 4 at ss_cold (sample 40002) | | **not met** |
-| sndr | model >= 57 dB, 0.99 MHz at -1 dBFS, every corner | 57.2-59.2 dB, worst at ss_hot (sample 40002) | | met |
-| sndr_stretch | model >= 59 dB (stretch) | 57.2 dB (6 of 8 runs under 59) | | missed (stretch, gates nothing) |
+| cal_offset_typ | <= 1 LSB at tt | 0.5 LSB in both samples | | met |
+| cal_offset | <= 2 LSB, every corner | 0.5 LSB in all 8 runs | | met |
+| cal_seed | one sample >= 15 mV before calibration | -18.6 mV (sample 100002) | | met |
+| cal_cycles | <= 64 clock cycles, every corner | 55 | | met |
+| function_typ | code error at 0 V and +-0.9 V <= 8 LSB at tt | 6.7 LSB in both samples | | met |
+| function | <= 10 LSB, every corner | 7.7 LSB at ff_cold | | met |
+| power | <= 250 uW at tt, 2 MS/s, VDD + VREF + IBIAS | 218.3 and 214.0 uW | | met |
+| model_agreement | model against transistors <= 1 LSB, every corner | 1-2 LSB, 2 at tt, ss_hot and ff_cold | | **not met** |
+| sndr | model >= 57 dB, 0.99 MHz at -1 dBFS, every corner | 58.3-59.7 dB, worst at ss_hot | | met |
+| sndr_stretch | model >= 59 dB (stretch) | 58.3 dB (2 of 8 runs under 59) | | missed (stretch, gates nothing) |
 | logic_bench | failed checks of the logic's bench = 0 | 0 | | met |
 | logic_reset | unknown outputs after reset = 0 | 0 | | met |
 | flow_setup, flow_hold | slack >= 0 ns, slow and fast corners, 5 % derate | 1.964 / 0.120 ns | | met |
 | flow_route | router violations = 0 | 0 | | met |
-| noise_jitter (project) | <= 0.35 mV rms, estimate | 0.292 / 0.414 / 0.235 / 0.332 mV | 0.245 mV at tt | **not met** (extracted, ss_hot) |
-| noise_total (project) | <= 0.5 mV rms, estimate | 0.494 / 0.679 / 0.396 / 0.471 mV | 0.453 mV at tt | **not met** (extracted, ss_hot) |
-| vcm_settle (project) | VCM within 50 mV of VREF/2 by the earliest RST_N release | 0 us at every corner | 0 us at tt | met |
-| cal_common_mode (project) | 0.70-0.80 V during the first calibration | 0.732-0.744 V | 0.741 V at tt | met |
+| noise_jitter (project) | <= 0.35 mV rms, estimate | 0.193 / 0.273 / 0.169 / 0.244 mV | | met |
+| noise_total (project) | <= 0.5 mV rms, estimate | 0.391 / 0.531 / 0.330 / 0.388 mV | | **not met** (extracted, ss_hot) |
+| vcm_settle (project) | VCM within 50 mV of VREF/2 by the earliest RST_N release | 0 us at every corner | | met |
+| cal_common_mode (project) | 0.70-0.80 V during the first calibration | 0.732-0.744 V | | met |
 
-The trim DAC's leg nodes on the drawn core carry 19-92 fF of wiring, where a leg's node settles
-within the release only under about 1.5 fF a unit plus 5 fF. This, not the circuit, moves the
-extracted trim and converter figures away from the schematic's (design notes 40, three layouts
-tried), and it makes the drawn trim's offset at a code depend on the codes of the tens of cycles
-before, which a model with one offset table cannot follow (design notes 42-44). The noise rows are
-.noise estimates (design notes, cells and testbenches): the preamp's and latch's noise over the
-integration and the skew noise of both precharge paths, times the trim gain, which on the drawn
-core is that of a trim that is not monotonic.
+The trim DAC is drawn from one unit cell (design notes 47-50): every unit of every leg, of the base
+leg and H holds its unit finger, its cascode, its reset and its own cascode gate switch, with its
+own segment of the leg node's strap and of the gate's. Each leg node and each gate net therefore
+carries the capacitance of 2^k cells, both paths share one cascode bias, and the drawn trim is
+monotonic at every corner with an offset that depends on its code alone. The release at code 0
+(t0) comes 0.8 / 1.0 / 0.6 / 1.5 ns later on the extracted core than on the schematic (5.07 /
+5.74 / 4.95 / 6.89 ns against 4.29 / 4.72 / 4.31 / 5.38 ns), since the schematic's starved node
+lacks the 42 fF of wiring that its explicit capacitor gave up and its cells carry no wiring. The
+offset at the neutral code with nominal devices is -1.3 / -3.9 / -0.3 / -3.5 mV on the extracted
+core, against 0.0 on the schematic. The noise rows are .noise estimates (design notes, cells and
+testbenches): the preamp's and latch's noise over the integration and the skew noise of both
+precharge paths, times the trim gain.
+
+`make layout` prints the trim DAC's capacitance budgets from the extraction (tools/trim_budget.py).
+In the same run, on both paths alike:
+
+| Budget | Limit | Drawn |
+|---|---|---|
+| leg, base and H nodes, wiring a unit | <= 1.5 fF | 0.45-0.51 fF |
+| leg and H nodes, beyond 2^k cell shares of the base's | <= 0.5 fF | -0.03 to 0.06 fF |
+| spread of the wiring a unit over N0..N5, NH and NB | <= 0.25 fF | 0.06 fF |
+| cascode gate nets, beyond 2^k cell shares of the base's | <= 0.5 fF | -0.06 to 0.14 fF |
+| spread of the gate nets' wiring a unit (2.62-2.76 fF) | <= 0.25 fF | 0.15 fF |
+| path A against B, every leg, base and H node | <= 7 fF | 0.000 fF |
+| path A against B on D (42.2 and 42.7 fF) | <= 2 fF | 0.48 fF |
+| starved node, XCS (2.95/2.95 um) and wiring, against the 150.3 fF it was sized for | | 149.0 and 149.5 fF |
+| core area | aim 23,470 um2 | 22,860 um2 |
 
 Drawn core (signoff/comp_core.toml and `make layout-rules` in the same run): DRC 0 errors in the
-kit's KLayout deck, LVS match, 46,940 um2, LU.b and wide-metal spacing met. Its one row,
-decision_time, is missed as in the converter's configuration.
+kit's KLayout deck, LVS match, 22,860 um2, LU.b and wide-metal spacing met. Its one row,
+decision_time, is missed at ss_cold as in the converter's configuration.
 
 ![comp_core as drawn (generated by layout/plot.py from build/gds/comp_core.gds)](docs/figures/comp_core_layout.png)
 
@@ -114,10 +132,10 @@ The adc bench runs the model without noise, as ngspice's transient has none, and
 adc.model_err_lsb. The model bench prints model.sndr_db of a 4096-point coherent record (2027
 cycles, 0.98975 MHz, -1 dBFS). `make model-ramp` and `make model-spectrum` run the longer records
 at tt: the ramp (64 conversions a code, with noise)
-gives DNL within 0.29 / 0.23 LSB and INL within 0.27 / 0.32 LSB, and the 16384-point spectrum
-58.6 / 58.1 dB SNDR and 76.1 / 74.5 dB SFDR (samples 40001 / 40002, at commit 9bfbb42).
+gives DNL within 0.23 / 0.22 LSB and INL within 0.27 / 0.26 LSB, and the 16384-point spectrum
+59.2 / 59.1 dB SNDR and 77.1 / 76.1 dB SFDR (samples 100001 / 100002, on commit 3eb3020).
 
-![Model output spectrum (generated by tools/figures.py from `make model-spectrum` at commit 9bfbb42)](docs/figures/model_spectrum.png)
+![Model output spectrum (generated by tools/figures.py from `make model-spectrum` on commit 3eb3020)](docs/figures/model_spectrum.png)
 
 ## Logic
 
@@ -174,36 +192,38 @@ off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, t
 not met or not built yet, each with its figure or reason.
 
 Today the run ends **SIGNOFF OPEN** on both configurations: it is not signed off. What fails is
-listed in signoff/pending: on the extracted core the trim's positive reach and step, the decision
-time at ss_hot and ss_cold, the converter's calibrated offset and code error, the model's agreement
-with the transistors, and both noise estimates at ss_hot. The four planted faults are caught: an
-input-pair finger drawn on INN (lvs of comp_core), vcm_gen's upper MOS capacitor with gate and
-channel swapped (vcm_settle), the A half of the CDAC's bit 7 typed with a bit-6 half's geometry
-(the model's sndr), and a tie rule that clears the bit on four ones of eight (logic_bench).
+listed in signoff/pending: the decision time at ss_cold on the extracted core (in both
+configurations), the model's agreement with the transistors at +-0.9 V, and the total comparator
+noise estimate at ss_hot. The four planted faults are caught: an input-pair finger drawn on INN
+(lvs of comp_core), vcm_gen's upper MOS capacitor with gate and channel swapped (vcm_settle), the
+A half of the CDAC's bit 7 typed with a bit-6 half's geometry (the model's sndr), and a tie rule
+that clears the bit on four ones of eight (logic_bench).
 
-The clean-clone run of .ci/run at commit 9bfbb42 (tests beside the layout's build, then both
-configurations side by side) passed in 36.0 minutes and 257 CPU-minutes on 8 cores (`time`), and
-the one at commit ed9ba2f, with six job slots for the converter and two for comp_core, in 36.0
-minutes and 250 CPU-minutes with the same figures. Both are over the aim of 30 minutes
-(signoff/pending, ci_time). Each run of a bench in the first, as the shared cores let it run:
+The clean-clone run of .ci/run at commit 3eb3020 (empty HOME; tests beside the layout's build,
+then both configurations side by side) passed in 16.5 minutes and 110.7 CPU-minutes on 8 cores
+(`time`), within the aim of 30 minutes and 200 CPU-minutes. Each run of a bench, as the shared
+cores let it run:
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| trim (arnica) | 4 corners | 22.9-25.4 |
-| adc (arnica) | 4 corners x 2 samples: two converter decks and the model's block runs side by side | 9.8-11.1 |
-| comp (arnica) | 4 corners | 5.9-7.3 |
-| comp (comp_core) | 4 corners | 6.5-9.8 |
-| model (arnica) | 4 corners x 2 samples, and 8 more under the planted CDAC fault | 1.6-2.0 |
-| noise (arnica) | 4 corners | 1.2-1.3 |
-| powerup (arnica) | 4 corners, and 4 more under the planted vcm_gen fault | about 1 |
-| flow (arnica) | one run, both flow corners | 2.2 |
-| logic (arnica) | one run, and one more under the planted logic fault | 0.1 |
-| make test | 258 tests | under 1 |
+| trim (arnica) | 4 corners | 6.3-7.3 |
+| adc (arnica) | 4 corners x 2 samples: two converter decks and the model's block runs side by side | 3.2-4.9 |
+| comp (arnica) | 4 corners | 1.4-1.6 |
+| comp (comp_core) | 4 corners | 1.4-1.6 |
+| model (arnica) | 4 corners x 2 samples, and 8 more under the planted CDAC fault | 0.6-0.8 |
+| noise (arnica) | 4 corners | 0.5-0.6 |
+| flow (arnica) | one run, both flow corners | 1.1 |
+| make test | 282 tests | under 1 |
 
-The planted faults run after the rows, and took 5.4 minutes.
+The planted faults run after the rows, and took 2.4 minutes in the converter's configuration.
+The comparator benches run about three times faster on this drawing than on the first, whose leg
+nodes settled over many cycles; the comp bench also settles for 14 cycles a case instead of 40,
+which moved its thresholds by at most 0.13 mV and its decision times by at most 0.01 ns at tt
+(design notes 52).
 
 The run's fixed mismatch seed is in signoff/seed, chosen by `make seed-scan` on the extracted
-core (docs/seed-scan.md), on a drawing of the trim array from before commit d59b1da.
+core of this drawing (docs/seed-scan.md): seed 10, whose samples read +5.5 and -18.7 mV at the
+neutral code.
 
 ## Use
 
@@ -218,7 +238,7 @@ tests and then `signoff run` on every configuration in signoff/.
 
 | Target | What |
 |---|---|
-| make layout | build/gds/comp_core.gds and its merged extraction build/pex/comp_core.spice |
+| make layout | build/gds/comp_core.gds and its merged extraction build/pex/comp_core.spice, then the trim DAC's capacitance budgets printed from it |
 | make layout-rules | LU.b and the wide-metal spacing rules on the GDS (layout/rules.py) |
 | make signoff | signoff run on every configuration side by side (tools/signoff_all.sh), with the fixed seed of signoff/seed |
 | make trim-tt, comp-tt, offset-tt | one comparator bench at tt |
@@ -241,7 +261,7 @@ tests and then `signoff run` on every configuration in signoff/.
 | model/ | arnica_sar_model.sv, the converter's real-number model around the logic, and tb_stream.sv, which calibrates it and converts one input a conversion |
 | flow/ | flow.py, config.mk, arnica_ctrl.sdc and the Tcl it sources: the logic through the kit's stock ORFS flow |
 | benches/ | adc.sp and adc_pre.sp (whole converter), samp.sp (sampling network), powerup.sp (VCM from a VREF ramp), arnica_ctrl.inc (the logic in ngspice through kit cells), comp_fixture.inc, logic_tb.sv and logic_reset_tb.sv (the logic inside the converter's model, Icarus) |
-| tools/ | comp_bench.py (trim, comp, offset, sweep benches), adc_bench.py, model_bench.py and model_inputs.py (the model and its block runs), spectrum.py (SNDR, INL, DNL), noise_bench.py (.noise estimates), logic_bench.py (the logic's Icarus benches), ngrun.py and ngstep.py (running ngspice), meas.py (measurements), figures.py (the datasheet's figures), merge_fingers.py, signoff_all.sh, seed_scan.py, offset_stats.py, crossings.toml, long.toml, sweep.toml, build_cosim.sh |
+| tools/ | comp_bench.py (trim, comp, offset, sweep benches), adc_bench.py, model_bench.py and model_inputs.py (the model and its block runs), spectrum.py (SNDR, INL, DNL), noise_bench.py (.noise estimates), logic_bench.py (the logic's Icarus benches), ngrun.py and ngstep.py (running ngspice), meas.py (measurements), figures.py (the datasheet's figures), merge_fingers.py, trim_budget.py (the trim DAC's capacitance budgets from the extraction), signoff_all.sh, seed_scan.py, offset_stats.py, crossings.toml, long.toml, sweep.toml, build_cosim.sh |
 | tests/ | measurement, logic, layout and extraction tests; tests/cases/ holds inputs the project wrote, tests/faults/ the planted faults |
 | signoff/ | the locked rows and corners, the two configurations, the seed, the open list |
 | doc/design_review.rst | the review table: each finding, its failing case, fix, cover and state |

@@ -40,6 +40,13 @@ earlier and makes DEC = 1 more likely. The starving current is a weak-inversion 
 an rppd resistor, so that the trim gain follows the input pair's I/gm over temperature. No trim
 capacitance loads X or Y.
 
+Each current DAC is drawn from one unit cell. A cell holds a unit finger of 0.15/5 um, its
+cascode, its reset and its own cascode gate switch, with its own segments of the leg node's strap
+and of the cascode gate's, so that a leg of 2^k units carries exactly 2^k cells' capacitance on
+both nets. The base leg is 210 such cells with the switch on and the reset off. Both paths take
+their cascode bias from one node, so that the gate charge that a code change draws from it delays
+both releases alike.
+
 ### Calibration
 
 The comparator is calibrated after every release of RST_N. Both top plates are first charged to
@@ -47,8 +54,9 @@ VCM = VREF/2 and shorted together, then lifted by VREF/4 as in a conversion, so 
 comparator sees no differential input at its usual common mode. The logic then finds the trim code
 by successive approximation, most significant bit first, from eight decisions a bit. Five or more
 ones out of eight mean that the code under trial is too high, and the bit is cleared. Four ones or
-fewer, a tie included, leave it set. While the calibration decides, path A adds one unit leg (H),
-which shifts the result toward a centred residual. The code found drives path B in every conversion
+fewer, a tie included, leave it set. While the calibration decides, path A adds one unit cell (H),
+which shifts the comparator's threshold by about one trim step (0.96 to 1.03 steps on the drawn
+core), so the residual stays one-sided and within one step, about 1 mV. The code found drives path B in every conversion
 until the next reset and is shown on TRIM_OUT[5:0].
 
 ## Pins
@@ -139,36 +147,36 @@ converter's offset before calibration.
 ## Results
 
 Unless a table names another run, every figure below comes from the clean-clone sign-off run at
-commit 9bfbb42, seed 4 (.ci/run in a fresh clone). In that run comp_core is simulated from its
+commit 3eb3020, seed 10 (.ci/run in a fresh clone). In that run comp_core is simulated from its
 extracted layout (Magic, capacitance only), and every other block from its schematic. The
 comparator benches use nominal devices. The converter benches use the two mismatch samples of the
-seed, 40001 and 40002.
+seed, 100001 and 100002.
 
 ### Summary
 
 | Row | Limit | Figure | Where | Source | State |
 |---|---|---|---|---|---|
-| trim_range_neg | at least 24 mV | 31.15 mV | tt | extracted comp_core | met |
-| trim_range_pos | at least 24 mV | 9.82 mV | ss_cold | extracted comp_core | **not met** |
-| trim_step | at most 1.5 mV | 5.93 mV | ss_cold | extracted comp_core | **not met** |
-| decision_time | at most 8 ns | 9.51 ns | ss_cold | extracted comp_core | **not met** (also 8.17 ns at ss_hot) |
-| decision_time_stretch | at most 4 ns | 9.51 ns | ss_cold | extracted comp_core | not met (stretch goal) |
-| cal_offset_typ | at most 1 LSB | 2.5 LSB | tt, both samples | converter | **not met** |
-| cal_offset | at most 2 LSB | 2.5 LSB | tt and ff_cold, both samples | converter | **not met** |
-| cal_seed | one sample at least 15 mV before calibration | -16.6 mV | tt, sample 40002 | converter | met |
+| trim_range_neg | at least 24 mV | 24.65 mV | ff_cold | extracted comp_core | met |
+| trim_range_pos | at least 24 mV | 24.27 mV | tt | extracted comp_core | met |
+| trim_step | at most 1.5 mV | 1.20 mV | ss_hot | extracted comp_core | met |
+| decision_time | at most 8 ns | 8.48 ns | ss_cold | extracted comp_core | **not met** |
+| decision_time_stretch | at most 4 ns | 8.48 ns | ss_cold | extracted comp_core | not met (stretch goal) |
+| cal_offset_typ | at most 1 LSB | 0.5 LSB | tt, both samples | converter | met |
+| cal_offset | at most 2 LSB | 0.5 LSB | every corner and sample | converter | met |
+| cal_seed | one sample at least 15 mV before calibration | -18.6 mV | tt, sample 100002 | converter | met |
 | cal_cycles | at most 64 cycles | 55 cycles | every corner and sample | converter | met |
-| function_typ | at most 8 LSB | 9.7 LSB | tt, both samples | converter | **not met** |
-| function | at most 10 LSB | 10.7 LSB | ff_cold, both samples | converter | **not met** |
-| power | at most 250 uW | 236.9 uW | tt, sample 40001 | converter | met |
-| model_agreement | at most 1 LSB | 4 LSB | ss_cold, sample 40002 | model against converter | **not met** |
-| sndr | at least 57 dB | 57.2 dB | ss_hot, sample 40002 | model | met |
-| sndr_stretch | at least 59 dB | 57.2 dB | ss_hot, sample 40002 | model | not met (stretch goal) |
+| function_typ | at most 8 LSB | 6.7 LSB | tt, both samples | converter | met |
+| function | at most 10 LSB | 7.7 LSB | ff_cold, both samples | converter | met |
+| power | at most 250 uW | 218.3 uW | tt, sample 100001 | converter | met |
+| model_agreement | at most 1 LSB | 2 LSB | tt, ss_hot and ff_cold | model against converter | **not met** |
+| sndr | at least 57 dB | 58.3 dB | ss_hot | model | met |
+| sndr_stretch | at least 59 dB | 58.3 dB | ss_hot | model | not met (stretch goal) |
 | logic_bench | 0 failed checks | 0 | | logic in the model | met |
 | logic_reset | 0 unknown outputs | 0 | | logic, Icarus | met |
 | flow_setup, flow_hold | at least 0 ns | 1.964 / 0.120 ns | slow and fast corners, 5 % derate | routed logic | met |
 | flow_route | 0 violations | 0 | | routed logic | met |
-| noise_jitter | at most 0.35 mV rms | 0.414 mV | ss_hot | extracted comp_core, .noise estimate | **not met** |
-| noise_total | at most 0.5 mV rms | 0.679 mV | ss_hot | extracted comp_core, .noise estimate | **not met** |
+| noise_jitter | at most 0.35 mV rms | 0.273 mV | ss_hot | extracted comp_core, .noise estimate | met |
+| noise_total | at most 0.5 mV rms | 0.531 mV | ss_hot | extracted comp_core, .noise estimate | **not met** |
 | vcm_settle | at most 0.04 us | 0 us | every corner | schematic | met |
 | cal_common_mode | 0.70 to 0.80 V | 0.732 to 0.744 V | every corner | schematic | met |
 
@@ -179,34 +187,33 @@ converter rows are measured on the whole converter, with the logic in d_cosim.
 
 Offset against trim code at a comparator common mode of 0.75 V, extracted comp_core, nominal
 devices. t0 is the release of path B at code 0 (CLK rise to half VDD), s the offset per ps of
-release skew.
+release skew, and the H shift the calibration unit's move of the threshold at the neutral code, in
+steps.
 
-| Corner | Reach, negative / positive (mV) | Largest step (mV) | Monotonic | Zero code | t0 (ns) | s (mV/ps) |
-|---|---|---|---|---|---|---|
-| tt | 31.15 / 15.18 | 3.47 | no | 39 | 5.66 | 0.080 |
-| ss_hot | 33.61 / 17.27 | 3.98 | no | 39 | 6.25 | 0.109 |
-| ff_cold | 32.10 / 15.12 | 4.67 | no | 42 | 5.64 | 0.071 |
-| ss_cold | 36.08 / 9.82 | 5.93 | no | 50 | 7.96 | 0.069 |
+| Corner | Reach, negative / positive (mV) | Largest step (mV) | Monotonic | Zero code | t0 (ns) | s (mV/ps) | Offset at code 27 (mV) | H shift (steps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 25.34 / 24.27 | 0.95 | yes | 28 | 5.07 | 0.084 | -1.3 | -0.96 |
+| ss_hot | 32.60 / 27.37 | 1.20 | yes | 31 | 5.74 | 0.113 | -3.9 | -0.97 |
+| ff_cold | 24.65 / 25.22 | 0.95 | yes | 27 | 4.95 | 0.075 | -0.3 | -0.96 |
+| ss_cold | 29.95 / 25.22 | 1.07 | yes | 31 | 6.89 | 0.075 | -3.5 | -1.03 |
 
-On the drawn core the trim is not monotonic and reaches too little on the positive side, because
-the wiring of the DAC's leg nodes (19 to 92 fF) delays each leg's current beyond the release (Design
-notes, note 40). These nodes also settle over many cycles, so the drawn trim's offsets depend on
-the codes before: the trim bench walks the codes upward with ten cycles a code (nine since commit
-9bfbb42, which moved the reach and the steps above by up to 1 mV and 0.7 mV from the run at commit
-4e89354). On the schematic the same circuit meets every trim row and the decision time:
+The weakest reach is 24.27 mV at tt on the positive side and 24.65 mV at ff_cold on the negative
+side. On the schematic of the same circuit, whose starved node lacks the 42 fF of wiring that the
+drawn D lines add and that its capacitor gave up, the releases come earlier and the trim is a
+little stronger:
 
-| Corner | Reach, negative / positive (mV) | Largest step (mV) | Decision time (ns) |
-|---|---|---|---|
-| tt | 29.4 / 30.5 | 1.17 | 5.46 |
-| ss_hot | 36.0 / 37.7 | 1.42 | 5.85 |
-| ff_cold | 29.6 / 30.5 | 1.23 | 5.52 |
-| ss_cold | 32.9 / 33.6 | 1.48 | 6.50 |
+| Corner | Reach, negative / positive (mV) | Largest step (mV) | t0 (ns) | Decision time (ns) |
+|---|---|---|---|---|
+| tt | 26.29 / 27.49 | 1.07 | 4.29 | 5.17 |
+| ss_hot | 32.42 / 34.12 | 1.33 | 4.72 | 5.69 |
+| ff_cold | 26.10 / 27.18 | 1.07 | 4.31 | 5.09 |
+| ss_cold | 29.32 / 30.14 | 1.20 | 5.38 | 6.15 |
 
 These schematic figures come from `signoff sim signoff/arnica.toml trim --corner
-tt,ss_hot,ff_cold,ss_cold --schematic`, and the same with `comp`, at commit 5b23479 with nominal
+tt,ss_hot,ff_cold,ss_cold --schematic`, and the same with `comp`, on commit 3eb3020 with nominal
 devices. They are monotonic with the zero code at 27 at every corner.
 
-![Comparator offset against trim code at the four corners, extracted comp_core, nominal devices (generated by tools/figures.py from the clean-clone sign-off run at commit 9bfbb42, seed 4)](figures/trim_curve.png)
+![Comparator offset against trim code at the four corners, extracted comp_core, nominal devices (generated by tools/figures.py from the clean-clone sign-off run at commit 3eb3020, seed 10)](figures/trim_curve.png)
 
 ### Decision time
 
@@ -214,55 +221,58 @@ CLK rise to DEC at the core's pins, with the input 1 mV above and 1 mV below the
 tracked threshold, extracted comp_core, nominal devices. Each entry is the slower of the two signs.
 The limit is 8 ns.
 
-| Corner | Code 0, CM 0.70 / 0.80 V (ns) | Code 63, CM 0.70 / 0.80 V (ns) | Worst (ns) | State |
-|---|---|---|---|---|
-| tt | 7.23 / 7.17 | 6.95 / 6.91 | 7.23 | met |
-| ss_hot | 8.17 / 8.11 | 7.93 / 7.89 | 8.17 | **not met** |
-| ff_cold | 6.95 / 6.87 | 6.59 / 6.55 | 6.95 | met |
-| ss_cold | 9.51 / 9.42 | 9.18 / 9.12 | 9.51 | **not met** |
+| Corner | Code 0, CM 0.70 / 0.80 V (ns) | Code 63, CM 0.70 / 0.80 V (ns) | Worst (ns) | Tail lead (ns) | State |
+|---|---|---|---|---|---|
+| tt | 6.64 / 6.60 | 6.41 / 6.38 | 6.64 | 4.30 | met |
+| ss_hot | 7.66 / 7.61 | 7.46 / 7.43 | 7.66 | 4.93 | met |
+| ff_cold | 6.26 / 6.21 | 5.98 / 5.95 | 6.26 | 4.16 | met |
+| ss_cold | 8.48 / 8.42 | 8.26 / 8.21 | 8.48 | 5.84 | **not met** |
 
 The comp_core configuration of the same run gives the same figures, and its decision_time row is
-not met at ss_cold.
+not met at ss_cold. Of the 8.48 ns there, 6.89 ns are path B's release at code 0, and 1.6 ns run
+from the release to DEC, where the schematic takes about 0.8 ns (6.15 ns in all). A shorter
+release would take the positive reach at ss_cold, 25.2 mV, under 24 mV.
 
-At tt the decision time falls by 0.3 ns from code 0 to code 63 and changes steadily in between.
-The sweep below comes from `make tdec-sweep` at commit c30be84 (tt, nominal devices, comparator
+At tt the decision time falls by 0.24 ns from code 0 to code 63 and changes steadily in between.
+The sweep below comes from `make tdec-sweep` on commit 3eb3020 (tt, nominal devices, comparator
 common mode 0.75 V). It simulates the same extracted comp_core as the sign-off run and measures the
 decision time as the comp bench does, at eight codes in one transient.
 
 | Trim code | 0 | 9 | 18 | 27 | 36 | 45 | 54 | 63 |
 |---|---|---|---|---|---|---|---|---|
-| Threshold (mV) | 26.80 | 18.78 | 12.72 | 4.64 | -3.95 | -10.76 | -15.56 | -21.37 |
-| Decision time, +1 mV (ns) | 7.21 | 7.12 | 7.08 | 7.03 | 6.98 | 6.90 | 6.90 | 6.90 |
-| Decision time, -1 mV (ns) | 6.95 | 6.83 | 6.77 | 6.70 | 6.63 | 6.60 | 6.60 | 6.50 |
+| Threshold (mV) | 25.28 | 16.95 | 9.00 | 1.23 | -6.03 | -12.59 | -18.78 | -24.21 |
+| Decision time, +1 mV (ns) | 6.63 | 6.56 | 6.51 | 6.47 | 6.45 | 6.42 | 6.40 | 6.39 |
+| Decision time, -1 mV (ns) | 6.35 | 6.26 | 6.19 | 6.12 | 6.07 | 6.03 | 5.99 | 5.96 |
 
-The make target took 10.3 minutes, its one transient on one core.
-
-![Decision time against trim code at tt, extracted comp_core, nominal devices (generated by tools/figures.py from the run of make tdec-sweep at commit c30be84)](figures/tdec_sweep.png)
+![Decision time against trim code at tt, extracted comp_core, nominal devices (generated by tools/figures.py from the run of make tdec-sweep on commit 3eb3020)](figures/tdec_sweep.png)
 
 ### Converter
 
 Codes at 0 V and at +0.9 V and -0.9 V differential. The code before calibration comes from a
 conversion of 0 V with TRIM_OVR = 1 and TRIM_IN = 27. The offset is the code at 0 V minus 511.5,
 and the code error is the worst distance from the ideal code at the three inputs (511.5, 972.3 and
-50.7). Power is that of VDD, VREF and IBIAS at 2 MS/s, the logic excluded. In all eight runs
-READY rose 55 cycles after the release of RST_N.
+50.7). The comparator's own offset at the neutral code is tracked on comp_core alone, in the same
+bench, at a common mode of 0.75 V. Power is that of VDD, VREF and IBIAS at 2 MS/s, the logic
+excluded. In all eight runs READY rose 55 cycles after the release of RST_N.
 
-| Corner | Sample | Code at 0 V before / after calibration | Offset after (LSB) | Code at +0.9 / -0.9 V | Code error (LSB) | Power (uW) |
-|---|---|---|---|---|---|---|
-| tt | 40001 | 511 / 514 | 2.5 | 982 / 48 | 9.7 | 236.9 |
-| tt | 40002 | 503 / 514 | 2.5 | 982 / 47 | 9.7 | 233.1 |
-| ss_hot | 40001 | 511 / 513 | 1.5 | 981 / 48 | 8.7 | 193.4 |
-| ss_hot | 40002 | 503 / 513 | 1.5 | 980 / 47 | 7.7 | 191.6 |
-| ff_cold | 40001 | 511 / 514 | 2.5 | 983 / 47 | 10.7 | 320.0 |
-| ff_cold | 40002 | 502 / 514 | 2.5 | 983 / 47 | 10.7 | 311.0 |
-| ss_cold | 40001 | 508 / 511 | 0.5 | 980 / 47 | 7.7 | 170.4 |
-| ss_cold | 40002 | 499 / 511 | 0.5 | 979 / 46 | 6.7 | 168.8 |
+| Corner | Sample | Offset before calibration, converter (mV) | Comparator alone at code 27 (mV) | Code at 0 V before / after | Offset after (LSB) | Trim code | Code at +0.9 / -0.9 V | Code error (LSB) | Power (uW) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 100001 | 4.9 | 5.5 | 514 / 512 | 0.5 | 21 | 979 / 44 | 6.7 | 218.3 |
+| tt | 100002 | -18.6 | -18.7 | 502 / 512 | 0.5 | 53 | 979 / 44 | 6.7 | 214.0 |
+| ss_hot | 100001 | 8.8 | 8.0 | 516 / 512 | 0.5 | 19 | 978 / 45 | 5.7 | 181.5 |
+| ss_hot | 100002 | -30.3 | -31.0 | 496 / 512 | 0.5 | 63 | 978 / 45 | 5.7 | 176.9 |
+| ff_cold | 100001 | 4.9 | 3.8 | 514 / 512 | 0.5 | 23 | 980 / 43 | 7.7 | 289.7 |
+| ff_cold | 100002 | -14.6 | -14.6 | 504 / 512 | 0.5 | 47 | 980 / 43 | 7.7 | 285.6 |
+| ss_cold | 100001 | 10.7 | 10.8 | 517 / 512 | 0.5 | 16 | 978 / 45 | 5.7 | 156.3 |
+| ss_cold | 100002 | -26.4 | -25.8 | 498 / 512 | 0.5 | 59 | 978 / 45 | 5.7 | 152.6 |
 
-The calibrated offset and the code error are not met at tt and ff_cold. The calibration works on
-the drawn core's trim, which is not monotonic and has steps of up to 4 mV (about 2 LSB). Power is
-specified at tt alone. At ff_cold the converter draws up to 320.0 uW.
+Every calibrated offset is 0.5 LSB, the least that a code can show. The converter's offset before
+calibration, read from a code in steps of 1.95 mV, lies within 1.1 mV of the comparator's own at
+every corner and sample. At
+ss_hot, sample 100002 needs the trim's end code, 63. Power is specified at tt alone. At ff_cold
+the converter draws up to 289.7 uW.
 
-![Converter offset at 0 V before and after calibration, at every corner and mismatch sample, comp_core extracted and the other blocks from their schematics (generated by tools/figures.py from the clean-clone sign-off run at commit 9bfbb42, seed 4)](figures/offset.png)
+![Converter offset at 0 V before and after calibration, at every corner and mismatch sample, comp_core extracted and the other blocks from their schematics (generated by tools/figures.py from the clean-clone sign-off run at commit 3eb3020, seed 10)](figures/offset.png)
 
 ### Noise
 
@@ -273,13 +283,14 @@ preamplifier's and latch's noise over the integration.
 
 | Corner | Preamplifier and latch (mV rms) | Release jitter (mV rms) | Total (mV rms) | Trim gain (mV/ps) |
 |---|---|---|---|---|
-| tt | 0.399 | 0.292 | 0.494 | 0.118 |
-| ss_hot | 0.537 | 0.414 | 0.679 | 0.160 |
-| ff_cold | 0.318 | 0.235 | 0.396 | 0.097 |
-| ss_cold | 0.333 | 0.332 | 0.471 | 0.094 |
+| tt | 0.340 | 0.193 | 0.391 | 0.085 |
+| ss_hot | 0.455 | 0.273 | 0.531 | 0.114 |
+| ff_cold | 0.284 | 0.169 | 0.330 | 0.077 |
+| ss_cold | 0.302 | 0.244 | 0.388 | 0.077 |
 
-The limits are 0.35 mV for the release jitter and 0.5 mV for the total. Neither is met at ss_hot,
-where the trim gain of the drawn core is highest.
+The limits are 0.35 mV for the release jitter and 0.5 mV for the total. The total is not met at
+ss_hot, where the preamplifier's and latch's share alone is 0.455 mV. Of the jitter, 71 % comes
+from the unit fingers of the two base legs.
 
 ### Power-up
 
@@ -317,41 +328,43 @@ code (its offset with the calibration unit on while the plates are shorted) and 
 The model bench converts a coherent record of 4096 samples at 2 MS/s (2027 cycles, 0.98975 MHz) at
 -1 dBFS and gives SNDR without a window, against every bin but DC.
 
-| Corner | SNDR, sample 40001 / 40002 (dB) | Comparator noise (mV rms, estimate) |
+| Corner | SNDR, sample 100001 / 100002 (dB) | Comparator noise (mV rms, estimate) |
 |---|---|---|
-| tt | 58.5 / 58.3 | 0.46 / 0.51 |
-| ss_hot | 57.8 / 57.2 | 0.58 / 0.65 |
-| ff_cold | 59.2 / 59.1 | 0.37 / 0.38 |
-| ss_cold | 58.8 / 58.8 | 0.43 / 0.44 |
+| tt | 59.3 / 59.1 | 0.37 / 0.39 |
+| ss_hot | 58.3 / 58.3 | 0.50 / 0.52 |
+| ff_cold | 59.7 / 59.5 | 0.31 / 0.32 |
+| ss_cold | 59.3 / 59.2 | 0.37 / 0.37 |
 
 The limit is 57 dB and the stretch goal 59 dB. In the adc bench the model runs without noise,
 because ngspice's transient is noiseless, and its calibrated codes at 0 V and +-0.9 V are compared
 with the converter's:
 
-| Corner | Worst code difference, sample 40001 / 40002 (LSB) | Trim code, converter / model, sample 40001, sample 40002 |
-|---|---|---|
-| tt | 3 / 1 | 26 / 21, 47 / 49 |
-| ss_hot | 2 / 2 | 31 / 27, 46 / 46 |
-| ff_cold | 2 / 2 | 23 / 20, 47 / 49 |
-| ss_cold | 3 / 4 | 31 / 32, 47 / 54 |
+| Corner | Worst code difference, sample 100001 / 100002 (LSB) | Trim code, converter / model, sample 100001, sample 100002 | Code at +0.9 V, -0.9 V, converter / model, sample 100001 | The same, sample 100002 |
+|---|---|---|---|---|
+| tt | 2 / 2 | 21 / 21, 53 / 53 | 979 / 978, 44 / 46 | 979 / 978, 44 / 46 |
+| ss_hot | 2 / 1 | 19 / 20, 63 / 63 | 978 / 977, 45 / 47 | 978 / 977, 45 / 46 |
+| ff_cold | 2 / 2 | 23 / 23, 47 / 47 | 980 / 978, 43 / 45 | 980 / 978, 43 / 45 |
+| ss_cold | 1 / 1 | 16 / 16, 59 / 59 | 978 / 977, 45 / 46 | 978 / 977, 45 / 46 |
 
-The limit is 1 LSB, and it is not met. The drawn trim's offset at a code depends on the codes of
-the tens of cycles before, so the model, with one offset table, calibrates to other codes than the
-converter (design notes 42-44).
+The limit is 1 LSB, and it is not met at tt, ss_hot and ff_cold. The model now calibrates to the
+converter's trim code in 7 of the 8 runs and gives its code at 0 V (512) in all 8, so its offset
+table follows the drawn trim. What remains is gain: at +-0.9 V the model's codes lie 1 to 2 LSB
+nearer mid-scale, about 0.3 % of gain, which its DAC weights and tracking law take from a run of
+the analog blocks with the comparator held in precharge.
 
 `make model-ramp` and `make model-spectrum` run the longer records at tt on both samples, with
-noise, at commit 9bfbb42:
+noise, on commit 3eb3020 (seed 10):
 
-| Figure | Sample 40001 | Sample 40002 |
+| Figure | Sample 100001 | Sample 100002 |
 |---|---|---|
-| largest DNL, 64 conversions a code (LSB) | 0.29 | 0.23 |
-| largest INL, end-point line (LSB) | 0.27 | 0.32 |
-| SNDR, 16384 points, 8109 cycles (dB) | 58.6 | 58.1 |
-| SFDR, same record (dB) | 76.1 | 74.5 |
+| largest DNL, 64 conversions a code (LSB) | 0.23 | 0.22 |
+| largest INL, end-point line (LSB) | 0.27 | 0.26 |
+| SNDR, 16384 points, 8109 cycles (dB) | 59.2 | 59.1 |
+| SFDR, same record (dB) | 77.1 | 76.1 |
 
-![Model output spectrum (generated by tools/figures.py from make model-spectrum at commit 9bfbb42, sample 40001)](figures/model_spectrum.png)
+![Model output spectrum (generated by tools/figures.py from make model-spectrum on commit 3eb3020, sample 100001)](figures/model_spectrum.png)
 
-![Model DNL and INL from the ramp (generated by tools/figures.py from make model-ramp at commit 9bfbb42, sample 40001)](figures/model_ramp.png)
+![Model DNL and INL from the ramp (generated by tools/figures.py from make model-ramp on commit 3eb3020, sample 100001)](figures/model_ramp.png)
 
 ### Logic
 
@@ -379,7 +392,21 @@ on top, about 1 uW a flip-flop. Without it the figure is 177 uW.
 
 comp_core is the only block that is drawn. In the comp_core configuration of the same run it has
 no DRC violation in the kit's KLayout deck (density and antenna rules not run), its extraction
-matches the schematic in LVS (189 devices and 14 ports), and it covers 46,940 um2. The extraction
-holds 5,119 fF of wiring capacitance.
+matches the schematic in LVS, and it covers 22,860 um2. The trim DAC takes the lower part: two
+arrays of 8 rows of 37 unit cells 1.45 um wide, path A the mirror image of path B, a dummy cell at
+each row's end, with the decoupling of each path's bias beside and below them. `make layout`
+prints the trim DAC's capacitance budgets from the extraction, each met on both paths:
 
-![comp_core as drawn at commit 9bfbb42 (generated by layout/plot.py from build/gds/comp_core.gds)](figures/comp_core_layout.png)
+| Budget | Limit | Drawn |
+|---|---|---|
+| leg, base and H nodes, wiring a unit | at most 1.5 fF | 0.45 to 0.51 fF |
+| leg and H nodes, beyond 2^k cell shares of the base's | at most 0.5 fF | -0.03 to 0.06 fF |
+| spread of the wiring a unit over the legs, base and H | at most 0.25 fF | 0.06 fF |
+| cascode gate nets, beyond 2^k cell shares of the base's | at most 0.5 fF | -0.06 to 0.14 fF |
+| spread of the cascode gate nets' wiring a unit (2.62 to 2.76 fF) | at most 0.25 fF | 0.15 fF |
+| path A against path B, every leg, base and H node | at most 7 fF | 0.000 fF |
+| path A against path B on the starved nodes' wiring (42.2 and 42.7 fF) | at most 2 fF | 0.48 fF |
+| starved node, XCS of 2.95/2.95 um and its wiring, against the 150.3 fF it was sized for | | 149.0 and 149.5 fF |
+| core area | aim 23,470 um2 | 22,860 um2 |
+
+![comp_core as drawn at commit 3eb3020 (generated by layout/plot.py from build/gds/comp_core.gds)](figures/comp_core_layout.png)

@@ -517,6 +517,15 @@ devices.
    (largest step 1.45 mV, monotonic), and the other codes start from 2 mV with six steps, one cycle
    less a code, since no step of a monotonic trim reaches 2 mV.
 
+52. **The clean-clone run took 16.5 minutes and 110.7 CPU-minutes** (commit 3eb3020), against
+   36.0 minutes and 250 CPU-minutes on the first drawing (note 46). Each comparator bench ran about
+   three times faster on the unit-cell drawing (trim 6.3-7.3 minutes a corner against 22.9-25.4),
+   whose nodes settle within the cycle, and the converter's runs took 3.2-4.9 minutes against
+   9.8-11.1. The comp bench settles for 14 cycles a case instead of the 40 that the first drawing
+   needed: at tt the two gave the same decision times within 0.01 ns and thresholds within 0.13 mV
+   (`signoff sim signoff/arnica.toml comp --corner tt`, once with each). The CI aim of 30 minutes
+   and 200 CPU-minutes is met.
+
 ## Cells and testbenches
 
 The reasons behind sizes and methods that the cells and testbenches do not state beside their
@@ -588,9 +597,12 @@ corner.
 **trim_idac.** A unit of 0.15/5 um is in moderate to strong inversion at every corner (gm/I 8-11
 /V at 0.3 uA), where 4 mV of threshold mismatch moves a unit by about 4 %. VC is a diode of cascode
 units at a quarter of their density on top of VBS, with L = 1 um for its lower threshold, which
-leaves the PMOS mirror above it 0.2 V at ss_cold. A clear bit grounds its cascode's gate and hands
-the leg to VDD through an NMOS reset, so that its node never pulls on D. The leg gates stay on VBS,
-because switching the gates of long units drew up to 0.5 pC from VBS at each code change.
+leaves the PMOS mirror above it 0.2 V at ss_cold. Both paths share VC (note 49). A clear bit
+grounds its cascode's gate and hands the leg to VDD through an NMOS reset, so that its node never
+pulls on D. Every unit switches its own cascode gate, a PMOS from VC and an NMOS to VSS on the
+leg's T_kB, so that a leg's gate net scales with the leg as its node does (note 48). The leg gates
+stay on VBS, because switching the gates of long units drew up to 0.5 pC from VBS at each code
+change.
 
 **Comparator testbenches.** The comparator runs clocked without pause, as in the converter, and an
 ideal tracker outside the IP follows its threshold. After each decision it moves the differential
@@ -598,8 +610,8 @@ input by -delta where DEC = 1 and by +delta where DEC = 0, with delta halving ev
 
 | Testbench | Cases | Tracking | Prints |
 |---|---|---|---|
-| trim | codes 0 to 63 at 0.75 V, then 27 with CAL | 14 + 11 cycles from 32 mV for code 0, then 2 + 8 a code from 4 mV (2 + 9 from 8 mV at carries of three bits or more and at H) | reach, largest step, monotonicity, zero code, t0, s, s x t0, trim_table.csv |
-| comp | codes 0 and 63 at 0.70 and 0.80 V | 40 cycles of settling (14 in the first case), 11 from 32 mV, a fine pass of 6 from 2 mV, then threshold - 5, + 1 and - 1 mV | every decision time and the worst, tdec_ns |
+| trim | codes 0 to 63 at 0.75 V, then 27 with CAL | 14 + 11 cycles from 32 mV for code 0, then 2 + 6 a code from 2 mV (4 + 7 from 4 mV at carries of three bits or more, at H and the code after it) | reach, largest step, monotonicity, zero code, t0, s, s x t0, trim_table.csv |
+| comp | codes 0 and 63 at 0.70 and 0.80 V | 14 cycles of settling, 11 from 32 mV, a fine pass of 6 from 2 mV, then threshold - 5, + 1 and - 1 mV | every decision time and the worst, tdec_ns |
 | sweep | codes 0, 9, 18, 27, 36, 45, 54, 63 at 0.75 V | as comp | tdec_CODE_ns, tdec_sweep.csv |
 | offset | code 27 at 0.75 V | 14 + 11 cycles from 32 mV | offset_mv, for the seed scan |
 
