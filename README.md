@@ -201,8 +201,9 @@ that clears the bit on four ones of eight (logic_bench).
 
 The clean-clone run of .ci/run at commit 3eb3020 (empty HOME; tests beside the layout's build,
 then both configurations side by side) passed in 16.5 minutes and 110.7 CPU-minutes on 8 cores
-(`time`), within the aim of 30 minutes and 200 CPU-minutes. Each run of a bench, as the shared
-cores let it run:
+(`time`), within the aim of 30 minutes and 200 CPU-minutes, and the one at commit a9a3d4e (its
+documents) in 16.0 minutes and 107.5 CPU-minutes with the same figures. Each run of a bench in the
+first, as the shared cores let it run:
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
