@@ -150,7 +150,7 @@ flow/flow.py (`make flow`) takes arnica_ctrl through the kit's stock OpenROAD fl
 the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners repaired and timed together under a 5 %
 derate: worst setup slack 1.964 ns, worst hold slack 0.120 ns, no router violation. The routed
 logic takes 9,566 um2 of standard cells (95 flip-flops). At 32 MHz and tt it draws 274 uW, apart
-from the converter's 236.9 uW, with every pin's activity from a simulation of the routed netlist
+from the converter's 218.3 uW, with every pin's activity from a simulation of the routed netlist
 through calibration and 32 conversions (OpenSTA with the routed parasitics and the kit's Liberty
 as shipped), most of it clocking. The Liberty gives each flip-flop's clock pin six
 state-dependent internal power tables and a general one, which OpenSTA adds on top, about 1 uW a

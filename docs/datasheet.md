@@ -383,8 +383,8 @@ at their pins 3 ns after the falling edge.
 | the same without the flip-flops' general clock-pin power tables | 177 uW |
 | power at 32 MHz, fast corner, 0.1 toggles a cycle on every input | 538 uW |
 
-The typical figures read every pin's activity from a simulation of the routed netlist inside the
-model. Most of the power is clocking (88 % of the 177 uW figure). The kit's Liberty gives each flip-flop's clock pin
+The flow bench of the same run prints every figure of the table. The typical figures read every
+pin's activity from a simulation of the routed netlist inside the model. Most of the power is clocking (88 % of the 177 uW figure). The kit's Liberty gives each flip-flop's clock pin
 six state-dependent internal power tables and one general table, and OpenSTA adds the general one
 on top, about 1 uW a flip-flop. Without it the figure is 177 uW.
 
