@@ -10,7 +10,11 @@ XMPG VGA VBQ VDD VDD sg13_lv_pmos w=4u l=1u ng=4
 * MGB is 8 times MGA and both run in weak inversion, so the current follows n kT/q ln 8 / RG
 XMGA VGA VGA VSS VSS sg13_lv_nmos w=8u l=1u ng=8
 XMGB VBP VGA GS VSS sg13_lv_nmos w=64u l=1u ng=64
-XRG GS VSS VSS rppd w=0.5u l=20u
+XRG GS VSS VSS rppd w=0.5u l=9u
+* RX lifts GS by a current nearly flat in temperature and rising with VDD, which takes the
+* starving current's rise with VDD away and steepens its rise with temperature, so that the
+* release skew follows the latch's integration time at 1.32 V and cold as at 1.08 V and hot
+XRX VDD GS VSS rppd w=0.5u l=74.5u b=3
 XMPD VBP VBP VDD VDD sg13_lv_pmos w=16u l=4u ng=8
 * one cascode bias for both paths, so that the gate charge that a code change draws from it
 * delays both releases alike; apart, the skew took some 20 cycles to settle after a carry

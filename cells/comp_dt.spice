@@ -13,8 +13,8 @@ XMPX X PCHX VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
 XMPY Y PCHY VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
 
 * integration capacitors, which set the trim gain
-XCX X VSS cap_cmim w=3.3u l=3.3u
-XCY Y VSS cap_cmim w=3.3u l=3.3u
+XCX X VSS cap_cmim w=2.6u l=2.6u
+XCY Y VSS cap_cmim w=2.6u l=2.6u
 
 * latch
 * wide tail, because a starved latch tail has a stable midpoint

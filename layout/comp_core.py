@@ -59,10 +59,11 @@ def draw(layout):
     boundary = power["VDD"] + POWER / 2 + 0.5
     high = dt_y + dt_box.top + 0.5
 
-    # trim array below, its spines at the axis
+    # trim array below, its spines at the axis, 5.4 um under the bias block's bottom rail, so
+    # that RX lies over the Metal3 lines that leave its top
     trim_sheet, trim_pins = trim_array.draw(layout)
     trim_box = trim_sheet.cell.dbbox()
-    trim_y = bias_box.bottom - 3.6 - trim_box.top
+    trim_y = min(place[2] for place in bias_pins["VSS"]) - 5.4 - trim_box.top
     top.sheet.place(trim_sheet, 0, trim_y)
     trim_pins = {net: moved(places, 0, trim_y) for net, places in trim_pins.items()}
     low = trim_y + trim_box.top + 0.5
@@ -150,6 +151,12 @@ def draw(layout):
             top.via("Metal3", "Metal4", column_x, y, label)
             if net == "VC":
                 column(label, column_x, y)
+    # RX's supply end out to the VDD column on Metal2
+    layer, x1, y1, x2, y2 = bias_pins["RX_VDD"][0]
+    x = power["VDD"]
+    top.rect("Metal2", x1, y1, x + 0.2, y2, "VDD")
+    top.stack("Metal2", "Metal4", x, (y1 + y2) / 2, "VDD")
+
     for net in ("T0", "T1", "T2", "T3", "T4", "T5", "CAL"):
         pins[net] = trim_pins[net]
     for (net, x), ys in spans.items():

@@ -7,23 +7,27 @@ from devices import Block, Row, link, rail, route_channel, two_pass, write_alone
 
 RAIL = 1.4
 PITCH = 0.5
+MIM_SIDE = 2.6
 
 
 def mim(block, x, yc, top, bottom, lead):
-    """A 3.3 um MIM, its top plate led on TopMetal1 toward lead (+1 right, -1 left) down to
-    Metal4."""
-    block.sheet.pcell("cmim", x, yc - 1.65, w="3.3u", l="3.3u")
-    centre = x + 1.65
+    """A MIM of side MIM_SIDE, its top plate led on TopMetal1 toward lead (+1 right, -1 left)
+    down to Metal4."""
+    side = MIM_SIDE
+    block.sheet.pcell("cmim", x, yc - side / 2, w=f"{side:g}u", l=f"{side:g}u")
+    centre = x + side / 2
 
     def at(offset):
         return centre + lead * offset
 
-    block.rect("TopMetal1", at(-0.65), yc - 0.82, at(4.55), yc + 0.82)
-    block.rect("Metal5", at(2.65), yc - 0.82, at(4.55), yc + 0.82, top)
-    block.rect("TopVia1", at(3.35) - 0.21, yc - 0.21, at(3.35) + 0.21, yc + 0.21)
-    block.via("Metal4", "Metal5", at(4.1), yc, top)
-    block.via("Metal4", "Metal5", at(-1.95), yc, bottom)
-    return at(4.1), at(-1.95)
+    # the lead's pieces, placed from the plate's edge
+    edge = side / 2
+    block.rect("TopMetal1", at(1.0 - edge), yc - 0.82, at(edge + 2.9), yc + 0.82)
+    block.rect("Metal5", at(edge + 1.0), yc - 0.82, at(edge + 2.9), yc + 0.82, top)
+    block.rect("TopVia1", at(edge + 1.7) - 0.21, yc - 0.21, at(edge + 1.7) + 0.21, yc + 0.21)
+    block.via("Metal4", "Metal5", at(edge + 2.45), yc, top)
+    block.via("Metal4", "Metal5", at(-edge - 0.3), yc, bottom)
+    return at(edge + 2.45), at(-edge - 0.3)
 
 
 def build(layout, track_counts):
@@ -92,7 +96,7 @@ def build(layout, track_counts):
     # integration capacitors beside the quad, top plates X and Y led outward
     cap_y = (rail1[1] + rail2[0]) / 2
     inner = quad_reach + 0.9
-    x_lead, x_tie = mim(block, -inner - 3.3, cap_y, "X", "VSS", -1)
+    x_lead, x_tie = mim(block, -inner - MIM_SIDE, cap_y, "X", "VSS", -1)
     y_lead, y_tie = mim(block, inner, cap_y, "Y", "VSS", +1)
 
     # channels

@@ -7,6 +7,7 @@ from devices import Block, Row, link, rail, route_channel, two_pass, write_alone
 
 RAIL = 1.4
 PITCH = 0.5
+RX_END_X = 41.5
 
 
 def paths_n(row):
@@ -103,13 +104,23 @@ def build(layout, plan):
     well_bottom = min(m.y0 for m in ppath.devices) - 0.31
     block.rect("NWell", -half - 0.3, well_bottom, half + 0.3, rails[-1][1] + RAIL + 0.3)
 
-    # starving resistor below the bottom rail, its GS end at the left
+    # starving resistor below the bottom rail, its GS end at the right
     res_y = -1.6
-    block.sheet.pcell("rppd", 10.0, res_y, 1, False, w="0.5u", l="20u")
-    gs_x, vss_x = 10.0 + 0.28, 10.0 - 20.28
+    block.sheet.pcell("rppd", 10.0, res_y, 1, False, w="0.5u", l="9u")
+    gs_x, vss_x = 10.0 + 0.28, 10.0 - 9.28
     block.rect("Metal1", gs_x - 0.2, res_y - 0.2, gs_x + 0.2, res_y + 0.7, "GS")
     block.stack("Metal1", "Metal4", gs_x, res_y + 0.25, "GS")
     block.rect("Metal1", vss_x - 0.15, res_y, vss_x + 0.15, 0.2, "VSS")
+
+    # RX in four lengths in the gap over the trim array's Metal3 lines, both ends at the right:
+    # the upper one joins GS on Metal2, the lower one leaves for the VDD column
+    rx_x, rx_y = RX_END_X - 0.29, -4.99
+    block.sheet.pcell("rppd", rx_x, rx_y, 1, False, w="0.5u", l="74.5u", b=3)
+    rx_gs, rx_vdd = rx_y + 2.29, rx_y + 0.25
+    block.via("Metal1", "Metal2", RX_END_X, rx_gs, "GS")
+    block.rect("Metal2", gs_x - 0.1, rx_gs - 0.1, RX_END_X + 0.15, rx_gs + 0.1, "GS")
+    block.rect("Metal2", gs_x - 0.1, rx_gs - 0.1, gs_x + 0.1, res_y + 0.45, "GS")
+    block.via("Metal1", "Metal2", RX_END_X, rx_vdd, "VDD")
 
     left_link = -stubs_reach - 1.2
     groups1 = [("VGA",), ("VBP",), ("GS",), ("IBIAS",), ("VBQ",)]
@@ -143,6 +154,8 @@ def build(layout, plan):
             block.rect("Metal4", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2, net)
 
     pins = {net: [("Metal1", -half, y1, half, y1 + RAIL) for n, y1 in rails if n == net] for net in ("VDD", "VSS")}
+    pins["RX_VDD"] = [("Metal2", RX_END_X - 0.15, rx_vdd - 0.1, half, rx_vdd + 0.1)]
+    block.rect("Metal2", RX_END_X - 0.15, rx_vdd - 0.1, half, rx_vdd + 0.1, "VDD")
     # the starved nodes are taken from above at their innermost drain stub, on Metal4 already
     for net in ("SA", "SB"):
         x = min((a.x for a in ppath.accesses()[net]), key=abs)

@@ -3,7 +3,8 @@
 Each design failure met while building arnica-sar: what failed, its cause, its fix. Figures name
 the run that showed them and are at tt unless a corner is named. Notes 1-30 come from schematic
 runs, before comp_core was drawn; from note 31 on, comp_core is simulated from its extraction
-unless a note says schematic. The trim's s and t0 at each corner, as the CI run printed them, are in the table at the end.
+unless a note says schematic. The trim's s and t0 at every corner and crossing of the core as
+drawn now are in note 54.
 
 ## Comparator core (comp_core)
 
@@ -525,6 +526,77 @@ devices.
    needed: at tt the two gave the same decision times within 0.01 ns and thresholds within 0.13 mV
    (`signoff sim signoff/arnica.toml comp --corner tt`, once with each). The CI aim of 30 minutes
    and 200 CPU-minutes is met.
+
+## Trim at the high supply and cold
+
+Notes 53 and 54 come from the trim bench on the extracted core, `signoff sim signoff/arnica.toml
+trim` at the corners and supplies named, and from a shortened copy of it run by hand on copies of
+the extraction with a change edited in: codes 27, 0, 1, 63 and 62 alone, tracked as the trim bench
+tracks them, which gives the reach at both ends and the step from code 0 to 1, the largest step of
+every full run in this section.
+
+53. **The trim's reach missed 24 mV at 1.32 V and -40 C with typical and slow transistors**: 22.0 /
+   22.1 mV at tt and 21.5 / 20.7 mV at ss with wcs passives (commit 93cb0a1). The locked corners
+   pair that supply and temperature with fast transistors alone, where the trim gain is highest.
+   From 1.2 to 1.32 V at -40 C (tt, shortened bench) s fell by 17 % (0.0734 to 0.0620 mV/ps), while
+   the skew between codes 0 and 63 grew by 5 % (680 to 711 ps). The integration time grows with the
+   latch's trigger depth, VDD less an NMOS threshold, so s falls fastest with VDD where that
+   threshold is high, cold and slow. The release's skew should grow with it, but the starving current
+   itself rose by 4.7 % from 1.2 to 1.32 V (DC runs of the bias alone: MGB's drain, and the PMOS
+   mirrors above it, follow VDD) and took back half of the skew's growth. At ff and 125 C s hardly
+   moves with VDD. Over the twelve crossings of 1.08 and 1.32 V, -40 and 125 C and tt, ss and ff
+   (shortened bench) the reach ran from 20.9 mV (ss, 1.32 V, -40 C) to 36.6-39.3 mV at ff and 125 C,
+   where the step from code 0 to 1 was 1.33 mV. That spread, the strongest crossing's mean reach
+   over the weakest one's reach, is 1.81, where the step near 0.037 of the mean reach allows about
+   1.6 for 24 mV at the weakest crossing and 1.5 mV at the strongest.
+
+   Attempts, each on copies of the extraction, with the shortened bench at ss, 1.32 V, -40 C
+   (weakest reach) and ff, 1.08 V, 125 C (largest step) among others:
+
+   | Attempt | Change | Weakest reach (mV) | Step 0 to 1 at ff, 1.08 V, 125 C (mV) | Outcome |
+   |---|---|---|---|---|
+   | 1 | the release inverter's NMOS 2 to 4 um, for a lower, flatter trip | 21.3 | 1.45 | the gain rose everywhere, most at ff and hot |
+   | 2 | a 2/2 um NMOS diode under the release inverter's NMOS, for a trip a threshold higher | 18.8 | 1.20 | offset at code 27 of +4.8 mV and a step back at code 63 (ss, 1.08 V, -40 C) |
+   | 3 | the starving current held at its 1.2 V value at each corner (an ideal source for the PMOS mirror) | 21.6 | 1.33 | spread 1.70: flat with VDD is not enough |
+   | 4 | XCS's source and drain on an ideal 0.2 or 0.35 V, so that the starved node's charge counts from a threshold above it | 21.1 / 19.4 | 1.33 / 1.20 | the release followed VDD more, but slow and cold lost the most charge: spread 1.76 at 0.35 V |
+   | 5 | a PMOS gate to VDD for part of XCS | 20.6 | 1.33 | no gain in spread |
+   | 6 | attempt 3 with the starving current 20 % higher at 125 C than at -40 C | 21.6 | 1.20 | spread 1.49 |
+
+   Fix, after attempt 6: RX, an rppd resistor from VDD to GS (300 um of 0.5 um in four lengths),
+   with RG cut from 20 to 9 um. RX's current rises with VDD and barely with temperature, and it lifts
+   GS under the ratio's own PTAT voltage: the starving current then rises by 0.3-3.1 % from 1.2 to
+   1.32 V (DC runs of the bias alone at tt, ss and ff, -40 and 125 C, against 3.7-5.3 % before),
+   and 1.69 times from -40 to 125 C at tt, against 1.41 times. The MIM on X and Y went from 3.3 to
+   2.6 um, which shortens the integration and raises s by 12-20 % at the locked corners. The full trim bench then meets every trim row
+   at all twelve crossings (note 54), and the comp bench's decision time fell at every locked corner.
+
+54. **Trim at each crossing with RX.** Full trim bench and comp bench, `--corner tt,ss_cold,ff_cold
+   --at vdd=1.08,1.32 --at temp=-40,125` and the tt corner alone, on the extraction of note 53's fix,
+   nominal devices. t0 is path B's release at code 0, s the offset per ps of release skew, and the
+   decision time the comp bench's worst case.
+
+   | Transistors, passives | VDD (V) | Temperature (C) | Reach - / + (mV) | Largest step (mV) | t0 (ns) | s (mV/ps) | Offset at code 27 (mV) | Decision time (ns) |
+   |---|---|---|---|---|---|---|---|---|
+   | tt, typical | 1.08 | -40 | 33.5 / 29.9 | 1.20 | 5.61 | 0.102 | -3.3 | 6.96 |
+   | tt, typical | 1.20 | 27 | 27.8 / 26.9 | 1.07 | 4.83 | 0.101 | -1.4 | 6.25 |
+   | tt, typical | 1.32 | -40 | 26.7 / 26.9 | 1.07 | 5.48 | 0.073 | -0.5 | 6.81 |
+   | tt, typical | 1.08 | 125 | 33.7 / 29.7 | 1.20 | 4.77 | 0.152 | -3.3 | 6.35 |
+   | tt, typical | 1.32 | 125 | 29.8 / 30.0 | 1.20 | 4.55 | 0.127 | -0.9 | 6.05 |
+   | ss, wcs (ss_cold) | 1.08 | -40 | 33.0 / 28.1 | 1.20 | 6.79 | 0.084 | -3.9 | 8.26 |
+   | ss, wcs | 1.32 | -40 | 26.2 / 25.5 | 0.95 | 6.05 | 0.065 | -1.0 | 7.52 |
+   | ss, wcs (ss_hot) | 1.08 | 125 | 32.9 / 27.4 | 1.20 | 5.41 | 0.131 | -4.0 | 7.19 |
+   | ss, wcs | 1.32 | 125 | 28.8 / 27.8 | 1.07 | 4.89 | 0.114 | -1.4 | 6.56 |
+   | ff, bcs | 1.08 | -40 | 34.4 / 32.3 | 1.33 | 4.88 | 0.119 | -2.5 | 6.06 |
+   | ff, bcs (ff_cold) | 1.32 | -40 | 29.3 / 30.1 | 1.20 | 5.06 | 0.088 | -0.3 | 6.24 |
+   | ff, bcs | 1.08 | 125 | 38.2 / 35.3 | 1.45 | 4.38 | 0.183 | -3.2 | 5.73 |
+   | ff, bcs | 1.32 | 125 | 37.0 / 37.5 | 1.45 | 4.32 | 0.162 | -1.2 | 5.61 |
+
+   Every run is monotonic. The weakest reach is 25.5 mV (ss, 1.32 V, -40 C, positive side) and the
+   largest step 1.45 mV (ff, 125 C, at both supplies). The decision time misses 8 ns at ss_cold
+   alone (8.26 ns, against 8.48 before the fix). At 1.08 V the offset at the neutral code is
+   -2.5 to -4.0 mV on the drawn core (0.0 on the schematic), which the positive reach gives up
+   there; PCHY's 6.6 fF of wiring to CLK and PCHX's 5.4 fF to PRE account for about 1.6 mV of it at
+   ss, 1.08 V, 125 C (shortened bench with those capacitors deleted from the extraction).
 
 ## Cells and testbenches
 
