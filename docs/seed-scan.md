@@ -5,19 +5,11 @@ neutral code, tt, comparator common mode 0.75 V, on comp_core's extraction (the 
 bench `offset` of signoff/arnica.toml), for both mismatch samples of each run seed.
 Rule: one sample at least 17 mV, both within 21 mV.
 
-Chosen seed: **10** (samples +5.46 mV and -18.65 mV).
+Chosen seed: **2** (samples -19.35 mV and -8.36 mV).
 
 | seed | sample 1 (mV) | sample 2 (mV) |
 |---|---|---|
-| 1 | -1.67 | +8.62 |
-| 2 | +1.55 | -3.06 |
-| 3 | +4.64 | +6.34 |
-| 4 | -16.19 | -14.68 |
-| 5 | -28.25 | +13.79 |
-| 6 | +7.92 | +8.11 |
-| 7 | +8.49 | +5.84 |
-| 8 | +10.70 | +7.42 |
-| 9 | -4.76 | -1.17 |
-| 10 | +5.46 | -18.65 |
-| 11 | -4.26 | +8.68 |
-| 12 | +18.78 | -19.66 |
+| 1 | -7.54 | -8.49 |
+| 2 | -19.35 | -8.36 |
+| 3 | +8.81 | -1.99 |
+| 4 | +3.19 | -1.17 |
