@@ -10,7 +10,7 @@ CROSSINGS := ff_hot_low,ss_hot_bcs,ff_cold_wcs
 RUN ?= build/signoff/arnica
 SWEEP ?= build/signoff/sweep.sim.tdec_sweep
 
-.PHONY: setup cosim layout klayout-python adc-tt test signoff seed-scan trim-tt comp-tt offset-tt logic model-ramp model-spectrum offset-stats crossings tdec-sweep figures layout-rules flow clean
+.PHONY: setup cosim layout klayout-python adc-tt test signoff seed-scan trim-tt comp-tt offset-tt logic model-ramp model-spectrum offset-stats crossings tdec-sweep wake figures layout-rules flow clean
 
 setup:
 	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
@@ -73,6 +73,9 @@ crossings: layout
 
 tdec-sweep: layout
 	signoff sim tools/sweep.toml tdec_sweep --corner tt
+
+wake: layout
+	signoff sim tools/wake.toml wake --corner tt,ss_hot,ff_cold,ss_cold --out build/wake -j $(JOBS)
 
 figures: setup
 	$(PYTHON) tools/figures.py $(RUN) --sweep $(SWEEP)

@@ -168,6 +168,72 @@ def test_schedule_pwl_times_increase():
     assert start - comp_bench.T_NS < first_one < start
 
 
+# --- settling after a cold start ---
+
+def wake_record(tau_us, start_mv=5.0):
+    times = 0.4 + 0.3125 * np.arange(1, 25)
+    offset = 20.0 + start_mv * np.exp(-times / tau_us)
+    vc = 0.78 * (1 - np.exp(-times / 0.9))
+    vbs = 0.45 * (1 - np.exp(-times / 0.7))
+    return times, offset, vc, vbs
+
+
+def test_wake_settling_known_answer():
+    times, offset, vc, vbs = wake_record(0.8)
+    result = meas.wake_settling(times, offset, vc, vbs, 0.195)
+    # 5 mV exp(-t / 0.8 us) falls under 0.195 mV at 2.59 us; the next search ends at 2.9 us
+    assert result["settle_us"] == pytest.approx(2.9)
+    assert result["vc_settle_us"] == pytest.approx(4.15)
+    assert result["vbs_settle_us"] == pytest.approx(3.525)
+    # twice the time constant gives a clearly later time, not the same one
+    assert meas.wake_settling(*wake_record(1.6), 0.195)["settle_us"] > 4.5
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settle_time_takes_the_last_excursion_of_either_sign(sign):
+    times = np.arange(1.0, 11.0)
+    values = np.zeros(10)
+    values[2] = sign * 1.0
+    values[5] = -sign * 0.5
+    assert meas.settle_time(times, values, 0.1) == pytest.approx(7.0)
+    values[5] = 0.0
+    assert meas.settle_time(times, values, 0.1) == pytest.approx(4.0)
+
+
+def test_settle_time_counts_an_unbracketed_search_as_outside():
+    times = np.arange(1.0, 11.0)
+    values = np.zeros(10)
+    values[6] = float("nan")
+    assert meas.settle_time(times, values, 0.1) == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("values", [[0.0] * 9 + [float("nan")], [0.0] * 8 + [1.0, 0.0], [0.0] * 3])
+def test_settle_time_fails_on_a_record_that_has_not_settled(values):
+    with pytest.raises(ValueError):
+        meas.settle_time(np.arange(1.0, 1.0 + len(values)), values, 0.1)
+
+
+def test_wake_settling_rejects_garbled_inputs():
+    times, offset, vc, vbs = wake_record(0.8)
+    with pytest.raises(ValueError):
+        meas.wake_settling(times, offset, vc[:-1], vbs, 0.195)
+    with pytest.raises(ValueError):
+        meas.wake_settling(times[::-1], offset, vc, vbs, 0.195)
+    with pytest.raises(ValueError):
+        meas.wake_settling(times, offset, -vc, vbs, 0.195)
+    with pytest.raises(ValueError):
+        meas.wake_settling(times, offset, vc, vbs, 0.0)
+
+
+def test_inner_net_follows_the_netlist(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("X2 xib_n4 xib_vbs kb VSS sg13_lv_nmos w=2.4u l=5u\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert comp_bench.inner_net("xib", "vbs") == "xdut.xib_vbs"
+    netlist.write_text("XMD VBS VBS VSS VSS sg13_lv_nmos w=3.15u l=5u ng=21\n")
+    assert comp_bench.inner_net("xib", "vbs") == "xdut.xib.vbs"
+
+
 # --- converter ---
 
 def levels_for(code, vdd=1.2):
@@ -301,3 +367,12 @@ def test_ngstep_fails_on_a_bad_schedule(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "ngstep.py"), str(deck), "0.5", "0.1", "31.25", "1", "18"],
                           capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_ngstep_follows_the_schedule_from_a_cold_start(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text("* rc from a cold start\nv1 a 0 pwl(0 0 5n 1)\nr1 a b 1k\nc1 b 0 1p\n"
+                    ".tran 0.05n 40n 0 0.5n uic\n.control\nset num_threads=1\nrun\n.endc\n.end\n")
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "ngstep.py"), str(deck), "0.05", "0.5", "10", "-0.5", "5"],
+                          capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr

@@ -12,6 +12,7 @@ import ngrun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "comp_fixture.inc"
+WAKE_FIXTURE = ROOT / "benches" / "wake_fixture.inc"
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 T_NS = 31.25
 FIRST_NS = 2.0
@@ -22,6 +23,9 @@ FINE_NS = (-0.5, 12.0)  # window of TMAX_NS about each CLK rise
 CHUNKS = 1  # fresh runs started side by side disagreed by 0.3-0.5 mV at their first code
 SETTLE = 14  # cycles until the bias reaches its clocked state
 SWEEP_CODES = (0, 9, 18, 27, 36, 45, 54, 63)
+RAMP_NS = 50.0
+WAKE_SEARCHES = 18
+LSB_MV = 1000.0 * 2.0 / 1024
 
 
 def first_deltas(start=0.032, steps=11, settle=SETTLE):
@@ -111,15 +115,16 @@ def sources(schedule, vdd):
     return lines
 
 
-def deck(schedule, measures, vdd, title):
+def deck(schedule, measures, vdd, title, fixture=FIXTURE, cold=False):
+    """cold starts every node at 0 V (uic), for a supply that rises from zero."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     return "\n".join([
         f"* arnica-sar {title} bench: comp_core in periodic operation (written by tools/comp_bench.py)",
-        f".include {header}", f".include {netlist}", f".include {STDCELLS}", f".include {FIXTURE}",
+        f".include {header}", f".include {netlist}", f".include {STDCELLS}", f".include {fixture}",
         *sources(schedule, vdd),
         ".option reltol=1e-3",
-        f".tran {TMAX_NS}n {schedule.stop_ns():.3f}n 0 {COARSE_NS}n",
+        f".tran {TMAX_NS}n {schedule.stop_ns():.3f}n 0 {COARSE_NS}n" + (" uic" if cold else ""),
         *measures, ".control", "set num_threads=1", "run", ".endc", ".end", ""])
 
 
@@ -298,10 +303,59 @@ def offset_bench(vdd):
     print(f"offset_mv = {-1000.0 * tracked(values, 'n', deltas):.5g}")
 
 
+def inner_net(instance, net):
+    """An inner net of comp_core: flattened with an underscore in the extraction, dotted in the
+    schematic."""
+    flat = f"{instance}_{net}"
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    return f"xdut.{flat}" if f" {flat} " in text else f"xdut.{instance}.{net}"
+
+
+def wake_deck(vdd):
+    """Code 0 from a cold start: the bias comes up for eight cycles, then wide searches of 14
+    cycles each, every one from zero, so that each finds a threshold that may lie a hundred mV
+    away and none inherits a tracker that ran off while the bias was down. Each search ends in an
+    idle cycle, in whose update window the next one's reset falls."""
+    schedule, searches = Schedule(), []
+    schedule.add([0.0] * 8, 0, 0.75)
+    for n in range(WAKE_SEARCHES):
+        deltas = [0.128 / 2 ** k for k in range(14)]
+        first, last = schedule.add(deltas + [0.0], 0, 0.75, reset=True)
+        searches.append((f"w{n}", deltas, (first, last - 1)))
+    vbs, lines = inner_net("xib", "vbs"), []
+    for tag, deltas, (first, last) in searches:
+        lines += [f".meas tran {tag}_a find v(trk) at={window_end(first - 1):.4f}n",
+                  f".meas tran {tag}_z find v(trk) at={window_end(last):.4f}n",
+                  f".meas tran {tag}_vc find v(xdut.vc) at={window_end(last):.4f}n",
+                  f".meas tran {tag}_vbs find v({vbs}) at={window_end(last):.4f}n"]
+    return searches, deck(schedule, lines, vdd, "wake", fixture=WAKE_FIXTURE, cold=True)
+
+
+def wake_bench(vdd):
+    searches, text = wake_deck(vdd)
+    values = finish("wake", start("wake", text))
+    times, thresholds, vc, vbs = [], [], [], []
+    for tag, deltas, (first, last) in searches:
+        start_v, end_v = values[f"{tag}_a"], values[f"{tag}_z"]
+        bracketed = abs(end_v - start_v) <= 0.999 * sum(deltas)
+        times.append((window_end(last) - RAMP_NS) / 1000.0)
+        thresholds.append(-1000.0 * end_v if bracketed else float("nan"))
+        vc.append(values[f"{tag}_vc"])
+        vbs.append(values[f"{tag}_vbs"])
+    result = meas.wake_settling(times, thresholds, vc, vbs, 0.1 * LSB_MV)
+    with (Path(os.environ["SIGNOFF_DIR"]) / "wake_track.csv").open("w") as out:
+        out.write("t_us,offset_mv,vc_v,vbs_v\n")
+        for row in zip(times, thresholds, vc, vbs):
+            out.write(",".join(f"{value:.6g}" for value in row) + "\n")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv):
-    benches = {"trim": trim_bench, "comp": comp_bench, "offset": offset_bench, "sweep": sweep_bench}
+    benches = {"trim": trim_bench, "comp": comp_bench, "offset": offset_bench, "sweep": sweep_bench,
+               "wake": wake_bench}
     if len(argv) != 2 or argv[1] not in benches:
-        raise SystemExit("usage: comp_bench.py trim|comp|offset|sweep")
+        raise SystemExit("usage: comp_bench.py trim|comp|offset|sweep|wake")
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if not os.environ.get(name):
             raise SystemExit(f"comp_bench.py: {name} is not set")

@@ -236,3 +236,40 @@ def integration_from_trim(drain_a, gm_s, s_mv_per_ps):
         if not (math.isfinite(value) and value > 0):
             raise ValueError(f"{name}: expected a positive finite number")
     return drain_a / gm_s / s_mv_per_ps
+
+
+def settle_time(times_us, values, tolerance, final_count=3):
+    """The first time from which every later value lies within tolerance of the last one.
+
+    A value that is not finite (a search that did not bracket its threshold) counts as outside.
+    The last final_count values must be finite and within tolerance, or the record has not settled.
+    """
+    times = _finite("times_us", times_us)
+    values = np.asarray(values, dtype=float)
+    if values.shape != times.shape or times.size <= final_count:
+        raise ValueError(f"expected more than {final_count} values, one a time")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("times_us: expected rising times")
+    if not (math.isfinite(tolerance) and tolerance > 0):
+        raise ValueError("tolerance: expected a positive number")
+    final = values[-1]
+    inside = np.isfinite(values) & (np.abs(values - final) <= tolerance)
+    if not np.all(inside[-final_count:]):
+        raise ValueError(f"the record has not settled within {tolerance:.3g} by its end")
+    outside = np.flatnonzero(~inside)
+    return float(times[0] if outside.size == 0 else times[outside[-1] + 1])
+
+
+def wake_settling(times_us, offset_mv, vc_v, vbs_v, tolerance_mv):
+    """Settling after a cold start: the offset within tolerance_mv of its final value, and VC and
+    VBS within 1 % of theirs, each as the time from which it stays there."""
+    vc = _finite("vc_v", vc_v, len(times_us))
+    vbs = _finite("vbs_v", vbs_v, len(times_us))
+    if vc[-1] <= 0 or vbs[-1] <= 0:
+        raise ValueError("vc_v, vbs_v: expected positive final values")
+    return {
+        "settle_us": settle_time(times_us, offset_mv, tolerance_mv),
+        "vc_settle_us": settle_time(times_us, vc, 0.01 * vc[-1]),
+        "vbs_settle_us": settle_time(times_us, vbs, 0.01 * vbs[-1]),
+        "offset_final_mv": float(offset_mv[-1]),
+    }

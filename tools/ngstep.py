@@ -41,7 +41,11 @@ def main():
     if not (0 < fine <= coarse and close_at > open_at and close_at - open_at < period):
         raise SystemExit("ngstep: bad schedule")
     schedule = Schedule(fine, coarse, period, open_at, close_at)
-    state = {"exit": None, "started": False, "steps": 0}
+
+    # a transient with uic has no initial solution to wait for
+    with open(deck) as handle:
+        cold = any(line.lower().startswith(".tran") and "uic" in line.lower().split() for line in handle)
+    state = {"exit": None, "started": cold, "steps": 0}
 
     def send_char(text, ident, user):
         line = text.decode(errors="replace")
