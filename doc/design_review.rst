@@ -4,7 +4,8 @@ Design review
 Each finding of the reviews of arnica-sar stands here with its failing case, its severity, the fix
 or the reason for none, the test or run that covers it, and its state. R1-R10 come from the review
 of the plan, C1 from a later reading of the plan, D1-D5 from the review of the first cut on
-transistors, E1-E5 from the review of the drawn-trim change. "CI" is ``make signoff`` (``signoff run`` on signoff/arnica.toml and
+transistors, E1-E5 from the review of the drawn-trim change, F1 and F2 from runs at the
+crossings of supply and temperature and from a cold start. "CI" is ``make signoff`` (``signoff run`` on signoff/arnica.toml and
 signoff/comp_core.toml with the seed of ``signoff/seed``), as ``.ci/run`` makes it, with
 comp_core simulated from its extracted layout; its figures, and those of the schematic from the
 run before the layout, are in the README. Severity is high where a row of the specification fails,
@@ -28,15 +29,15 @@ margin is lost.
      - Path A's fixed code at the harmonic centre of path B's end currents (27, the neutral code).
      - trim bench, trim_range_neg and trim_range_pos at every corner (CI); zero_code printed
      - met: zero code 27 at every corner on the schematic and 27-31 on the extracted core, whose
-       weakest reach is 24.3 mV (positive, tt) and 24.7 mV (negative, ff_cold)
+       weakest reach is 26.9 mV (positive, tt) at the locked corners and 25.5 mV at the crossings
    * - R2
      - The trim gain moves 1.8x between ss_hot and ff_cold, so the step misses 1.5 mV.
      - high
      - Starving current from a weak-inversion ratio over rppd, NMOS-gate starved node, MIM on X
        and Y, cascoded drain nodes under the trip (design notes 20-25).
      - trim bench, trim_step at every corner (CI); s and t0 per corner printed
-     - met: largest step 0.95-1.20 mV on the extracted core at every corner (design notes
-       47-50)
+     - met: largest step 1.07-1.20 mV on the extracted core at every corner, 1.45 mV at the
+       crossings (design notes 47-50, 53)
    * - R3
      - A tail chain timed just before the release comes after both releases at ss_hot.
      - high
@@ -57,7 +58,7 @@ margin is lost.
        noise.comp_mv (both .noise estimates, printed by the model bench).
      - noise bench, noise.jitter_mv at every corner (CI, estimate); model bench, model.sndr_db
        with the noise printed beside it (CI)
-     - met: release jitter 0.17-0.27 mV on the extracted core (estimate); the model's SNDR
+     - met: release jitter 0.21-0.28 mV on the extracted core (estimate); the model's SNDR
        with it is met at every corner (README)
    * - R6
      - The SNDR budget added up to 56.9 dB.
@@ -65,7 +66,7 @@ margin is lost.
      - Noise lines re-budgeted; the model sums them with the sample's DAC weights, its tracking
        law and kT/C.
      - model bench, model.sndr_db at 4 corners x 2 samples (CI)
-     - met: 58.3-59.7 dB, worst at ss_hot (README)
+     - met: 58.0-59.5 dB, worst at ss_hot (README)
    * - R7
      - A plain gate at 1.08 V has no overdrive at mid-rail; long-L gates add 8-16 % gain error.
      - high
@@ -88,14 +89,14 @@ margin is lost.
      - medium
      - comp_core first in every deck; ``make seed-scan`` after every change of devices.
      - cal_seed (CI); docs/seed-scan.md
-     - met: the scan ran again on the unit-cell drawing and chose seed 10 (sample 100002 before
-       calibration: -18.6 mV at tt, CI)
+     - met: the scan ran again on the drawing with RX and chose seed 2 (sample 20001 before
+       calibration: -20.5 mV at tt, CI)
    * - R10
      - At ss_cold and 0.70 V the tail source sags and the trim gain with it.
      - medium
      - Input pair VGS within 0.5 V at ss_cold; comparator CM 0.70 and 0.80 V in the comp bench.
      - comp bench, decision_time at both CMs, every corner (CI)
-     - met on the schematic (5.09-6.15 ns); open on the extracted core at ss_cold (6.26-8.48 ns,
+     - met on the schematic (4.81-5.97 ns); open on the extracted core at ss_cold (6.24-8.26 ns,
        signoff/pending)
    * - C1
      - A 1 mV step about 0 V meets a threshold that the trim moved by 30 mV.
@@ -109,8 +110,8 @@ margin is lost.
      - Each path's bias is heavily decoupled (5 pF on VBS, 20 pF on VC) and its mirror is long;
        Q_s above 0.12 pC.
      - noise bench: noise.jitter_mv, noise.comp_mv at every corner (CI, estimates)
-     - jitter met at every corner (0.17-0.27 mV, estimate); the total is open at ss_hot, 0.531
-       mV, where the preamplifier's share alone is 0.455 mV (signoff/pending)
+     - jitter met at every corner (0.21-0.28 mV, estimate); the total is open at ss_hot, 0.559
+       mV, where the preamplifier's share alone is 0.488 mV (signoff/pending)
    * - D2
      - Every-corner converter rows ran at tt alone.
      - high
@@ -131,7 +132,7 @@ margin is lost.
      - Units of 0.15/5 um in moderate to strong inversion (gm/I 8-11 /V).
      - trim bench at every corner (CI); row trim_step_samples, the step of each mismatch
        sample at tt (CI); make offset-stats (200 samples, docs/offset-stats.md)
-     - the nominal step on the extracted core is 0.95-1.20 mV; the per-sample row has no make
+     - the nominal step on the extracted core is 1.07-1.20 mV; the per-sample row has no make
        target yet on the redrawn core (signoff/pending)
    * - D5
      - The calibration's residual is one-sided, up to a whole step.
@@ -141,7 +142,7 @@ margin is lost.
        between about -0.2 and +0.8 of a step, not within half a step.
      - trim bench: cal_shift_steps (CI); logic bench: the shift moves the code as the rules give
        (CI)
-     - open: the unit H shifts by 0.96-1.03 step on the extracted core, a whole step, not half
+     - open: the unit H shifts by 0.97-1.11 step on the extracted core, a whole step, not half
        (signoff/pending)
    * - E1
      - A leg node falls by about 0.2 V each cycle before its current reaches D, so every fF beyond
@@ -167,7 +168,7 @@ margin is lost.
      - ``make layout`` (budget lines printed and judged); trim_range_neg and trim_range_pos at every
        corner (CI); offset at the neutral code with nominal devices, printed by the trim bench
      - met: spread 0.06 fF a path, A against B 0.000 fF on every leg and base node and 0.48 fF on
-       D; offset at the neutral code -1.3 to -3.9 mV (-11.7 to -20.2 mV on the first drawing)
+       D; offset at the neutral code -0.3 to -4.0 mV (-11.7 to -20.2 mV on the first drawing)
    * - E3
      - A node share delays every release alike, and the legs' noise integrates over the longer
        release.
@@ -175,7 +176,7 @@ margin is lost.
      - t0 at code 0 printed by the trim bench on the extracted core beside the schematic's (README);
        decision time held to the 8 ns row.
      - comp bench, decision_time; noise bench, noise_jitter (CI)
-     - open at ss_cold: decision time 8.48 ns (signoff/pending); t0 on the extracted core 0.2-0.9 ns
+     - open at ss_cold: decision time 8.26 ns (signoff/pending); t0 on the extracted core 0.6-1.5 ns
        later than on the schematic (README)
    * - E4
      - H, drawn like a small leg with a few fF of its own, delivers almost nothing, so the residual
@@ -183,7 +184,7 @@ margin is lost.
      - medium
      - H is a cell of the same kind as every unit, inside the capacitance-a-unit match.
      - trim bench, cal_shift_steps (CI); adc bench, os_cal_lsb and cal_cycles (CI)
-     - H delivers its share: 0.96-1.03 step on the extracted core (1.5-2.7 on the first drawing);
+     - H delivers its share: 0.97-1.11 step on the extracted core (1.5-2.7 on the first drawing);
        a whole unit centres nothing, so D5 stays open (signoff/pending, cal_centring)
    * - E5
      - The largest step at ss_cold had 1.4 % of margin on the starved node's charge, which 2.5 fF
@@ -193,4 +194,16 @@ margin is lost.
        3.5/3.5 um, for 149.0 and 149.5 fF against the 150.3 fF that the trim was sized for
        (design notes 50).
      - ``make layout`` (starved node's total printed); trim_step at ss_cold (CI)
-     - met: largest step 1.07 mV at ss_cold on the extracted core
+     - met: largest step 1.20 mV at ss_cold on the extracted core
+   * - F1
+     - Trim reach 22.0 and 21.5 mV at 1.32 V, -40 C, tt and ss.
+     - high
+     - RX from VDD to GS, RG 9 um, X/Y MIM 2.6 um (design notes 53).
+     - rows at 1.32 V, -40 C (CI); crossings
+     - met at every crossing
+   * - F2
+     - A calibration soon after a cold start meets an unsettled trim bias.
+     - medium
+     - Datasheet: RST_N 7 us after VDD and IBIAS; calibration holds at its own temperature.
+     - ``make wake``
+     - documented

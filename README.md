@@ -36,44 +36,48 @@ conditions, timing, and every figure with its corner, its source and its run.
 | Port | Dir | Meaning |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V (1.08-1.32 V) |
-| VREF | in | 1.0 V; VCM follows VREF/2 during its ramp, so RST_N may be released as soon as VREF is up (powerup bench: 40 ns after a 100 ns ramp) |
+| VREF | in | 1.0 V; VCM follows VREF/2 during its ramp, so RST_N may be released 40 ns after VREF is up (powerup bench, after a 100 ns ramp), once VDD and IBIAS have been up for 7 us (wake bench) |
 | IBIAS | in | 5 uA into an NMOS diode in comp_core, the only bias |
 | VINP, VINN | in | common mode 0.50 V +-0.05 V, 2 V differential full scale |
 | CLK | in | 32 MHz, 50 % |
 ## Results
 
-The "extracted core" column comes from the clean-clone run of .ci/run at commit 3eb3020 (seed 10),
+The "extracted core" column comes from the clean-clone run of .ci/run at commit 4da8199 (seed 2),
 with comp_core simulated from its extracted layout and the other blocks from their schematics.
 The "schematic" column comes from `signoff sim signoff/arnica.toml trim --corner
 tt,ss_hot,ff_cold,ss_cold --schematic` (and the same with `comp`) on the same circuit. The
 converter was not run on the schematic of this circuit. The model's figures come from the model in
 Icarus on the block runs of that corner and sample, in the same run. Converter and model rows run
 both mismatch samples at the corners that each row names. Comparator rows run nominal devices at
-tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ff_cold (1.32 V, -40 C) and ss_cold (1.08 V, -40 C).
+tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ff_cold (1.32 V, -40 C) and ss_cold (1.08 V, -40 C),
+and the rows of the project at 1.32 V and -40 C run tt and ss (wcs) there.
 
 | Row | Limit | Extracted core | Schematic | State |
 |---|---|---|---|---|
-| trim_range_neg | >= 24 mV, every corner | 25.3 / 32.6 / 24.7 / 30.0 mV (tt / ss_hot / ff_cold / ss_cold) | 26.3 / 32.4 / 26.1 / 29.3 mV | met |
-| trim_range_pos | >= 24 mV, every corner | 24.3 / 27.4 / 25.2 / 25.2 mV | 27.5 / 34.1 / 27.2 / 30.1 mV | met |
-| trim_step | <= 1.5 mV, every corner | 0.95 / 1.20 / 0.95 / 1.07 mV, monotonic | 1.07 / 1.33 / 1.07 / 1.20 mV, monotonic | met |
-| decision_time | <= 8 ns, codes 0 and 63, CM 0.70 and 0.80 V, every corner | 6.64 / 7.66 / 6.26 / 8.48 ns | 5.17 / 5.69 / 5.09 / 6.15 ns | **not met** (extracted, ss_cold) |
+| trim_range_neg | >= 24 mV, every corner | 27.8 / 32.9 / 29.3 / 33.0 mV (tt / ss_hot / ff_cold / ss_cold) | 30.7 / 34.9 / 33.2 / 34.7 mV | met |
+| trim_range_pos | >= 24 mV, every corner | 26.9 / 27.4 / 30.1 / 28.1 mV | 32.0 / 36.7 / 34.4 / 35.6 mV | met |
+| trim_step | <= 1.5 mV, every corner | 1.07 / 1.20 / 1.20 / 1.20 mV, monotonic | 1.20 / 1.45 / 1.33 / 1.45 mV, monotonic | met |
+| trim_range_neg_cold_high (project) | >= 24 mV at 1.32 V, -40 C, tt and ss | 26.7 / 26.2 mV (tt / ss) | 30.0 / 29.1 mV | met |
+| trim_range_pos_cold_high (project) | >= 24 mV at 1.32 V, -40 C, tt and ss | 26.9 / 25.5 mV | 31.0 / 30.1 mV | met |
+| trim_step_cold_high (project) | <= 1.5 mV at 1.32 V, -40 C, tt and ss | 1.07 / 0.95 mV, monotonic | 1.20 / 1.20 mV, monotonic | met |
+| decision_time | <= 8 ns, codes 0 and 63, CM 0.70 and 0.80 V, every corner | 6.25 / 7.19 / 6.24 / 8.26 ns | 4.81 / 5.30 / 5.08 / 5.97 ns | **not met** (extracted, ss_cold) |
 | decision_time_stretch | <= 4 ns (stretch) | as above | as above | missed (stretch, gates nothing) |
 | cal_offset_typ | <= 1 LSB at tt | 0.5 LSB in both samples | | met |
-| cal_offset | <= 2 LSB, every corner | 0.5 LSB in all 8 runs | | met |
-| cal_seed | one sample >= 15 mV before calibration | -18.6 mV (sample 100002) | | met |
+| cal_offset | <= 2 LSB, every corner | 0.5 LSB in all 8 runs, each calibrated at its corner | | met |
+| cal_seed | one sample >= 15 mV before calibration | -20.5 mV (sample 20001) | | met |
 | cal_cycles | <= 64 clock cycles, every corner | 55 | | met |
 | function_typ | code error at 0 V and +-0.9 V <= 8 LSB at tt | 6.7 LSB in both samples | | met |
 | function | <= 10 LSB, every corner | 7.7 LSB at ff_cold | | met |
-| power | <= 250 uW at tt, 2 MS/s, VDD + VREF + IBIAS | 218.3 and 214.0 uW | | met |
-| model_agreement | model against transistors <= 1 LSB, every corner | 1-2 LSB, 2 at tt, ss_hot and ff_cold | | **not met** |
-| sndr | model >= 57 dB, 0.99 MHz at -1 dBFS, every corner | 58.3-59.7 dB, worst at ss_hot | | met |
-| sndr_stretch | model >= 59 dB (stretch) | 58.3 dB (2 of 8 runs under 59) | | missed (stretch, gates nothing) |
+| power | <= 250 uW at tt, 2 MS/s, VDD + VREF + IBIAS | 230.8 and 230.8 uW | | met |
+| model_agreement | model against transistors <= 1 LSB, every corner | 1-2 LSB, 2 in 6 of 8 runs | | **not met** |
+| sndr | model >= 57 dB, 0.99 MHz at -1 dBFS, every corner | 58.0-59.5 dB, worst at ss_hot | | met |
+| sndr_stretch | model >= 59 dB (stretch) | 58.0 dB (3 of 8 runs under 59) | | missed (stretch, gates nothing) |
 | logic_bench | failed checks of the logic's bench = 0 | 0 | | met |
 | logic_reset | unknown outputs after reset = 0 | 0 | | met |
 | flow_setup, flow_hold | slack >= 0 ns, slow and fast corners, 5 % derate | 1.964 / 0.120 ns | | met |
 | flow_route | router violations = 0 | 0 | | met |
-| noise_jitter (project) | <= 0.35 mV rms, estimate | 0.193 / 0.273 / 0.169 / 0.244 mV | | met |
-| noise_total (project) | <= 0.5 mV rms, estimate | 0.391 / 0.531 / 0.330 / 0.388 mV | | **not met** (extracted, ss_hot) |
+| noise_jitter (project) | <= 0.35 mV rms, estimate | 0.217 / 0.272 / 0.209 / 0.276 mV | | met |
+| noise_total (project) | <= 0.5 mV rms, estimate | 0.434 / 0.559 / 0.373 / 0.426 mV | | **not met** (extracted, ss_hot) |
 | vcm_settle (project) | VCM within 50 mV of VREF/2 by the earliest RST_N release | 0 us at every corner | | met |
 | cal_common_mode (project) | 0.70-0.80 V during the first calibration | 0.732-0.744 V | | met |
 
@@ -81,12 +85,16 @@ The trim DAC is drawn from one unit cell (design notes 47-50): every unit of eve
 leg and H holds its unit finger, its cascode, its reset and its own cascode gate switch, with its
 own segment of the leg node's strap and of the gate's. Each leg node and each gate net therefore
 carries the capacitance of 2^k cells, both paths share one cascode bias, and the drawn trim is
-monotonic at every corner with an offset that depends on its code alone. The release at code 0
-(t0) comes 0.8 / 1.0 / 0.6 / 1.5 ns later on the extracted core than on the schematic (5.07 /
-5.74 / 4.95 / 6.89 ns against 4.29 / 4.72 / 4.31 / 5.38 ns), since the schematic's starved node
-lacks the 42 fF of wiring that its explicit capacitor gave up and its cells carry no wiring. The
-offset at the neutral code with nominal devices is -1.3 / -3.9 / -0.3 / -3.5 mV on the extracted
-core, against 0.0 on the schematic. The noise rows are .noise estimates (design notes, cells and
+monotonic at every corner with an offset that depends on its code alone. The starving current's
+ratio resistor RG has a second rppd resistor from VDD (RX) on its top, so that the current hardly
+follows VDD and rises faster with temperature (design notes 53): the trim then meets its rows at
+every crossing of 1.08 and 1.32 V with -40 and 125 C for tt, ss and ff (docs/crossings.md), with
+the weakest reach 25.5 mV (ss, 1.32 V, -40 C) and the largest step 1.45 mV (ff, 125 C). The
+release at code 0 (t0) comes 0.8 / 1.0 / 0.6 / 1.5 ns later on the extracted core than on the
+schematic (4.83 / 5.41 / 5.06 / 6.79 ns against 4.07 / 4.45 / 4.43 / 5.31 ns), since the
+schematic's starved node lacks the 42 fF of wiring that its explicit capacitor gave up and its
+cells carry no wiring. The offset at the neutral code with nominal devices is -1.4 / -4.0 / -0.3 /
+-3.9 mV on the extracted core, against 0.0 on the schematic. The noise rows are .noise estimates (design notes, cells and
 testbenches): the preamp's and latch's noise over the integration and the skew noise of both
 precharge paths, times the trim gain.
 
@@ -132,10 +140,10 @@ The adc bench runs the model without noise, as ngspice's transient has none, and
 adc.model_err_lsb. The model bench prints model.sndr_db of a 4096-point coherent record (2027
 cycles, 0.98975 MHz, -1 dBFS). `make model-ramp` and `make model-spectrum` run the longer records
 at tt: the ramp (64 conversions a code, with noise)
-gives DNL within 0.23 / 0.22 LSB and INL within 0.27 / 0.26 LSB, and the 16384-point spectrum
-59.2 / 59.1 dB SNDR and 77.1 / 76.1 dB SFDR (samples 100001 / 100002, on commit 3eb3020).
+gives DNL within 0.21 / 0.23 LSB and INL within 0.23 / 0.19 LSB, and the 16384-point spectrum
+59.1 / 59.0 dB SNDR and 85.1 / 84.0 dB SFDR (samples 20001 / 20002, on commit 4da8199).
 
-![Model output spectrum (generated by tools/figures.py from `make model-spectrum` on commit 3eb3020)](docs/figures/model_spectrum.png)
+![Model output spectrum (generated by tools/figures.py from `make model-spectrum` on commit 4da8199)](docs/figures/model_spectrum.png)
 
 ## Logic
 
@@ -150,7 +158,7 @@ flow/flow.py (`make flow`) takes arnica_ctrl through the kit's stock OpenROAD fl
 the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners repaired and timed together under a 5 %
 derate: worst setup slack 1.964 ns, worst hold slack 0.120 ns, no router violation. The routed
 logic takes 9,566 um2 of standard cells (95 flip-flops). At 32 MHz and tt it draws 274 uW, apart
-from the converter's 218.3 uW, with every pin's activity from a simulation of the routed netlist
+from the converter's 230.8 uW, with every pin's activity from a simulation of the routed netlist
 through calibration and 32 conversions (OpenSTA with the routed parasitics and the kit's Liberty
 as shipped), most of it clocking. The Liberty gives each flip-flop's clock pin six
 state-dependent internal power tables and a general one, which OpenSTA adds on top, about 1 uW a
@@ -223,7 +231,7 @@ which moved its thresholds by at most 0.13 mV and its decision times by at most 
 (design notes 52).
 
 The run's fixed mismatch seed is in signoff/seed, chosen by `make seed-scan` on the extracted
-core of this drawing (docs/seed-scan.md): seed 10, whose samples read +5.5 and -18.7 mV at the
+core of this drawing (docs/seed-scan.md): seed 2, whose samples read -19.3 and -8.4 mV at the
 neutral code.
 
 ## Use
@@ -247,6 +255,7 @@ tests and then `signoff run` on every configuration in signoff/.
 | make flow | arnica_ctrl through the kit's stock OpenROAD flow into build/flow (flow/flow.py) |
 | make model-ramp, model-spectrum | the model's ramp (INL, DNL) and a 16384-point spectrum at tt (outside CI) |
 | make tdec-sweep | the decision time at eight trim codes at tt (outside CI) |
+| make wake | comp_core's threshold after VDD and IBIAS rise from zero, at the four corners (outside CI) |
 | make figures | the datasheet's figures from a sign-off run folder (tools/figures.py) |
 | make seed-scan | choose the run seed anew after a change of the netlist's devices |
 | make offset-stats | comparator offset over 200 mismatch samples at tt (outside CI; docs/offset-stats.md) |
@@ -261,8 +270,8 @@ tests and then `signoff run` on every configuration in signoff/.
 | rtl/arnica_ctrl.sv | the logic: reset, calibration, conversions; rtl/arnica_cosim.sv wraps it for d_cosim |
 | model/ | arnica_sar_model.sv, the converter's real-number model around the logic, and tb_stream.sv, which calibrates it and converts one input a conversion |
 | flow/ | flow.py, config.mk, arnica_ctrl.sdc and the Tcl it sources: the logic through the kit's stock ORFS flow |
-| benches/ | adc.sp and adc_pre.sp (whole converter), samp.sp (sampling network), powerup.sp (VCM from a VREF ramp), arnica_ctrl.inc (the logic in ngspice through kit cells), comp_fixture.inc, logic_tb.sv and logic_reset_tb.sv (the logic inside the converter's model, Icarus) |
-| tools/ | comp_bench.py (trim, comp, offset, sweep benches), adc_bench.py, model_bench.py and model_inputs.py (the model and its block runs), spectrum.py (SNDR, INL, DNL), noise_bench.py (.noise estimates), logic_bench.py (the logic's Icarus benches), ngrun.py and ngstep.py (running ngspice), meas.py (measurements), figures.py (the datasheet's figures), merge_fingers.py, trim_budget.py (the trim DAC's capacitance budgets from the extraction), signoff_all.sh, seed_scan.py, offset_stats.py, crossings.toml, long.toml, sweep.toml, build_cosim.sh |
+| benches/ | adc.sp and adc_pre.sp (whole converter), samp.sp (sampling network), powerup.sp (VCM from a VREF ramp), arnica_ctrl.inc (the logic in ngspice through kit cells), comp_fixture.inc and wake_fixture.inc, logic_tb.sv and logic_reset_tb.sv (the logic inside the converter's model, Icarus) |
+| tools/ | comp_bench.py (trim, comp, offset, sweep and wake benches), adc_bench.py, model_bench.py and model_inputs.py (the model and its block runs), spectrum.py (SNDR, INL, DNL), noise_bench.py (.noise estimates), logic_bench.py (the logic's Icarus benches), ngrun.py and ngstep.py (running ngspice), meas.py (measurements), figures.py (the datasheet's figures), merge_fingers.py, trim_budget.py (the trim DAC's capacitance budgets from the extraction), signoff_all.sh, seed_scan.py, offset_stats.py, crossings.toml, long.toml, sweep.toml, wake.toml, build_cosim.sh |
 | tests/ | measurement, logic, layout and extraction tests; tests/cases/ holds inputs the project wrote, tests/faults/ the planted faults |
 | signoff/ | the locked rows and corners, the two configurations, the seed, the open list |
 | doc/design_review.rst | the review table: each finding, its failing case, fix, cover and state |

@@ -48,3 +48,34 @@ MN4's drain-source voltage above VDD is an open item already, since it is seen a
 crossings raise it to 1.79 V at ff_cold_wcs, above 1.65 V, the kit's largest gate-source voltage.
 
 No block failed to run, and every measure was found.
+
+## Trim
+
+The locked corners pair 1.32 V and -40 C with fast transistors alone, where the trim gain is
+highest. The trim bench therefore runs once at every crossing of 1.08 and 1.32 V with -40 and
+125 C for tt, ss (wcs) and ff (bcs), and the comp bench beside it: `signoff sim
+signoff/arnica.toml trim --corner tt,ss_cold,ff_cold --at vdd=1.08,1.32 --at temp=-40,125` (and the
+same with `comp`), on the extracted comp_core with RX (commit 19ccbb4), nominal devices. The tt row
+at 1.20 V and 27 C is the locked corner's. The trim rows of the specification (reach at least
+24 mV on each side, largest step at most 1.5 mV) are met at every crossing, and the trim is
+monotonic at each. The decision time row (at most 8 ns) is missed at ss_cold alone.
+signoff/arnica.toml keeps the crossings at 1.32 V and -40 C with typical and slow transistors as
+rows of the project (trim_range_neg_cold_high, trim_range_pos_cold_high, trim_step_cold_high).
+
+| Transistors, passives | VDD (V) | Temperature (C) | Reach - / + (mV) | Largest step (mV) | t0 (ns) | s (mV/ps) | Offset at code 27 (mV) | Decision time (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt, typical | 1.08 | -40 | 33.5 / 29.9 | 1.20 | 5.61 | 0.102 | -3.3 | 6.96 |
+| tt, typical | 1.20 | 27 | 27.8 / 26.9 | 1.07 | 4.83 | 0.101 | -1.4 | 6.25 |
+| tt, typical | 1.32 | -40 | 26.7 / 26.9 | 1.07 | 5.48 | 0.073 | -0.5 | 6.81 |
+| tt, typical | 1.08 | 125 | 33.7 / 29.7 | 1.20 | 4.77 | 0.152 | -3.3 | 6.35 |
+| tt, typical | 1.32 | 125 | 29.8 / 30.0 | 1.20 | 4.55 | 0.127 | -0.9 | 6.05 |
+| ss, wcs (ss_cold) | 1.08 | -40 | 33.0 / 28.1 | 1.20 | 6.79 | 0.084 | -3.9 | 8.26 |
+| ss, wcs | 1.32 | -40 | 26.2 / 25.5 | 0.95 | 6.05 | 0.065 | -1.0 | 7.52 |
+| ss, wcs (ss_hot) | 1.08 | 125 | 32.9 / 27.4 | 1.20 | 5.41 | 0.131 | -4.0 | 7.19 |
+| ss, wcs | 1.32 | 125 | 28.8 / 27.8 | 1.07 | 4.89 | 0.114 | -1.4 | 6.56 |
+| ff, bcs | 1.08 | -40 | 34.4 / 32.3 | 1.33 | 4.88 | 0.119 | -2.5 | 6.06 |
+| ff, bcs (ff_cold) | 1.32 | -40 | 29.3 / 30.1 | 1.20 | 5.06 | 0.088 | -0.3 | 6.24 |
+| ff, bcs | 1.08 | 125 | 38.2 / 35.3 | 1.45 | 4.38 | 0.183 | -3.2 | 5.73 |
+| ff, bcs | 1.32 | 125 | 37.0 / 37.5 | 1.45 | 4.32 | 0.162 | -1.2 | 5.61 |
+
+t0 is path B's release at code 0 (CLK rise to half VDD) and s the offset per ps of release skew.

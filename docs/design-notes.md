@@ -4,7 +4,7 @@ Each design failure met while building arnica-sar: what failed, its cause, its f
 the run that showed them and are at tt unless a corner is named. Notes 1-30 come from schematic
 runs, before comp_core was drawn; from note 31 on, comp_core is simulated from its extraction
 unless a note says schematic. The trim's s and t0 at every corner and crossing of the core as
-drawn now are in note 54.
+drawn now are in Corner crossings, Trim.
 
 ## Comparator core (comp_core)
 
@@ -563,40 +563,22 @@ every full run in this section.
    | 6 | attempt 3 with the starving current 20 % higher at 125 C than at -40 C | 21.6 | 1.20 | spread 1.49 |
 
    Fix, after attempt 6: RX, an rppd resistor from VDD to GS (300 um of 0.5 um in four lengths),
-   with RG cut from 20 to 9 um. RX's current rises with VDD and barely with temperature, and it lifts
-   GS under the ratio's own PTAT voltage: the starving current then rises by 0.3-3.1 % from 1.2 to
-   1.32 V (DC runs of the bias alone at tt, ss and ff, -40 and 125 C, against 3.7-5.3 % before),
-   and 1.69 times from -40 to 125 C at tt, against 1.41 times. The MIM on X and Y went from 3.3 to
-   2.6 um, which shortens the integration and raises s by 12-20 % at the locked corners. The full trim bench then meets every trim row
-   at all twelve crossings (note 54), and the comp bench's decision time fell at every locked corner.
+   with RG cut from 20 to 9 um. RX's current rises with VDD and barely with temperature, and it
+   lifts GS under the ratio's own PTAT voltage: the starving current then rises by 0.3-3.1 % from
+   1.2 to 1.32 V (DC runs of the bias alone at tt, ss and ff, -40 and 125 C, against 3.7-5.3 %
+   before), and 1.69 times from -40 to 125 C at tt, against 1.41 times. The MIM on X and Y went from
+   3.3 to 2.6 um, which shortens the integration and raises s by 12-20 % at the locked corners. The
+   full trim bench then meets every trim row at all twelve crossings (note 54), and the comp bench's
+   decision time fell at every locked corner.
 
-54. **Trim at each crossing with RX.** Full trim bench and comp bench, `--corner tt,ss_cold,ff_cold
-   --at vdd=1.08,1.32 --at temp=-40,125` and the tt corner alone, on the extraction of note 53's fix,
-   nominal devices. t0 is path B's release at code 0, s the offset per ps of release skew, and the
-   decision time the comp bench's worst case.
-
-   | Transistors, passives | VDD (V) | Temperature (C) | Reach - / + (mV) | Largest step (mV) | t0 (ns) | s (mV/ps) | Offset at code 27 (mV) | Decision time (ns) |
-   |---|---|---|---|---|---|---|---|---|
-   | tt, typical | 1.08 | -40 | 33.5 / 29.9 | 1.20 | 5.61 | 0.102 | -3.3 | 6.96 |
-   | tt, typical | 1.20 | 27 | 27.8 / 26.9 | 1.07 | 4.83 | 0.101 | -1.4 | 6.25 |
-   | tt, typical | 1.32 | -40 | 26.7 / 26.9 | 1.07 | 5.48 | 0.073 | -0.5 | 6.81 |
-   | tt, typical | 1.08 | 125 | 33.7 / 29.7 | 1.20 | 4.77 | 0.152 | -3.3 | 6.35 |
-   | tt, typical | 1.32 | 125 | 29.8 / 30.0 | 1.20 | 4.55 | 0.127 | -0.9 | 6.05 |
-   | ss, wcs (ss_cold) | 1.08 | -40 | 33.0 / 28.1 | 1.20 | 6.79 | 0.084 | -3.9 | 8.26 |
-   | ss, wcs | 1.32 | -40 | 26.2 / 25.5 | 0.95 | 6.05 | 0.065 | -1.0 | 7.52 |
-   | ss, wcs (ss_hot) | 1.08 | 125 | 32.9 / 27.4 | 1.20 | 5.41 | 0.131 | -4.0 | 7.19 |
-   | ss, wcs | 1.32 | 125 | 28.8 / 27.8 | 1.07 | 4.89 | 0.114 | -1.4 | 6.56 |
-   | ff, bcs | 1.08 | -40 | 34.4 / 32.3 | 1.33 | 4.88 | 0.119 | -2.5 | 6.06 |
-   | ff, bcs (ff_cold) | 1.32 | -40 | 29.3 / 30.1 | 1.20 | 5.06 | 0.088 | -0.3 | 6.24 |
-   | ff, bcs | 1.08 | 125 | 38.2 / 35.3 | 1.45 | 4.38 | 0.183 | -3.2 | 5.73 |
-   | ff, bcs | 1.32 | 125 | 37.0 / 37.5 | 1.45 | 4.32 | 0.162 | -1.2 | 5.61 |
-
-   Every run is monotonic. The weakest reach is 25.5 mV (ss, 1.32 V, -40 C, positive side) and the
-   largest step 1.45 mV (ff, 125 C, at both supplies). The decision time misses 8 ns at ss_cold
-   alone (8.26 ns, against 8.48 before the fix). At 1.08 V the offset at the neutral code is
-   -2.5 to -4.0 mV on the drawn core (0.0 on the schematic), which the positive reach gives up
-   there; PCHY's 6.6 fF of wiring to CLK and PCHX's 5.4 fF to PRE account for about 1.6 mV of it at
-   ss, 1.08 V, 125 C (shortened bench with those capacitors deleted from the extraction).
+54. **With RX the trim meets its rows at every crossing** of 1.08 and 1.32 V, -40 and 125 C with
+   tt, ss and ff (full trim bench, the table in Corner crossings, Trim): the weakest reach is 25.5 mV
+   (ss, 1.32 V, -40 C, positive side), the largest step 1.45 mV (ff, 125 C, at both supplies), and
+   every run is monotonic. The decision time misses 8 ns at ss_cold alone (8.26 ns, against 8.48
+   before the fix). At 1.08 V the offset at the neutral code is -2.5 to -4.0 mV on the drawn core
+   (0.0 on the schematic), which the positive reach gives up there; PCHY's 6.6 fF of wiring to CLK
+   and PCHX's 5.4 fF to PRE account for about 1.6 mV of it at ss, 1.08 V, 125 C (shortened bench
+   with those capacitors deleted from the extraction).
 
 ## Cells and testbenches
 
@@ -686,6 +668,7 @@ input by -delta where DEC = 1 and by +delta where DEC = 0, with delta halving ev
 | comp | codes 0 and 63 at 0.70 and 0.80 V | 14 cycles of settling, 11 from 32 mV, a fine pass of 6 from 2 mV, then threshold - 5, + 1 and - 1 mV | every decision time and the worst, tdec_ns |
 | sweep | codes 0, 9, 18, 27, 36, 45, 54, 63 at 0.75 V | as comp | tdec_CODE_ns, tdec_sweep.csv |
 | offset | code 27 at 0.75 V | 14 + 11 cycles from 32 mV | offset_mv, for the seed scan |
+| wake | code 0 at 0.75 V, VDD and IBIAS rising from zero in 50 ns (uic), outside CI | 8 cycles, then 18 searches of 14 cycles from 128 mV, each from zero, and an idle cycle | settle_us, the time from the end of the ramp after which every search lies within 0.1 LSB of the last one, and vc_settle_us and vbs_settle_us (within 1 %), wake_track.csv |
 
 The decision time runs from CLK rise to DEC at the core's pins, and a case fails unless the steps
 of +1 mV and -1 mV give 1 and 0. A run fails where the tracker did not bracket the threshold.
